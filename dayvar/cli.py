@@ -1,0 +1,86 @@
+# ------------------------------------------------------------------------------
+# cli.py : the dayvar command line
+# ------------------------------------------------------------------------------
+
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from dayvar import ROOT, DayvarError
+from dayvar.design import load_sizes
+from dayvar.netlist import render_core
+from dayvar.spec import load_spec
+
+DEFAULT_SPEC = "specs/lcosc.toml"
+DEFAULT_SIZES = "design/sizes.toml"
+
+
+def command_spec(args):
+    spec = load_spec(args.spec)
+    print(f"{args.spec}: {spec.cell} on {spec.kit}, {spec.f_min_ghz} to {spec.f_max_ghz} GHz, "
+          f"{spec.vdd_min_v} to {spec.vdd_max_v} V, {spec.temp_min_c} to {spec.temp_max_c} C, "
+          f"at most {spec.idd_max_ma} mA")
+
+
+def command_netlist(args):
+    load_spec(args.spec)
+    sizes = load_sizes(args.sizes)
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    target = out / "lcosc_core.spice"
+    target.write_text(render_core(sizes))
+    print(f"wrote {target}")
+
+
+def command_layout(args):
+    load_spec(args.spec)
+    load_sizes(args.sizes)
+    klayout = shutil.which("klayout")
+    if klayout is None:
+        raise DayvarError("klayout is not on PATH")
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    technology = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "klayout"
+    if not technology.is_dir():
+        raise DayvarError(f"{technology}: the kit's klayout folder is missing")
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    target = out / "lcosc_core.gds"
+    target.unlink(missing_ok=True)
+    environment = dict(os.environ, KLAYOUT_PATH=str(technology))
+    result = subprocess.run(
+        [klayout, "-zz", "-r", str(ROOT / "dayvar" / "layout" / "draw.py"),
+         "-rd", f"sizes={Path(args.sizes).resolve()}", "-rd", f"out={target.resolve()}"],
+        env=environment, capture_output=True, text=True)
+    sys.stderr.write(result.stdout + result.stderr)
+    # klayout can exit 0 after a script error, so the file is the proof
+    if result.returncode != 0 or "ERROR" in result.stdout + result.stderr or not target.is_file():
+        raise DayvarError(f"klayout did not write {target}")
+    print(f"wrote {target}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="dayvar")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    spec = commands.add_parser("spec", help="read and check a spec file")
+    spec.add_argument("spec", nargs="?", default=DEFAULT_SPEC)
+    spec.set_defaults(run=command_spec)
+
+    for name, run, out, text in (("netlist", command_netlist, "cells", "render the schematic netlists"),
+                                 ("layout", command_layout, "build/gds", "draw the core layout")):
+        sub = commands.add_parser(name, help=text)
+        sub.add_argument("spec", nargs="?", default=DEFAULT_SPEC)
+        sub.add_argument("--sizes", default=DEFAULT_SIZES)
+        sub.add_argument("--out", default=out)
+        sub.set_defaults(run=run)
+
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except DayvarError as error:
+        print(f"dayvar: {error}", file=sys.stderr)
+        return 2
+    return 0

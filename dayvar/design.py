@@ -1,0 +1,73 @@
+# ------------------------------------------------------------------------------
+# design.py : reader of design/sizes.toml
+# ------------------------------------------------------------------------------
+
+import tomllib
+from pathlib import Path
+
+from dayvar import DayvarError
+
+# Keys of each section, with their kind and lower bound
+SCHEMA = {
+    "pair_nmos": {"finger_w": (float, 0.3), "l": (float, 0.6), "fingers": (int, 2)},
+    "pair_pmos": {"finger_w": (float, 0.3), "l": (float, 0.5), "fingers": (int, 2)},
+    "tail":      {"finger_w": (float, 0.3), "l": (float, 0.5), "fingers": (int, 2)},
+    "reference": {"finger_w": (float, 0.3), "l": (float, 0.6),
+                  "mirror_fingers": (int, 2), "diode_fingers": (int, 2),
+                  "wide_fingers": (int, 2),
+                  "resistor_w": (float, 0.5), "resistor_l": (float, 0.5)},
+    "startup":   {"pullup_w": (float, 0.3), "pullup_l": (float, 0.5),
+                  "sense_fingers": (int, 1), "kick_fingers": (int, 1),
+                  "finger_w": (float, 0.3), "l": (float, 0.6)},
+    "varactor":  {"finger_w": (float, 0.3), "l": (float, 0.5), "fingers": (int, 2)},
+    "tank_cap":  {"w": (float, 1.14), "l": (float, 1.14)},
+    "bias_cap":  {"w": (float, 1.14), "l": (float, 1.14)},
+}
+
+# Finger counts that the common-centroid rows need in pairs
+EVEN = [("pair_nmos", "fingers"), ("pair_pmos", "fingers"), ("tail", "fingers"),
+        ("reference", "mirror_fingers"), ("reference", "diode_fingers"),
+        ("reference", "wide_fingers"), ("startup", "sense_fingers"),
+        ("varactor", "fingers")]
+
+
+def load_sizes(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise DayvarError(f"{path}: cannot read ({error.strerror})")
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise DayvarError(f"{path}: not valid TOML ({error})")
+
+    unknown = sorted(set(data) - set(SCHEMA))
+    if unknown:
+        raise DayvarError(f"{path}: unknown section [{unknown[0]}]")
+
+    sizes = {}
+    for section, keys in SCHEMA.items():
+        table = data.get(section)
+        if not isinstance(table, dict):
+            raise DayvarError(f"{path}: missing section [{section}]")
+        extra = sorted(set(table) - set(keys))
+        if extra:
+            raise DayvarError(f"{path}: unknown key {section}.{extra[0]}")
+        sizes[section] = {}
+        for key, (kind, least) in keys.items():
+            if key not in table:
+                raise DayvarError(f"{path}: missing key {section}.{key}")
+            value = table[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise DayvarError(f"{path}: {section}.{key} must be a number")
+            if kind is int and not isinstance(value, int):
+                raise DayvarError(f"{path}: {section}.{key} must be a whole number")
+            if value < least:
+                raise DayvarError(f"{path}: {section}.{key} = {value} is below {least}")
+            sizes[section][key] = kind(value)
+
+    for section, key in EVEN:
+        if sizes[section][key] % 2:
+            raise DayvarError(f"{path}: {section}.{key} must be even")
+    return sizes

@@ -1,0 +1,202 @@
+.. ========================================================================
+   design_review.rst
+   Design review findings and their status
+   ========================================================================
+
+====================
+1  Design review
+====================
+
+The core cell ``lcosc_core`` is the only part of Dayvar built so far. It
+contains the cross-coupled pair, the PMOS tail with its constant-gm
+reference and start-up, two PMOS varactors, the tank MIM capacitor and the
+vbias decoupling MIM capacitor. Its schematic netlist
+``cells/lcosc_core.spice`` is rendered from ``design/sizes.toml`` through a
+Jinja2 template. Its klayout.db layout is judged by
+``signoff run signoff/lcosc.toml`` (drc, lvs, pex) with three planted layout
+faults (tank nodes shorted, varactor vbias strap opened, a spacing cut). No
+bench, varactor study, sizing step, spiral, divider, tap selector or
+digital part exists yet.
+
+Fifteen findings (DR-1 to DR-15) were raised on revision 1 of the
+architecture and answered in revision 2. No limit was eased. A finding is
+serious where a binding row, an invariant or a named fault would fail as
+first planned, and moderate otherwise. Its status is in place where the fix
+lives in the files that exist now, and pending otherwise, with the later
+part that adds its test. A pending row stays on ``signoff/pending`` until
+that test exists. Nothing was simulated or run for the rows of this
+section, so no status below rests on a result.
+
+1.1  Findings
+-------------
+
+The findings, their failing cases as quoted in the review, and their fixes
+are listed in the following table.
+
++-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
+| Id    | Failing case                       | Severity | Fix in the design              | Test or run                | Status                       |
++=======+====================================+==========+================================+============================+==============================+
+| DR-1  | With the divider on ``top``, Vgb   | serious  | The divider is fed from        | ``tables/window.csv`` at 5 | Partly in place. The divider |
+|       | stays between about -0.75 V and    |          | ``vdd``, so vbias reaches both | corners. Test that         | is planned from ``vdd`` but  |
+|       | +0.8 V, where the varactor TC is   |          | the positive window and the    | ``dayvar size`` refuses a  | not built. Table and refusal |
+|       | +235 to +2130 ppm/K at every       |          | inversion region. The          | requirement outside the    | test pending with the        |
+|       | process. A negative TC (at most    |          | reachable window and its       | window.                    | varactor study and sizing.   |
+|       | about -130 ppm/K) needs Vgb below  |          | signed TC are tabulated at     |                            |                              |
+|       | about -1.0 V or above +1.3 V.      |          | every corner, and the tool     |                            |                              |
+|       | Whenever the rest-of-tank TC is    |          | fails outside it.              |                            |                              |
+|       | negative, every tap has the wrong  |          |                                |                            |                              |
+|       | sign and ``dayvar size`` refuses   |          |                                |                            |                              |
+|       | them all.                          |          |                                |                            |                              |
++-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
+| DR-2  | A tail mirrored from a resistor to | serious  | Constant-gm tail reference,    | swing_min_vpp and          | Partly in place. The         |
+|       | ground gives 1.13 mA at slow_hot   |          | independent of vdd, whose      | idd_max_ma of the tc bench | reference and its start-up   |
+|       | and 1.92 mA at fast_cold. Rp falls |          | current rises with temperature | at 5 corners. Start-up     | are drawn in the core. Its   |
+|       | 26 % from 27 C to 120 C            |          | about as fast as Rp falls.     | bench at the 4 corner      | temperature tracking is not  |
+|       | (TopMetal2, 3800 ppm/K), so 2.0 mA |          | Swing and current are budgeted | crossings.                 | simulated. The budget is     |
+|       | gives 0.98 Vpp at slow_hot and     |          | over each corner's whole       |                            | pending with sizing and its  |
+|       | 120 C. A tail raised for 1.2 Vpp   |          | sweep.                         |                            | tests with the benches.      |
+|       | takes fast_cold near 3.6 mA.       |          |                                |                            |                              |
++-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
+| DR-3  | Uncompensated f(T) at tt has a     | serious  | I * Rp held flat over          | tc_curv_ppm of the tc      | Pending with sizing, the     |
+|       | second-order term of -1.4 to       |          | temperature. Second-order      | bench. Tap picker test     | spiral and the benches.      |
+|       | -1.5 ppm/K², from a 29 % fall in   |          | Taylor step along Vcm(T) -     | with unequal predicted box |                              |
+|       | swing between -20 C and 120 C.     |          | Vbias(T) with A(T).            | TCs in both orders.        |                              |
+|       | After an exact first-order         |          | Neighbouring taps at most      | Invariant of predicted     |                              |
+|       | cancellation the box TC is still   |          | 10 ppm/K of predicted box TC   | against simulated box TC.  |                              |
+|       | 47 to 52 ppm/K, and taps spaced at |          | apart, and the pick by least   |                            |                              |
+|       | 30 % of the requirement add up to  |          | predicted box TC. A higher-Q   |                            |                              |
+|       | 15 % of a_osc as slope. Both TC    |          | spiral cuts the pair's share   |                            |                              |
+|       | rows fail.                         |          | of C.                          |                            |                              |
++-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
+| DR-4  | From a 1 ns supply ramp, a run     | serious  | Start from the DC operating    | Settle test of the tc      | Pending with the benches and |
+|       | judged settled on amplitude still  |          | point at full supply. Settle   | bench, with a slow bias    | the divider.                 |
+|       | has vbias charging into CB (0.39 V |          | on frequency (2 ppm between    | node that must be reported |                              |
+|       | at 27 ns against 0.72 V final).    |          | 32-period windows) and on      | unsettled.                 |                              |
+|       | The first window read -3650, -5330 |          | v(vbias) (0.1 mV). Divider     |                            |                              |
+|       | and -3230 ppm at -20, 27 and       |          | Thevenin resistance times (CB  |                            |                              |
+|       | 120 C, a spread of 15 ppm/K of box |          | + 2 C_var) at most 20 ns.      |                            |                              |
+|       | TC.                                |          |                                |                            |                              |
++-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
+| DR-5  | Trapezoidal integration on an      | moderate | reltol 1e-4 and a maximum step | One recorded tc run at     | Pending with the varactor    |
+|       | ideal tank read -329, -82 and      |          | of T/400. The step check is    | half the step and twice    | study or the benches.        |
+|       | -21 ppm at maximum steps of T/100, |          | judged on box TC (within       | the windows, in the        |                              |
+|       | T/200 and T/400. At reltol 1e-3    |          | 0.5 ppm/K), because the error  | varactor study or the      |                              |
+|       | the figure jumped by up to 650 ppm |          | of a fixed step is common to   | bench report.              |                              |
+|       | between step sizes, and the        |          | all temperatures.              |                            |                              |
+|       | scatter reached 4 ppm/K of box TC. |          |                                |                            |                              |
++-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
+| DR-6  | The hv models carry a fixed gate   | serious  | Schematic devices are written  | Schematic against          | In place. Pair and varactors |
+|       | resistance per instance, not       |          | as the extraction lists them.  | extracted negative         | are repeated single-finger   |
+|       | divided by ng. At 2.1 GHz and tt,  |          | The pair is sized from the     | conductance and            | kit instances in             |
+|       | one 102-finger PMOS instance gave  |          | negative conductance at f0 in  | capacitance at f0, within  | ``cells/lcosc_core.spice``.  |
+|       | 7.00 mS of differential negative   |          | an AC analysis, not from DC    | 5 %, at tt and slow_hot.   | The AC comparison is pending |
+|       | conductance against 9.63 mS with   |          | gm/ID alone. Fingers are       |                            | with sizing.                 |
+|       | the fingers apart. At slow_hot the |          | merged only after an AC check. |                            |                              |
+|       | loop gain read 4.1 to 4.5 dB       |          |                                |                            |                              |
+|       | against 9.2 to 11.5 dB, and the    |          |                                |                            |                              |
+|       | rest-of-tank TC changed sign (-343 |          |                                |                            |                              |
+|       | against +142 ppm/K).               |          |                                |                            |                              |
++-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
+| DR-7  | ngspice keeps the last ``.temp``   | moderate | The bench writes its ``.temp`` | Log reader test with a log | Pending with the benches.    |
+|       | card. A corner temperature in the  |          | card after the header and      | at the wrong temperature,  |                              |
+|       | signoff header after the bench's   |          | reads the temperature back     | which must fail.           |                              |
+|       | card puts all six tc runs at one   |          | from each log, failing on a    |                            |                              |
+|       | temperature, so the box TC reads   |          | difference.                    |                            |                              |
+|       | near zero and both TC rows pass    |          |                                |                            |                              |
+|       | falsely.                           |          |                                |                            |                              |
++-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
+| DR-8  | With one gate group opened, the    | serious  | Both gate groups are opened    | openloop bench compared    | Pending with the benches.    |
+|       | other half drives one tank node    |          | and driven in antiphase, with  | once with gm * Rp / 2.     |                              |
+|       | from the other. On ideal elements  |          | a dummy on each tank node, and | Netlist cutter tests with  |                              |
+|       | with 40 % single-ended             |          | the differential return ratio  | swapped source and drain   |                              |
+|       | capacitance, the gain at 0 degrees |          | is reported. Devices are found | and with a missing finger, |                              |
+|       | read 1.7 to 33.9 dB for gm * Rp of |          | by gate net and either         | which must fail.           |                              |
+|       | 2.2 to 4.5, and the opened circuit |          | diffusion, with a width-sum    |                            |                              |
+|       | oscillates by itself above gm * Rp |          | check.                         |                            |                              |
+|       | of about 4.2 to 5.1. Magic lists   |          |                                |                            |                              |
+|       | source and drain in either order,  |          |                                |                            |                              |
+|       | so a drain-based rule misses       |          |                                |                            |                              |
+|       | fingers.                           |          |                                |                            |                              |
++-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
+| DR-9  | The invariant compared the Taylor  | serious  | A direct reference without the | Invariant test of the      | Pending with sizing and the  |
+|       | requirement with the varactor TC   |          | Taylor step. f(T) is simulated | Taylor step against the    | benches.                     |
+|       | at the tap the Taylor step had     |          | at two or three taps, the      | direct reference.          |                              |
+|       | picked, so a flipped sign still    |          | zero-slope bias is             | ``[[fault]]`` with the     |                              |
+|       | passed. The fault build rendered   |          | interpolated, and the varactor | sign patch and that test   |                              |
+|       | the committed design files, so     |          | TC there is the reference. The | as its command.            |                              |
+|       | spec:tc_typical did not move, and  |          | sign fault is caught by that   |                            |                              |
+|       | a refusing tool crashed the build  |          | test.                          |                            |                              |
+|       | instead of failing a check.        |          |                                |                            |                              |
++-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
+| DR-10 | At vdd = 3.6 V the selector's      | moderate | The selector is powered and    | Gate-oxide voltage check   | Pending with the divider and |
+|       | inverters and transmission gates   |          | driven so that no gate oxide   | of every device at 3.6 V,  | selector. The check takes in |
+|       | see 3.45 to 3.6 V across the gate  |          | sees more than 3.3 V at vdd =  | -20 C and 120 C.           | the core devices as well.    |
+|       | oxide, over the 3.3 V maximum      |          | 3.6 V.                         |                            |                              |
+|       | (SG13G2 process specification,     |          |                                |                            |                              |
+|       | sections 2.4 and 2.5). signoff     |          |                                |                            |                              |
+|       | does not check device voltages.    |          |                                |                            |                              |
++-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
+| DR-11 | Common-centroid varactors share    | moderate | The fault is planted on the    | ``[[fault]]`` varactor     | In place in                  |
+|       | one n-well. A cut in MV1's own     |          | strap that carries vbias to    | strap, which must fail     | ``signoff/lcosc.toml`` and   |
+|       | strap leaves the well tied through |          | the whole varactor array.      | lvs.                       | the core layout.             |
+|       | MV2's strap, LVS still matches,    |          | Every fault build remakes      |                            |                              |
+|       | and the fault goes uncaught.       |          | everything downstream of its   |                            |                              |
+|       |                                    |          | patch.                         |                            |                              |
++-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
+| DR-12 | signoff's ``[[rebuilt]]`` demands  | moderate | Tables are written at six      | Table comparer test with a | Pending with the varactor    |
+|       | equal files, and a CSV rebuilt by  |          | significant digits and         | value just past the        | study.                       |
+|       | ngspice on another machine can     |          | compared with rebuilt copies   | tolerance.                 |                              |
+|       | differ in its last digit, failing  |          | by the project's numeric check |                            |                              |
+|       | the check or flipping a tap.       |          | with a stated tolerance.       |                            |                              |
+|       |                                    |          | ``[[rebuilt]]`` stays on       |                            |                              |
+|       |                                    |          | netlists, design files and the |                            |                              |
+|       |                                    |          | LEF.                           |                            |                              |
++-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
+| DR-13 | A 2-turn, 3 nH TopMetal2 spiral    | moderate | 3 to 4 turns, outer diameter   | Spiral model test at one   | Pending with the spiral and  |
+|       | needs an outer diameter of 351 to  |          | under 250 um, Q checked again  | geometry against the       | top layout.                  |
+|       | 383 um for Q of 8.5 to 12. With    |          | at 120 C.                      | current-sheet expression.  |                              |
+|       | the PCell's fill block it takes    |          |                                | Area figure in the signoff |                              |
+|       | 0.17 to 0.20 mm², about five times |          |                                | run.                       |                              |
+|       | the budget, and the area row       |          |                                |                            |                              |
+|       | fails.                             |          |                                |                            |                              |
++-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
+| DR-14 | signoff would run about 167        | serious  | At most 1.2 CPU-minutes per    | CI times on 8 and 2 cores, | Pending with the benches.    |
+|       | transients (tc 30, tc_mc 120,      |          | extracted transient            | recorded in the closing    |                              |
+|       | startup 5, faults 12). One 100 ns  |          | (operating-point start, stop   | note of the benches part.  |                              |
+|       | run with 254 finger instances took |          | when settled, fingers merged   |                            |                              |
+|       | 63 s wall and 125 CPU-s. At about  |          | after the AC check). CI is     |                            |                              |
+|       | 2 CPU-minutes each that is         |          | timed on 8 and on 2 cores      |                            |                              |
+|       | 42 minutes on 8 cores and about    |          | before the benches join the    |                            |                              |
+|       | 165 on 2, before install, tests,   |          | run.                           |                            |                              |
+|       | DRC, LVS and extraction, against a |          |                                |                            |                              |
+|       | 60-minute CI.                      |          |                                |                            |                              |
++-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
+| DR-15 | Only ``dayvar size`` refused a     | moderate | ``dayvar check`` tests the     | ``[[fault]]`` divider      | Pending with sizing and the  |
+|       | wrong region. Nothing read the     |          | committed design against the   | ratio with                 | divider.                     |
+|       | divider back, so a patched divider |          | tables, and ``dayvar netlist`` | ``dayvar check`` as its    |                              |
+|       | in ``design/sizes.toml`` went      |          | runs it first.                 | command.                   |                              |
+|       | through netlist, layout and sheet  |          |                                |                            |                              |
+|       | unrefused.                         |          |                                |                            |                              |
++-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
+
+1.2  Further cases
+------------------
+
+Two more cases came from a second reading of the architecture, with nothing
+simulated for them either, and are listed in the following table.
+
++----+--------------------------------------+--------------------------------+--------------------------------+----------------------+
+| Id | Failing case                         | Fix in the design              | Test or run                    | Status               |
++====+======================================+================================+================================+======================+
+| A  | The constant-gm reference has a      | The reference must start from  | Start-up run with the slow     | See                  |
+|    | second stable state at zero current. | a 1 ms supply ramp from 0 V at | ramp. Once the oscillator with | ``signoff/pending``. |
+|    | Every tc run starts from a DC        | each corner's process and      | its spiral exists, it is gated |                      |
+|    | operating point on which the solver  | supply, at -20 C and 120 C.    | on final_vpp of at least       |                      |
+|    | finds the conducting state, so only  |                                | 1.2 V.                         |                      |
+|    | a start-up bench can show a dead     |                                |                                |                      |
+|    | reference.                           |                                |                                |                      |
++----+--------------------------------------+--------------------------------+--------------------------------+----------------------+
+| B  | The reset code of the tap register   | The reset value is generated   | Test that the register output  | Pending with the     |
+|    | is not tied to the default tap that  | from ``design/taps.csv``.      | after reset equals the tt pick | digital part.        |
+|    | sign-off tests.                      |                                | in ``design/taps.csv``.        |                      |
++----+--------------------------------------+--------------------------------+--------------------------------+----------------------+

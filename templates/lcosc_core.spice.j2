@@ -1,0 +1,47 @@
+* {{ header }}
+* ------------------------------------------------------------------------------
+* lcosc_core.spice : oscillator core without the spiral
+* ------------------------------------------------------------------------------
+{%- macro fingers(name, count, d, g, s, b, model, w, l) %}
+{%- for index in range(count) %}
+x{{ name }}_{{ index }} {{ d }} {{ g }} {{ s }} {{ b }} {{ model }} w={{ w }}u l={{ l }}u ng=1
+{%- endfor %}
+{%- endmacro %}
+
+.subckt lcosc_core vdd vss outp outn vbias
+
+* ==============================================================================
+* Cross-coupled pairs
+* ==============================================================================
+{{- fingers("mp1", pair_pmos.fingers, "outp", "outn", "top", "top", "sg13_hv_pmos", pair_pmos.finger_w, pair_pmos.l) }}
+{{- fingers("mp2", pair_pmos.fingers, "outn", "outp", "top", "top", "sg13_hv_pmos", pair_pmos.finger_w, pair_pmos.l) }}
+{{- fingers("mn1", pair_nmos.fingers, "outp", "outn", "vss", "vss", "sg13_hv_nmos", pair_nmos.finger_w, pair_nmos.l) }}
+{{- fingers("mn2", pair_nmos.fingers, "outn", "outp", "vss", "vss", "sg13_hv_nmos", pair_nmos.finger_w, pair_nmos.l) }}
+
+* ==============================================================================
+* Tail and constant-gm reference
+* ==============================================================================
+{{- fingers("mt", tail.fingers, "top", "pbias", "vdd", "vdd", "sg13_hv_pmos", tail.finger_w, tail.l) }}
+{{- fingers("mr3", reference.mirror_fingers, "nbias", "pbias", "vdd", "vdd", "sg13_hv_pmos", reference.finger_w, reference.l) }}
+{{- fingers("mr4", reference.mirror_fingers, "pbias", "pbias", "vdd", "vdd", "sg13_hv_pmos", reference.finger_w, reference.l) }}
+{{- fingers("mr1", reference.diode_fingers, "nbias", "nbias", "vss", "vss", "sg13_hv_nmos", reference.finger_w, reference.l) }}
+{{- fingers("mr2", reference.wide_fingers, "pbias", "nbias", "rs", "vss", "sg13_hv_nmos", reference.finger_w, reference.l) }}
+xrs rs vss vss rppd w={{ reference.resistor_w }}u l={{ reference.resistor_l }}u b=0
+
+* Start-up: sn is high while nbias is low, and the kick device pulls pbias down
+* until the reference conducts. The pull-up gate sits on nbias, so its oxide
+* never sees the full supply once the reference runs.
+xms1 sn nbias vdd vdd sg13_hv_pmos w={{ startup.pullup_w }}u l={{ startup.pullup_l }}u ng=1
+{{- fingers("ms2", startup.sense_fingers, "sn", "nbias", "vss", "vss", "sg13_hv_nmos", startup.finger_w, startup.l) }}
+{{- fingers("ms3", startup.kick_fingers, "pbias", "sn", "vss", "vss", "sg13_hv_nmos", startup.finger_w, startup.l) }}
+
+* ==============================================================================
+* Varactors and capacitors
+* ==============================================================================
+{{- fingers("mv1", varactor.fingers, "vbias", "outp", "vbias", "vbias", "sg13_hv_pmos", varactor.finger_w, varactor.l) }}
+{{- fingers("mv2", varactor.fingers, "vbias", "outn", "vbias", "vbias", "sg13_hv_pmos", varactor.finger_w, varactor.l) }}
+xct1 outp outn cap_cmim w={{ tank_cap.w }}u l={{ tank_cap.l }}u
+xct2 outn outp cap_cmim w={{ tank_cap.w }}u l={{ tank_cap.l }}u
+xcb vbias vss cap_cmim w={{ bias_cap.w }}u l={{ bias_cap.l }}u
+
+.ends lcosc_core

@@ -1,0 +1,4 @@
+# ------------------------------------------------------------------------------
+# empty.toml : file with no keys
+# ------------------------------------------------------------------------------
+
