@@ -2,6 +2,7 @@
 # design.py : reader of design/sizes.toml
 # ------------------------------------------------------------------------------
 
+import math
 import tomllib
 from pathlib import Path
 
@@ -37,6 +38,8 @@ def load_sizes(path):
         text = path.read_text()
     except OSError as error:
         raise DayvarError(f"{path}: cannot read ({error.strerror})")
+    except UnicodeDecodeError:
+        raise DayvarError(f"{path}: not UTF-8 text")
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
@@ -63,6 +66,8 @@ def load_sizes(path):
                 raise DayvarError(f"{path}: {section}.{key} must be a number")
             if kind is int and not isinstance(value, int):
                 raise DayvarError(f"{path}: {section}.{key} must be a whole number")
+            if abs(value) > 1e6 or not math.isfinite(value):
+                raise DayvarError(f"{path}: {section}.{key} = {value} is not a finite size")
             if value < least:
                 raise DayvarError(f"{path}: {section}.{key} = {value} is below {least}")
             sizes[section][key] = kind(value)

@@ -14,7 +14,9 @@ vbias decoupling MIM capacitor. Its schematic netlist
 ``cells/lcosc_core.spice`` is rendered from ``design/sizes.toml`` through a
 Jinja2 template. Its klayout.db layout is judged by
 ``signoff run signoff/lcosc.toml`` (drc, lvs, pex) with three planted layout
-faults (tank nodes shorted, varactor vbias strap opened, a spacing cut). No
+faults (tank nodes shorted, varactor vbias strap opened, a spacing cut). A
+slow-ramp start-up row of the project's own (ref_start) is simulated on the
+extracted core at every corner. No
 bench, varactor study, sizing step, spiral, divider, tap selector or
 digital part exists yet.
 
@@ -24,8 +26,8 @@ serious where a binding row, an invariant or a named fault would fail as
 first planned, and moderate otherwise. Its status is in place where the fix
 lives in the files that exist now, and pending otherwise, with the later
 part that adds its test. A pending row stays on ``signoff/pending`` until
-that test exists. Nothing was simulated or run for the rows of this
-section, so no status below rests on a result.
+that test exists. The only runs behind a status below are those that the
+status names.
 
 1.1  Findings
 -------------
@@ -50,12 +52,15 @@ are listed in the following table.
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
 | DR-2  | A tail mirrored from a resistor to | serious  | Constant-gm tail reference,    | swing_min_vpp and          | Partly in place. The         |
 |       | ground gives 1.13 mA at slow_hot   |          | independent of vdd, whose      | idd_max_ma of the tc bench | reference and its start-up   |
-|       | and 1.92 mA at fast_cold. Rp falls |          | current rises with temperature | at 5 corners. Start-up     | are drawn in the core. Its   |
-|       | 26 % from 27 C to 120 C            |          | about as fast as Rp falls.     | bench at the 4 corner      | temperature tracking is not  |
-|       | (TopMetal2, 3800 ppm/K), so 2.0 mA |          | Swing and current are budgeted | crossings.                 | simulated. The budget is     |
-|       | gives 0.98 Vpp at slow_hot and     |          | over each corner's whole       |                            | pending with sizing and its  |
-|       | 120 C. A tail raised for 1.2 Vpp   |          | sweep.                         |                            | tests with the benches.      |
-|       | takes fast_cold near 3.6 mA.       |          |                                |                            |                              |
+|       | and 1.92 mA at fast_cold. Rp falls |          | current rises with temperature | at 5 corners. Start-up     | are drawn in the core.       |
+|       | 26 % from 27 C to 120 C            |          | about as fast as Rp falls.     | bench at the 4 corner      | Without oscillation the core |
+|       | (TopMetal2, 3800 ppm/K), so 2.0 mA |          | Swing and current are budgeted | crossings.                 | draws 1.44 mA at -20 C and   |
+|       | gives 0.98 Vpp at slow_hot and     |          | over each corner's whole       |                            | 2.09 mA at 120 C at tt       |
+|       | 120 C. A tail raised for 1.2 Vpp   |          | sweep.                         |                            | (signoff sim ref_start).     |
+|       | takes fast_cold near 3.6 mA.       |          |                                |                            | Swing is not simulated. The  |
+|       |                                    |          |                                |                            | budget is pending with       |
+|       |                                    |          |                                |                            | sizing and its tests with    |
+|       |                                    |          |                                |                            | the benches.                 |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
 | DR-3  | Uncompensated f(T) at tt has a     | serious  | I * Rp held flat over          | tc_curv_ppm of the tc      | Pending with sizing, the     |
 |       | second-order term of -1.4 to       |          | temperature. Second-order      | bench. Tap picker test     | spiral and the benches.      |
@@ -136,12 +141,13 @@ are listed in the following table.
 |       | sections 2.4 and 2.5). signoff     |          |                                |                            |                              |
 |       | does not check device voltages.    |          |                                |                            |                              |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
-| DR-11 | Common-centroid varactors share    | moderate | The fault is planted on the    | ``[[fault]]`` varactor     | In place in                  |
-|       | one n-well. A cut in MV1's own     |          | strap that carries vbias to    | strap, which must fail     | ``signoff/lcosc.toml`` and   |
-|       | strap leaves the well tied through |          | the whole varactor array.      | lvs.                       | the core layout.             |
-|       | MV2's strap, LVS still matches,    |          | Every fault build remakes      |                            |                              |
-|       | and the fault goes uncaught.       |          | everything downstream of its   |                            |                              |
-|       |                                    |          | patch.                         |                            |                              |
+| DR-11 | Common-centroid varactors share    | moderate | The fault is planted on the    | ``[[fault]]`` varactor     | In place. In the signoff run |
+|       | one n-well. A cut in MV1's own     |          | strap that carries vbias to    | strap, which must fail     | the fault                    |
+|       | strap leaves the well tied through |          | the whole varactor array.      | lvs.                       | varactor_strap_open is       |
+|       | MV2's strap, LVS still matches,    |          | Every fault build remakes      |                            | caught by lvs, with the      |
+|       | and the fault goes uncaught.       |          | everything downstream of its   |                            | array's bodies, sources and  |
+|       |                                    |          | patch.                         |                            | drains missing from the      |
+|       |                                    |          |                                |                            | vbias port.                  |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
 | DR-12 | signoff's ``[[rebuilt]]`` demands  | moderate | Tables are written at six      | Table comparer test with a | Pending with the varactor    |
 |       | equal files, and a CSV rebuilt by  |          | significant digits and         | value just past the        | study.                       |
@@ -182,21 +188,24 @@ are listed in the following table.
 1.2  Further cases
 ------------------
 
-Two more cases came from a second reading of the architecture, with nothing
-simulated for them either, and are listed in the following table.
+Two more cases came from a second reading of the architecture and are
+listed in the following table. Case A was simulated on the core, and case B
+waits for the digital part.
 
-+----+--------------------------------------+--------------------------------+--------------------------------+----------------------+
-| Id | Failing case                         | Fix in the design              | Test or run                    | Status               |
-+====+======================================+================================+================================+======================+
-| A  | The constant-gm reference has a      | The reference must start from  | Start-up run with the slow     | See                  |
-|    | second stable state at zero current. | a 1 ms supply ramp from 0 V at | ramp. Once the oscillator with | ``signoff/pending``. |
-|    | Every tc run starts from a DC        | each corner's process and      | its spiral exists, it is gated |                      |
-|    | operating point on which the solver  | supply, at -20 C and 120 C.    | on final_vpp of at least       |                      |
-|    | finds the conducting state, so only  |                                | 1.2 V.                         |                      |
-|    | a start-up bench can show a dead     |                                |                                |                      |
-|    | reference.                           |                                |                                |                      |
-+----+--------------------------------------+--------------------------------+--------------------------------+----------------------+
-| B  | The reset code of the tap register   | The reset value is generated   | Test that the register output  | Pending with the     |
-|    | is not tied to the default tap that  | from ``design/taps.csv``.      | after reset equals the tt pick | digital part.        |
-|    | sign-off tests.                      |                                | in ``design/taps.csv``.        |                      |
-+----+--------------------------------------+--------------------------------+--------------------------------+----------------------+
++----+----------------------------------+------------------------------+--------------------------------+------------------------------+
+| Id | Failing case                     | Fix in the design            | Test or run                    | Status                       |
++====+==================================+==============================+================================+==============================+
+| A  | The constant-gm reference has a  | The reference must start     | Row ref_start of               | Core row met, least 1.23 mA  |
+|    | second stable state at zero      | from a 1 ms supply ramp from | ``signoff/lcosc.toml``: supply | at slow_hot and -20 C        |
+|    | current. Every tc run starts     | 0 V at each corner's process | current after a 1 ms ramp from | (signoff sim ref_start). The |
+|    | from a DC operating point on     | and supply, at -20 C and     | 0 V with every node at 0 V, at | fault no_kick is not caught, |
+|    | which the solver finds the       | 120 C.                       | least 0.5 mA at every corner,  | because the reference also   |
+|    | conducting state, so only a      |                              | -20 C and 120 C. Once the      | starts from leakage, and is  |
+|    | start-up bench can show a dead   |                              | oscillator with its spiral     | listed on                    |
+|    | reference.                       |                              | exists, the startup bench asks | ``signoff/pending``, as is   |
+|    |                                  |                              | final_vpp of at least 1.2 V.   | the final_vpp form.          |
++----+----------------------------------+------------------------------+--------------------------------+------------------------------+
+| B  | The reset code of the tap        | The reset value is generated | Test that the register output  | Pending with the digital     |
+|    | register is not tied to the      | from ``design/taps.csv``.    | after reset equals the tt pick | part.                        |
+|    | default tap that sign-off tests. |                              | in ``design/taps.csv``.        |                              |
++----+----------------------------------+------------------------------+--------------------------------+------------------------------+

@@ -1,0 +1,121 @@
+# ------------------------------------------------------------------------------
+# test_design.py : sizes reader
+# ------------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from dayvar import DayvarError
+from dayvar.design import SCHEMA, load_sizes
+
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "sizes"
+
+# ==============================================================================
+# Committed sizes
+# ==============================================================================
+
+def test_committed_sizes():
+    sizes = load_sizes(ROOT / "design" / "sizes.toml")
+
+    assert list(sizes) == list(SCHEMA)
+    assert sizes["pair_nmos"]["l"]            == 0.6
+    assert sizes["pair_nmos"]["fingers"]      == 16
+    assert sizes["pair_pmos"]["fingers"]      == 32
+    assert sizes["tail"]["fingers"]           == 30
+    assert sizes["reference"]["resistor_l"]   == 7.0
+    assert sizes["startup"]["kick_fingers"]   == 1
+    assert sizes["varactor"]["finger_w"]      == 10.0
+    assert sizes["tank_cap"]["w"]             == 16.8
+
+
+def test_committed_kinds():
+    sizes = load_sizes(ROOT / "design" / "sizes.toml")
+
+    for section, keys in SCHEMA.items():
+        for key, (kind, _) in keys.items():
+            assert type(sizes[section][key]) is kind, f"{section}.{key}"
+
+# ==============================================================================
+# Accepted edges
+# ==============================================================================
+
+ACCEPTED = [
+    ("pair_nmos_l_at_limit.toml",      "pair_nmos", "l",       0.6),
+    ("varactor_fingers_at_limit.toml", "varactor",  "fingers", 2),
+    ("integer_length.toml",            "tail",      "l",       1.0),
+]
+
+
+@pytest.mark.parametrize("name, section, key, value", ACCEPTED)
+def test_accepted(name, section, key, value):
+    sizes = load_sizes(CASES / name)
+
+    assert sizes[section][key] == value
+    assert type(sizes[section][key]) is SCHEMA[section][key][0]
+
+# ==============================================================================
+# Refused inputs
+# ==============================================================================
+
+# file, text the message must hold
+REFUSED = [
+    # syntax
+    ("garbled.toml",                "not valid TOML"),
+
+    # sections and keys
+    ("missing_section.toml",        "missing section [tail]"),
+    ("missing_key.toml",            "missing key reference.resistor_l"),
+    ("unknown_section.toml",        "unknown section [inductor]"),
+    ("unknown_key.toml",            "unknown key pair_pmos.length"),
+
+    # kinds
+    ("string_number.toml",          "tail.finger_w must be a number"),
+    ("bool_number.toml",            "startup.kick_fingers must be a number"),
+    ("float_fingers.toml",          "pair_nmos.fingers must be a whole number"),
+
+    # bounds and pairing
+    ("pair_nmos_l_below.toml",      "pair_nmos.l = 0.599 is below 0.6"),
+    ("varactor_fingers_below.toml", "varactor.fingers = 1 is below 2"),
+    ("odd_fingers.toml",            "pair_nmos.fingers must be even"),
+
+    # values that are no size
+    ("nan_number.toml",   "tank_cap.w = nan is not a finite size"),
+    ("inf_number.toml",   "tank_cap.w = inf is not a finite size"),
+    ("huge_integer.toml", "bias_cap.l"),
+    ("not_utf8.toml",     "not UTF-8 text"),
+]
+
+
+@pytest.mark.parametrize("name, text", REFUSED)
+def test_refused(name, text):
+    path = CASES / name
+    assert path.is_file()
+
+    with pytest.raises(DayvarError) as caught:
+        load_sizes(path)
+
+    message = str(caught.value)
+    assert message.startswith(f"{path}: ")
+    assert text in message
+
+
+def test_garbled_names_the_line():
+    with pytest.raises(DayvarError, match=r"at line 6, column"):
+        load_sizes(CASES / "garbled.toml")
+
+
+def test_missing_file():
+    path = CASES / "absent.toml"
+    assert not path.exists()
+
+    with pytest.raises(DayvarError, match="cannot read") as caught:
+        load_sizes(path)
+    assert str(path) in str(caught.value)
+
+
+def test_directory_is_refused():
+    with pytest.raises(DayvarError, match="cannot read") as caught:
+        load_sizes(CASES)
+    assert str(CASES) in str(caught.value)
