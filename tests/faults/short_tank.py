@@ -6,13 +6,15 @@
 # The two tank capacitor halves have their top plates on outp and outn. A
 # TopMetal1 bridge between the plates shorts the tank; lvs must fail.
 
+import sys
+from pathlib import Path
+
 import pya
 
-GDS = "build/gds/lcosc_core.gds"
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from gds_edit import GDS, open_core  # noqa: E402
 
-layout = pya.Layout()
-layout.read(GDS)
-top = layout.top_cell()
+layout, top = open_core()
 plate = layout.layer(126, 0)
 
 # top plates of the equal-sized capacitors, tank halves
