@@ -2,9 +2,7 @@
 # core.py : layout of lcosc_core
 # ------------------------------------------------------------------------------
 
-import pya
-
-from dayvar.layout.geometry import Canvas, um
+from dayvar.layout.geometry import Canvas
 from dayvar.layout.rows import Block, Row, RowDrawer, interleave, units
 
 ROW_GAP = 3.0

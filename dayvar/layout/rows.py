@@ -9,9 +9,7 @@
 # Every Metal2 line of a row ends at the left edge, where the channel of
 # Metal3 trunks picks it up.
 
-from dataclasses import dataclass, field
-
-from dayvar.layout.geometry import um
+from dataclasses import dataclass
 
 GATE_OVERHANG = 0.50
 CONTACT = 0.16
@@ -43,7 +41,6 @@ class Row:
     rail: str                # source net of the dummies and net of the tie strip
     blocks: list
     tracks: list             # nets with a Metal2 track, bottom to top
-    ends: list = field(default_factory=list)
 
 
 def interleave(pattern, unit_a, unit_b):
@@ -133,7 +130,6 @@ class RowDrawer:
                     raise RuntimeError(f"{block.name}: one gate net a side, got {sorted(nets)}")
                 self.gate_bus(chosen, nets.pop(), side, levels[side])
                 levels[side] += 1
-        self.levels = levels
 
         # tracks run from the left edge to their last column
         for net in row.tracks:
@@ -172,8 +168,6 @@ class RowDrawer:
             implant = [cell.extent("pSD") for _, cell in placed]
             canvas.box("pSD", min(b[0] for b in implant), min(b[1] for b in implant),
                        max(b[2] for b in implant), max(b[3] for b in implant))
-        self.left = left
-        self.outer_right = right + 0.30
         return self.ends
 
     def gate_bus(self, gates, net, side, level):
