@@ -14,6 +14,9 @@ from dayvar.design import load_sizes
 from dayvar.netlist import render_core
 from dayvar.spec import load_spec
 
+DEFAULT_LIMITS = "signoff/lcosc.limits.toml"
+DEFAULT_CORE = "cells/lcosc_core.spice"
+
 DEFAULT_SPEC = "specs/lcosc.toml"
 DEFAULT_SIZES = "design/sizes.toml"
 
@@ -61,6 +64,15 @@ def command_layout(args):
     print(f"wrote {target}")
 
 
+def command_characterise(args):
+    from dayvar.characterise import characterise
+
+    spec = load_spec(args.spec)
+    elapsed, count = characterise(spec, args.limits, args.core, args.out, args.jobs, args.scratch)
+    print(f"wrote {args.out}/varactor_cv.csv, gmid_nmos.csv, gmid_pmos.csv and window.csv "
+          f"from {count} ngspice runs on {args.jobs} workers in {elapsed:.1f} s")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="dayvar")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -76,6 +88,15 @@ def main(argv=None):
         sub.add_argument("--sizes", default=DEFAULT_SIZES)
         sub.add_argument("--out", default=out)
         sub.set_defaults(run=run)
+
+    characterise = commands.add_parser("characterise", help="tabulate the varactor and the devices")
+    characterise.add_argument("spec", nargs="?", default=DEFAULT_SPEC)
+    characterise.add_argument("--limits", default=DEFAULT_LIMITS)
+    characterise.add_argument("--core", default=DEFAULT_CORE)
+    characterise.add_argument("--out", default="tables")
+    characterise.add_argument("--scratch", default="build/characterise")
+    characterise.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    characterise.set_defaults(run=command_characterise)
 
     args = parser.parse_args(argv)
     try:
