@@ -8,9 +8,9 @@ DAYVAR  = $(PYTHON) -m dayvar
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all install netlist layout build test pytest signoff
+.PHONY: all install netlist tables layout build test pytest tables-check signoff
 
-all: install netlist layout
+all: install netlist tables layout
 
 # Python packages the project imports
 install: build/.installed
@@ -20,6 +20,10 @@ build/.installed: pyproject.toml
 
 netlist: install
 	$(DAYVAR) netlist $(SPEC)
+
+# Varactor, gm/ID and window tables; the window reads the core netlist
+tables: install netlist
+	$(DAYVAR) characterise $(SPEC)
 
 layout: install
 	$(DAYVAR) layout $(SPEC)
@@ -32,9 +36,14 @@ build: install
 pytest: install
 	$(PYTHON) -m pytest -q
 
+# Tables rebuilt apart and held to the committed ones within a tolerance
+tables-check: install
+	$(DAYVAR) characterise $(SPEC) --out build/tables --scratch build/characterise
+	$(DAYVAR) compare-tables tables build/tables
+
 signoff: build
 	signoff run signoff/lcosc.toml
 
-test: pytest signoff
+test: pytest tables-check signoff
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^ *$$'

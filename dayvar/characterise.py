@@ -60,12 +60,17 @@ def load_corners(path) -> list[SignoffCorner]:
         raise DayvarError(f"{path}: no [[corner]] entries")
     corners = []
     for entry in entries:
-        try:
-            corners.append(SignoffCorner(str(entry["name"]), str(entry["process"]),
-                                         float(entry["vdd"]), str(entry.get("res", "typ")),
-                                         str(entry.get("cap", "typ"))))
-        except (KeyError, TypeError, ValueError):
-            raise DayvarError(f"{path}: a corner lacks its name, process or vdd") from None
+        if not isinstance(entry, dict):
+            raise DayvarError(f"{path}: a [[corner]] entry is not a table")
+        vdd = entry.get("vdd")
+        if isinstance(vdd, bool) or not isinstance(vdd, (int, float)) or not math.isfinite(vdd):
+            raise DayvarError(f"{path}: corner {entry.get('name')!r} needs vdd as a number")
+        words = [entry.get(key, default) for key, default in
+                 (("name", None), ("process", None), ("res", "typ"), ("cap", "typ"))]
+        if not all(isinstance(word, str) and word for word in words):
+            raise DayvarError(f"{path}: corner {entry.get('name')!r} needs name, process, res and cap as words")
+        name, process, res, cap = words
+        corners.append(SignoffCorner(name, process, float(vdd), res, cap))
     return corners
 
 
@@ -214,6 +219,13 @@ print vcm idd_ma
 .end
 """
 
+def core_common_mode(log, where) -> float:
+    vcm, = ngspice.printed(log, "vcm", 1, where)
+    idd, = ngspice.printed(log, "idd_ma", 1, where)
+    if idd < LIVE_IDD_MA:
+        raise DayvarError(f"{where}: the core draws {idd:.3g} mA, so its reference is dead")
+    return vcm
+
 # ==============================================================================
 # Command
 # ==============================================================================
@@ -261,11 +273,7 @@ def characterise(spec, limits_path, netlist, out, workers, scratch):
         if kind == "varactor":
             curves[(name, temperature)] = ngspice.printed(log, "cvar", FINE_POINTS, where)
         elif kind == "core":
-            vcm, = ngspice.printed(log, "vcm", 1, where)
-            idd, = ngspice.printed(log, "idd_ma", 1, where)
-            if idd < LIVE_IDD_MA:
-                raise DayvarError(f"{where}: the core draws {idd:.3g} mA, so its reference is dead")
-            common_mode[(name, temperature)] = vcm
+            common_mode[(name, temperature)] = core_common_mode(log, where)
         else:
             gmid[kind] += gmid_rows(kind, name, temperature, log, points, where)
 

@@ -73,6 +73,29 @@ def command_characterise(args):
           f"from {count} ngspice runs on {args.jobs} workers in {elapsed:.1f} s")
 
 
+def command_compare_tables(args):
+    from dayvar.compare import FLOOR, RELATIVE, TABLES, compare_dirs
+
+    problems = compare_dirs(args.committed, args.rebuilt)
+    if problems:
+        raise DayvarError("rebuilt tables differ from the committed ones:\n  " + "\n  ".join(problems))
+    print(f"{', '.join(TABLES)}: {args.rebuilt} agrees with {args.committed} within "
+          f"{RELATIVE:g} relative plus {FLOOR:g} of each column's largest value")
+
+
+def command_regions(args):
+    from dayvar.regions import FLAT_PPM_K, label_points, spans
+    from dayvar.tables import read_table
+
+    rows = read_table(Path(args.tables) / "varactor_cv.csv", "varactor_cv")
+    points = label_points(rows, args.process, args.amplitude)
+    print(f"{args.process}, amplitude {args.amplitude:g} V, flat within +-{FLAT_PPM_K:g} ppm/K")
+    print(f"{'region':<10}{'vgb from':>10}{'to':>8}{'extreme':>12}{'at':>8}")
+    for span in spans(points):
+        print(f"{span.label:<10}{span.vgb_low:>10.2f}{span.vgb_high:>8.2f}"
+              f"{span.extreme_tc:>12.1f}{span.extreme_vgb:>8.2f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="dayvar")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -97,6 +120,17 @@ def main(argv=None):
     characterise.add_argument("--scratch", default="build/characterise")
     characterise.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     characterise.set_defaults(run=command_characterise)
+
+    compare = commands.add_parser("compare-tables", help="hold rebuilt tables to the committed ones")
+    compare.add_argument("committed")
+    compare.add_argument("rebuilt")
+    compare.set_defaults(run=command_compare_tables)
+
+    regions = commands.add_parser("regions", help="label the varactor's TC regions by bias")
+    regions.add_argument("--tables", default="tables")
+    regions.add_argument("--process", default="tt")
+    regions.add_argument("--amplitude", type=float, default=0.0)
+    regions.set_defaults(run=command_regions)
 
     args = parser.parse_args(argv)
     try:

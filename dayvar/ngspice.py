@@ -17,6 +17,7 @@ KIT = "ihp-sg13g2"
 # Safety net only: a run that has not ended by then has hung
 HANG_SECONDS = 1800
 
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 PRINTED = re.compile(r"^(\S+) = (\S+)$", re.M)
 TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
 FAILURE = re.compile(r"^\s*(error|fatal)\b|aborted|timestep too small|could not find|"
@@ -87,7 +88,11 @@ def check_log(log: str, temperature: float, where) -> None:
     if failure:
         line = log[log.rfind("\n", 0, failure.start()) + 1:].split("\n", 1)[0].strip()
         raise DayvarError(f"{where}: ngspice reported '{line}'")
-    seen = {float(value) for value in TEMPERATURE.findall(log)}
+    seen = set()
+    for value in TEMPERATURE.findall(log):
+        if not NUMBER.fullmatch(value):
+            raise DayvarError(f"{where}: analysis temperature {value!r} is not a number")
+        seen.add(float(value))
     if not seen:
         raise DayvarError(f"{where}: the log names no analysis temperature")
     if seen != {float(temperature)}:
@@ -101,10 +106,9 @@ def printed(log: str, name: str, count: int, where) -> list[float]:
     for key, text in PRINTED.findall(log):
         if key != name:
             continue
-        try:
-            values.append(float(text))
-        except ValueError:
-            raise DayvarError(f"{where}: {name} = {text} is not a number") from None
+        if not NUMBER.fullmatch(text):
+            raise DayvarError(f"{where}: {name} = {text} is not a finite number")
+        values.append(float(text))
     if len(values) != count:
         raise DayvarError(f"{where}: {len(values)} values of {name}, expected {count}")
     return values

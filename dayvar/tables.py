@@ -6,6 +6,7 @@ import math
 from pathlib import Path
 
 from dayvar import DayvarError
+from dayvar.ngspice import NUMBER
 
 TEMPERATURES = (-20, 0, 27, 60, 90, 120)
 REFERENCE_C  = 27
@@ -67,14 +68,14 @@ def write_table(path, name, description, rows) -> None:
         if len(row) != len(names):
             raise DayvarError(f"{path}: a row has {len(row)} values for {len(names)} columns")
         lines.append(",".join(text(value) for value in row))
-    Path(path).write_text("\n".join(lines) + "\n")
+    Path(path).write_text("\n".join(lines) + "\n", encoding="utf-8")
 
 
 def read_table(path, name) -> list[dict]:
     """Rows as dicts; numbers as floats, keys and words as text."""
     path = Path(path)
     try:
-        lines = path.read_text().splitlines()
+        lines = path.read_text(encoding="utf-8").splitlines()
     except FileNotFoundError:
         raise DayvarError(f"{path}: table not found") from None
     except UnicodeDecodeError:
@@ -95,13 +96,9 @@ def read_table(path, name) -> list[dict]:
         row = {}
         for column, field in zip(names, fields):
             if column in numbers:
-                try:
-                    value = float(field)
-                except ValueError:
-                    raise DayvarError(f"{path}:{number}: {column} = {field!r} is not a number") from None
-                if not math.isfinite(value):
-                    raise DayvarError(f"{path}:{number}: {column} = {field} is not finite")
-                row[column] = value
+                if not NUMBER.fullmatch(field):
+                    raise DayvarError(f"{path}:{number}: {column} = {field!r} is not a finite number")
+                row[column] = float(field)
             else:
                 if not field:
                     raise DayvarError(f"{path}:{number}: {column} is empty")
@@ -125,7 +122,8 @@ def fit_tc(temperatures, values) -> tuple[float, float]:
     moments = [sum(value * offset ** power for offset, value in zip(offsets, values)) for power in range(3)]
     matrix = [[sums[row + column] for column in range(3)] for row in range(3)]
     constant, slope, curve = solve3(matrix, moments)
-    if constant == 0:
+    # Rounding leaves a few 1e-16 where the fit crosses zero
+    if abs(constant) <= 1e-9 * max(abs(value) for value in values):
         raise DayvarError("a TC fit met a value of zero at 27 C")
     return slope / constant * 1e6, curve / constant * 1e6
 

@@ -16,8 +16,9 @@ Jinja2 template. Its klayout.db layout is judged by
 ``signoff run signoff/lcosc.toml`` (drc, lvs, pex) with three planted layout
 faults (tank nodes shorted, varactor vbias strap opened, a spacing cut). A
 slow-ramp start-up row of the project's own (ref_start) is simulated on the
-extracted core at every corner. No
-bench, varactor study, sizing step, spiral, divider, tap selector or
+extracted core at every corner. The varactor study (``doc/varactor_study.rst``)
+tabulates the varactor, both hv devices and the reachable bias window at
+every corner. No bench, sizing step, spiral, divider, tap selector or
 digital part exists yet.
 
 Fifteen findings (DR-1 to DR-15) were raised on revision 1 of the
@@ -38,17 +39,22 @@ are listed in the following table.
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
 | Id    | Failing case                       | Severity | Fix in the design              | Test or run                | Status                       |
 +=======+====================================+==========+================================+============================+==============================+
-| DR-1  | With the divider on ``top``, Vgb   | serious  | The divider is fed from        | ``tables/window.csv`` at 5 | Partly in place. The divider |
-|       | stays between about -0.75 V and    |          | ``vdd``, so vbias reaches both | corners. Test that         | is planned from ``vdd`` but  |
-|       | +0.8 V, where the varactor TC is   |          | the positive window and the    | ``dayvar size`` refuses a  | not built. Table and refusal |
-|       | +235 to +2130 ppm/K at every       |          | inversion region. The          | requirement outside the    | test pending with the        |
-|       | process. A negative TC (at most    |          | reachable window and its       | window.                    | varactor study and sizing.   |
-|       | about -130 ppm/K) needs Vgb below  |          | signed TC are tabulated at     |                            |                              |
-|       | about -1.0 V or above +1.3 V.      |          | every corner, and the tool     |                            |                              |
-|       | Whenever the rest-of-tank TC is    |          | fails outside it.              |                            |                              |
-|       | negative, every tap has the wrong  |          |                                |                            |                              |
-|       | sign and ``dayvar size`` refuses   |          |                                |                            |                              |
-|       | them all.                          |          |                                |                            |                              |
+| DR-1  | With the divider on ``top``, Vgb   | serious  | The divider is fed from        | ``tables/window.csv`` at 5 | Partly in place.             |
+|       | stays between about -0.75 V and    |          | ``vdd``, so vbias reaches both | corners. Test that         | ``tables/window.csv`` gives  |
+|       | +0.8 V, where the varactor TC is   |          | the positive window and the    | ``dayvar size`` refuses a  | the reachable Vgb window and |
+|       | +235 to +2130 ppm/K at every       |          | inversion region. The          | requirement outside the    | the signed intrinsic and     |
+|       | process. A negative TC (at most    |          | reachable window and its       | window.                    | equivalent TC over it at all |
+|       | about -130 ppm/K) needs Vgb below  |          | signed TC are tabulated at     |                            | 5 corners (``python3 -m      |
+|       | about -1.0 V or above +1.3 V.      |          | every corner, and the tool     |                            | dayvar characterise``). At   |
+|       | Whenever the rest-of-tank TC is    |          | fails outside it.              |                            | tt the window is -2.37 V to  |
+|       | negative, every tap has the wrong  |          |                                |                            | +0.93 V and holds the        |
+|       | sign and ``dayvar size`` refuses   |          |                                |                            | inversion and the positive   |
+|       | them all.                          |          |                                |                            | region                       |
+|       |                                    |          |                                |                            | (doc/varactor_study.rst,     |
+|       |                                    |          |                                |                            | section 3.5). The divider is |
+|       |                                    |          |                                |                            | not built, and the refusal   |
+|       |                                    |          |                                |                            | by ``dayvar size`` is        |
+|       |                                    |          |                                |                            | pending with sizing.         |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
 | DR-2  | A tail mirrored from a resistor to | serious  | Constant-gm tail reference,    | swing_min_vpp and          | Partly in place. The         |
 |       | ground gives 1.13 mA at slow_hot   |          | independent of vdd, whose      | idd_max_ma of the tc bench | reference and its start-up   |
@@ -102,13 +108,18 @@ are listed in the following table.
 |       | rest-of-tank TC changed sign (-343 |          |                                |                            |                              |
 |       | against +142 ppm/K).               |          |                                |                            |                              |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
-| DR-7  | ngspice keeps the last ``.temp``   | moderate | The bench writes its ``.temp`` | Log reader test with a log | Pending with the benches.    |
-|       | card. A corner temperature in the  |          | card after the header and      | at the wrong temperature,  |                              |
-|       | signoff header after the bench's   |          | reads the temperature back     | which must fail.           |                              |
-|       | card puts all six tc runs at one   |          | from each log, failing on a    |                            |                              |
-|       | temperature, so the box TC reads   |          | difference.                    |                            |                              |
-|       | near zero and both TC rows pass    |          |                                |                            |                              |
-|       | falsely.                           |          |                                |                            |                              |
+| DR-7  | ngspice keeps the last ``.temp``   | moderate | The bench writes its ``.temp`` | Log reader test with a log | Partly in place. The         |
+|       | card. A corner temperature in the  |          | card after the header and      | at the wrong temperature,  | project's ngspice runner     |
+|       | signoff header after the bench's   |          | reads the temperature back     | which must fail.           | (``dayvar/ngspice.py``)      |
+|       | card puts all six tc runs at one   |          | from each log, failing on a    |                            | reads the analysis           |
+|       | temperature, so the box TC reads   |          | difference.                    |                            | temperature back from every  |
+|       | near zero and both TC rows pass    |          |                                |                            | log and fails on a           |
+|       | falsely.                           |          |                                |                            | difference. A test in        |
+|       |                                    |          |                                |                            | tests/test_ngspice_log.py    |
+|       |                                    |          |                                |                            | judges a 27 C log at 60 C    |
+|       |                                    |          |                                |                            | and must fail. The tc        |
+|       |                                    |          |                                |                            | bench's own reader is        |
+|       |                                    |          |                                |                            | pending with the benches.    |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
 | DR-8  | With one gate group opened, the    | serious  | Both gate groups are opened    | openloop bench compared    | Pending with the benches.    |
 |       | other half drives one tank node    |          | and driven in antiphase, with  | once with gm * Rp / 2.     |                              |
@@ -149,14 +160,16 @@ are listed in the following table.
 |       |                                    |          | patch.                         |                            | drains missing from the      |
 |       |                                    |          |                                |                            | vbias port.                  |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
-| DR-12 | signoff's ``[[rebuilt]]`` demands  | moderate | Tables are written at six      | Table comparer test with a | Pending with the varactor    |
-|       | equal files, and a CSV rebuilt by  |          | significant digits and         | value just past the        | study.                       |
-|       | ngspice on another machine can     |          | compared with rebuilt copies   | tolerance.                 |                              |
-|       | differ in its last digit, failing  |          | by the project's numeric check |                            |                              |
-|       | the check or flipping a tap.       |          | with a stated tolerance.       |                            |                              |
-|       |                                    |          | ``[[rebuilt]]`` stays on       |                            |                              |
-|       |                                    |          | netlists, design files and the |                            |                              |
-|       |                                    |          | LEF.                           |                            |                              |
+| DR-12 | signoff's ``[[rebuilt]]`` demands  | moderate | Tables are written at six      | Table comparer test with a | In place. ``make test``      |
+|       | equal files, and a CSV rebuilt by  |          | significant digits and         | value just past the        | rebuilds the tables and      |
+|       | ngspice on another machine can     |          | compared with rebuilt copies   | tolerance.                 | ``dayvar compare-tables``    |
+|       | differ in its last digit, failing  |          | by the project's numeric check |                            | holds them to the committed  |
+|       | the check or flipping a tap.       |          | with a stated tolerance.       |                            | ones within 1e-4 relative    |
+|       |                                    |          | ``[[rebuilt]]`` stays on       |                            | plus 1e-6 of each column's   |
+|       |                                    |          | netlists, design files and the |                            | largest value.               |
+|       |                                    |          | LEF.                           |                            | tests/test_compare.py has    |
+|       |                                    |          |                                |                            | values at 0.9 and 1.1 times  |
+|       |                                    |          |                                |                            | the tolerance.               |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
 | DR-13 | A 2-turn, 3 nH TopMetal2 spiral    | moderate | 3 to 4 turns, outer diameter   | Spiral model test at one   | Pending with the spiral and  |
 |       | needs an outer diameter of 351 to  |          | under 250 um, Q checked again  | geometry against the       | top layout.                  |

@@ -1,0 +1,9 @@
+# ------------------------------------------------------------------------------
+# corners_garbled.toml : supply written with its unit
+# ------------------------------------------------------------------------------
+
+[[corner]]
+name    = "tt"
+process = "tt"
+vdd     = 3.3 V
+temp    = 27

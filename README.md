@@ -12,11 +12,12 @@ with klayout.db and the kit's PCells.
 
 Two commands do all set-up on a fresh machine:
 
-    make          # reads specs/lcosc.toml, writes cells/lcosc_core.spice and build/gds/lcosc_core.gds
-    make test     # unit tests, then signoff run on freshly built views, then the open items
+    make          # reads specs/lcosc.toml, writes cells/lcosc_core.spice, tables/ and build/gds/lcosc_core.gds
+    make test     # unit tests, rebuilt tables against tables/, signoff run on fresh views, open items
 
 `make` installs the Python packages the project imports (Jinja2 and
-pytest) with pip. `.ci/run` is the CI entry and calls `make test`.
+pytest) with pip. The plots of the varactor study also need matplotlib
+(`pip install -e '.[plot]'`). `.ci/run` is the CI entry and calls `make test`.
 
 ## Tools
 
@@ -42,6 +43,9 @@ on the list of open items, `signoff/pending`, which `make test` prints.
 | `dayvar spec [SPEC]` | spec file | a summary line |
 | `dayvar netlist [SPEC] [--sizes FILE] [--out DIR]` | spec, design/sizes.toml, templates/ | cells/lcosc_core.spice |
 | `dayvar layout [SPEC] [--sizes FILE] [--out DIR]` | spec, design/sizes.toml | build/gds/lcosc_core.gds |
+| `dayvar characterise [SPEC] [--out DIR] [--jobs N]` | spec, signoff corners, cells/lcosc_core.spice, kit models | tables/*.csv |
+| `dayvar compare-tables COMMITTED REBUILT` | two table folders | a summary line, or the differences and exit status 2 |
+| `dayvar regions [--process P] [--amplitude A]` | tables/varactor_cv.csv | the varactor's TC regions by bias |
 
 A refused input (missing or garbled file, missing key, value out of range,
 a kit other than ihp-sg13g2) ends with a message and exit status 2.
@@ -54,8 +58,9 @@ a kit other than ihp-sg13g2) ends with a message and exit status 2.
 | `specs/lcosc.toml` | the spec file |
 | `design/sizes.toml` | device sizes, first hand-calculated |
 | `templates/` | Jinja2 netlist templates |
+| `tables/` | characterisation tables, generated and committed |
 | `cells/` | schematic netlists, generated and committed |
 | `benches/` | ngspice decks run by signoff |
 | `signoff/` | sign-off configuration, the locked limits copy and the open items |
-| `doc/` | design documents |
+| `doc/` | design documents; `doc/plot_varactor_study.py` draws the study's plots (needs the `plot` extra) |
 | `tests/` | pytest, with `cases/` (own inputs) and `faults/` (planted faults) |
