@@ -11,7 +11,7 @@ from pathlib import Path
 
 from dayvar import ROOT, DayvarError
 from dayvar.design import load_sizes
-from dayvar.netlist import render_core
+from dayvar.netlist import render_core, render_top
 from dayvar.spec import load_spec
 
 DEFAULT_LIMITS = "signoff/lcosc.limits.toml"
@@ -29,13 +29,36 @@ def command_spec(args):
 
 
 def command_netlist(args):
-    load_spec(args.spec)
+    from dayvar.spiral import render_model
+
+    spec = load_spec(args.spec)
     sizes = load_sizes(args.sizes)
+    texts = {Path(args.out) / "lcosc_core.spice": render_core(sizes),
+             Path(args.out) / "lcosc.spice": render_top(sizes),
+             Path(args.models) / "inductor2.spice": render_model(spec.f_target_ghz * 1e9)}
+    for target, text in texts.items():
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text(text)
+        print(f"wrote {target}")
+
+
+def command_size(args):
+    from dayvar.size import predicted_text, size, sizes_text
+
+    spec = load_spec(args.spec)
+    sizing = size(spec, args.tables, args.limits, args.scratch, args.jobs)
+    command = f"dayvar size {args.spec}"
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    target = out / "lcosc_core.spice"
-    target.write_text(render_core(sizes))
-    print(f"wrote {target}")
+    texts = {out / "sizes.toml": sizes_text(sizing, command),
+             out / "predicted.md": predicted_text(sizing, spec, command)}
+    # Both files are written only once the sizing has passed every rule
+    for target, text in texts.items():
+        temporary = target.with_suffix(target.suffix + ".new")
+        temporary.write_text(text)
+        temporary.replace(target)
+    print(f"wrote {out}/sizes.toml and predicted.md from {sizing.runs} ngspice runs in "
+          f"{sizing.seconds:.1f} s on {args.jobs} workers")
 
 
 def command_layout(args):
@@ -110,7 +133,18 @@ def main(argv=None):
         sub.add_argument("spec", nargs="?", default=DEFAULT_SPEC)
         sub.add_argument("--sizes", default=DEFAULT_SIZES)
         sub.add_argument("--out", default=out)
+        if name == "netlist":
+            sub.add_argument("--models", default="models")
         sub.set_defaults(run=run)
+
+    sizer = commands.add_parser("size", help="size the oscillator from the spec and tables")
+    sizer.add_argument("spec", nargs="?", default=DEFAULT_SPEC)
+    sizer.add_argument("--tables", default="tables")
+    sizer.add_argument("--limits", default=DEFAULT_LIMITS)
+    sizer.add_argument("--out", default="design")
+    sizer.add_argument("--scratch", default="build/size")
+    sizer.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    sizer.set_defaults(run=command_size)
 
     characterise = commands.add_parser("characterise", help="tabulate the varactor and the devices")
     characterise.add_argument("spec", nargs="?", default=DEFAULT_SPEC)

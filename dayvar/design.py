@@ -7,6 +7,7 @@ import tomllib
 from pathlib import Path
 
 from dayvar import DayvarError
+from dayvar.spiral import Geometry
 
 # Keys of each section, with their kind and lower bound
 SCHEMA = {
@@ -23,6 +24,7 @@ SCHEMA = {
     "varactor":  {"finger_w": (float, 0.3), "l": (float, 0.5), "fingers": (int, 2)},
     "tank_cap":  {"w": (float, 1.14), "l": (float, 1.14)},
     "bias_cap":  {"w": (float, 1.14), "l": (float, 1.14)},
+    "spiral":    {"w": (float, 2.0), "s": (float, 2.1), "d": (float, 15.48), "turns": (int, 1)},
 }
 
 # Finger counts that the common-centroid rows need in pairs
@@ -75,4 +77,14 @@ def load_sizes(path):
     for section, key in EVEN:
         if sizes[section][key] % 2:
             raise DayvarError(f"{path}: {section}.{key} must be even")
+
+    try:
+        spiral_geometry(sizes).validate()
+    except DayvarError as error:
+        raise DayvarError(f"{path}: spiral: {error}") from None
     return sizes
+
+
+def spiral_geometry(sizes) -> Geometry:
+    part = sizes["spiral"]
+    return Geometry(part["w"], part["s"], part["d"], part["turns"])

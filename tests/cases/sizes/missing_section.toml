@@ -41,3 +41,9 @@ l = 16.8
 [bias_cap]
 w = 36.5
 l = 36.5
+
+[spiral]
+w     = 15.0
+s     = 2.1
+d     = 230.465
+turns = 3

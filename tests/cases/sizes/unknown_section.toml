@@ -49,3 +49,9 @@ l = 36.5
 
 [inductor]
 l_nh = 3.5
+
+[spiral]
+w     = 15.0
+s     = 2.1
+d     = 230.465
+turns = 3
