@@ -8,9 +8,9 @@ DAYVAR  = $(PYTHON) -m dayvar
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all install netlist tables layout build test pytest tables-check signoff
+.PHONY: all install size netlist tables layout build test pytest tables-check signoff
 
-all: install netlist tables layout
+all: install size netlist tables layout
 
 # Python packages the project imports
 install: build/.installed
@@ -18,20 +18,26 @@ build/.installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 	mkdir -p build && touch $@
 
-netlist: install
+# Sizes from the committed tables, then the netlists and the window that follow them
+size: install
+	$(DAYVAR) size $(SPEC)
+
+netlist: install size
 	$(DAYVAR) netlist $(SPEC)
 
 # Varactor, gm/ID and window tables; the window reads the core netlist
 tables: install netlist
 	$(DAYVAR) characterise $(SPEC)
 
-layout: install
+layout: install size
 	$(DAYVAR) layout $(SPEC)
 
-# Fresh views for sign-off; the committed netlist is compared with build/cells
+# Fresh views for sign-off; signoff holds the committed design files and
+# netlists to these
 build: install
-	$(DAYVAR) netlist $(SPEC) --out build/cells
-	$(DAYVAR) layout $(SPEC) --out build/gds
+	$(DAYVAR) size $(SPEC) --out build/design --scratch build/size
+	$(DAYVAR) netlist $(SPEC) --sizes build/design/sizes.toml --out build/cells --models build/models
+	$(DAYVAR) layout $(SPEC) --sizes build/design/sizes.toml --out build/gds
 
 pytest: install
 	$(PYTHON) -m pytest -q

@@ -106,6 +106,27 @@ def command_compare_tables(args):
           f"{RELATIVE:g} relative plus {FLOOR:g} of each column's largest value")
 
 
+def command_check_predictions(args):
+    from dayvar.characterise import load_corners
+    from dayvar.predict import check, read_predicted
+
+    spec = load_spec(args.spec)
+    sizes = load_sizes(args.sizes)
+    corners = {corner.process: corner.name for corner in load_corners(args.limits)}
+    typical = read_predicted(args.predicted, corners["tt"])
+    slow = read_predicted(args.predicted, corners["ss"])
+    found = check(spec, sizes, args.limits, args.scratch, args.jobs, typical["f0_ghz"], slow["gain_db"])
+    print(f"f0 at {corners['tt']}, 27 C: predicted {found['f0_predicted_ghz']:.4f} GHz, transient "
+          f"{found['f0_ghz']:.5f} GHz (window before {found['f0_previous_ghz']:.5f} GHz), "
+          f"{100 * found['f0_error']:+.2f} % against a limit of 3 %")
+    print(f"gain at {corners['ss']}, {spec.temp_max_c:g} C: predicted {found['gain_predicted_db']:.2f} dB, "
+          f"open loop {found['gain_db']:.2f} dB at {found['crossing_ghz']:.4f} GHz, "
+          f"{found['gain_error_db']:+.2f} dB against a limit of 1.5 dB")
+    print(f"two decks in {found['seconds']:.0f} s")
+    if abs(found["f0_error"]) > 0.03 or abs(found["gain_error_db"]) > 1.5:
+        raise DayvarError("a prediction lies outside its limit")
+
+
 def command_regions(args):
     from dayvar.regions import FLAT_PPM_K, label_points, spans
     from dayvar.tables import read_table
@@ -159,6 +180,15 @@ def main(argv=None):
     compare.add_argument("committed")
     compare.add_argument("rebuilt")
     compare.set_defaults(run=command_compare_tables)
+
+    predictions = commands.add_parser("check-predictions", help="predicted f0 and gain against ngspice")
+    predictions.add_argument("spec", nargs="?", default=DEFAULT_SPEC)
+    predictions.add_argument("--sizes", default=DEFAULT_SIZES)
+    predictions.add_argument("--predicted", default="design/predicted.md")
+    predictions.add_argument("--limits", default=DEFAULT_LIMITS)
+    predictions.add_argument("--scratch", default="build/predict")
+    predictions.add_argument("--jobs", type=int, default=2)
+    predictions.set_defaults(run=command_check_predictions)
 
     regions = commands.add_parser("regions", help="label the varactor's TC regions by bias")
     regions.add_argument("--tables", default="tables")

@@ -10,10 +10,10 @@
 complementary cross-coupled pair on the tank nodes ``outp`` and ``outn`` is
 fed from a PMOS tail, whose gate comes from a constant-gm reference with its
 own start-up path. Two PMOS varactors hang on the tank with their gates on
-the tank nodes and their wells, sources and drains on ``vbias``. A MIM
-capacitor in two cross-wired halves sets the fixed tank capacitance, and a
-second MIM capacitor decouples ``vbias``. The sizes are the first hand
-sizes of ``design/sizes.toml``, which the sizing step will replace.
+the tank nodes and their wells, sources and drains on ``vbias``. A small
+MIM capacitor in two cross-wired halves trims the tank to its frequency,
+and a second MIM capacitor decouples ``vbias``. The sizes are those of
+``design/sizes.toml``, written by ``dayvar size`` (section 4).
 
 2.1  Ports
 ----------
@@ -45,11 +45,11 @@ models put a fixed gate resistance in each instance.
 +-----------+--------------+-------------------------------+----------------+
 | Device    | Kind         | Nets (d g s b, or plus minus) | Fingers, size  |
 +===========+==============+===============================+================+
-| MP1, MP2  | sg13_hv_pmos | outp/outn outn/outp top top   | 32 x 5 / 0.5   |
+| MP1, MP2  | sg13_hv_pmos | outp/outn outn/outp top top   | 48 x 5 / 0.5   |
 +-----------+--------------+-------------------------------+----------------+
-| MN1, MN2  | sg13_hv_nmos | outp/outn outn/outp vss vss   | 16 x 5 / 0.6   |
+| MN1, MN2  | sg13_hv_nmos | outp/outn outn/outp vss vss   | 24 x 5 / 0.6   |
 +-----------+--------------+-------------------------------+----------------+
-| MT        | sg13_hv_pmos | top pbias vdd vdd             | 30 x 5 / 1     |
+| MT        | sg13_hv_pmos | top pbias vdd vdd             | 32 x 5 / 1     |
 +-----------+--------------+-------------------------------+----------------+
 | MR3, MR4  | sg13_hv_pmos | nbias/pbias pbias vdd vdd     | 2 x 5 / 1 each |
 +-----------+--------------+-------------------------------+----------------+
@@ -65,9 +65,9 @@ models put a fixed gate resistance in each instance.
 +-----------+--------------+-------------------------------+----------------+
 | MS3       | sg13_hv_nmos | pbias sn vss vss              | 1 x 5 / 1      |
 +-----------+--------------+-------------------------------+----------------+
-| MV1, MV2  | sg13_hv_pmos | vbias outp/outn vbias vbias   | 12 x 10 / 1    |
+| MV1, MV2  | sg13_hv_pmos | vbias outp/outn vbias vbias   | 36 x 10 / 1    |
 +-----------+--------------+-------------------------------+----------------+
-| CT1, CT2  | cap_cmim     | outp/outn outn/outp           | 16.8 x 16.8    |
+| CT1, CT2  | cap_cmim     | outp/outn outn/outp           | 2.56 x 2.56    |
 +-----------+--------------+-------------------------------+----------------+
 | CB        | cap_cmim     | vbias vss                     | 36.5 x 36.5    |
 +-----------+--------------+-------------------------------+----------------+
@@ -81,17 +81,19 @@ not see the full supply while the reference runs.
 -----------
 
 The layout is drawn by ``dayvar layout`` with klayout.db and the kit's
-SG13_dev PCells. The transistors stand in five rows: tail and reference
-PMOS, pair PMOS, pair NMOS, varactors, and reference NMOS with the start-up
-devices. Each row is one multi-finger PCell per device group with an
+SG13_dev PCells. The transistors stand in rows: tail and reference PMOS,
+pair PMOS, pair NMOS, varactors, and reference NMOS with the start-up
+devices. An ABBA array of more than 64 fingers is folded into two rows, the
+second a mirror of the first, so the PMOS pair and the varactors take two
+rows each. Each row is one multi-finger PCell per device group with an
 end dummy on each side, gate tied to its source. The pair and the varactors
 are interleaved as ABBA units of two fingers, so that both devices share one
 centroid. Sources and drains drop onto Metal2 tracks over the active, gates
 are joined by Metal1 buses above or below the active, and every row has a
 full-length substrate or well tie. A channel of Metal3 trunks on the left
 joins the rows, and the capacitors reach it on Metal4. The ports are
-labelled on their Metal3 trunks. The varactor array reaches ``vbias``
-through one Metal2 strap, which is where the strap fault is planted.
+labelled on their Metal3 trunks. Each varactor row reaches ``vbias``
+through one Metal2 strap, and the strap fault cuts both.
 
 The following figures come from ``signoff run signoff/lcosc.toml`` on the
 committed sizes.
@@ -99,11 +101,11 @@ committed sizes.
 +--------------------------------------+-------------------------------------+
 | Figure                               | Value                               |
 +======================================+=====================================+
-| cell area (144.56 um x 83.45 um)     | 12064 um²                           |
+| cell area (147.32 um x 109.50 um)    | 16132 um²                           |
 +--------------------------------------+-------------------------------------+
-| extracted wiring capacitance         | 352 fF                              |
+| extracted wiring capacitance         | 524.7 fF                            |
 +--------------------------------------+-------------------------------------+
-| matched devices in lvs               | 172                                 |
+| matched devices in lvs               | 270                                 |
 +--------------------------------------+-------------------------------------+
 
 2.4  Start-up after a slow supply ramp
@@ -114,21 +116,21 @@ every node at 0 V, so the reference starts from its zero-current state. A
 10 ohm resistor stands for the spiral's DC path. The row ref_start of
 ``signoff/lcosc.toml`` asks for at least 0.5 mA of supply current 0.2 ms
 after the ramp, on the extracted core, at every corner and at -20 C and
-120 C. The supply currents of ``signoff sim signoff/lcosc.toml ref_start``
-are listed in the following table, in mA.
+120 C. The supply currents of ``signoff run signoff/lcosc.toml`` (its
+``spec/values.csv``) are listed in the following table, in mA.
 
 +-------------+----------+----------+
 | Corner      | -20 C    | 120 C    |
 +=============+==========+==========+
-| tt          | 1.438    | 2.095    |
+| tt          | 1.523    | 2.222    |
 +-------------+----------+----------+
-| slow_hot    | 1.231    | 1.783    |
+| slow_hot    | 1.304    | 1.896    |
 +-------------+----------+----------+
-| fast_cold   | 1.695    | 2.480    |
+| fast_cold   | 1.794    | 2.629    |
 +-------------+----------+----------+
-| sf_low      | 1.421    | 2.077    |
+| sf_low      | 1.506    | 2.208    |
 +-------------+----------+----------+
-| fs_high     | 1.452    | 2.102    |
+| fs_high     | 1.537    | 2.228    |
 +-------------+----------+----------+
 
 With MS3 left out (fault no_kick) the reference still started in

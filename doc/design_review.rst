@@ -18,8 +18,10 @@ faults (tank nodes shorted, varactor vbias strap opened, a spacing cut). A
 slow-ramp start-up row of the project's own (ref_start) is simulated on the
 extracted core at every corner. The varactor study (``doc/varactor_study.rst``)
 tabulates the varactor, both hv devices and the reachable bias window at
-every corner. No bench, sizing step, spiral, divider, tap selector or
-digital part exists yet.
+every corner. The sizing step (``dayvar size``) chooses the spiral, the
+pair, the tail and the tank from the spec and the tables, and the top
+schematic ``cells/lcosc.spice`` adds the spiral model to the core. No
+bench, divider, tap selector, top layout or digital part exists yet.
 
 Fifteen findings (DR-1 to DR-15) were raised on revision 1 of the
 architecture and answered in revision 2. No limit was eased. A finding is
@@ -46,8 +48,8 @@ are listed in the following table.
 |       | process. A negative TC (at most    |          | reachable window and its       | window.                    | equivalent TC over it at all |
 |       | about -130 ppm/K) needs Vgb below  |          | signed TC are tabulated at     |                            | 5 corners (``python3 -m      |
 |       | about -1.0 V or above +1.3 V.      |          | every corner, and the tool     |                            | dayvar characterise``). At   |
-|       | Whenever the rest-of-tank TC is    |          | fails outside it.              |                            | tt the window is -2.37 V to  |
-|       | negative, every tap has the wrong  |          |                                |                            | +0.93 V and holds the        |
+|       | Whenever the rest-of-tank TC is    |          | fails outside it.              |                            | tt the window is -2.42 V to  |
+|       | negative, every tap has the wrong  |          |                                |                            | +0.88 V and holds the        |
 |       | sign and ``dayvar size`` refuses   |          |                                |                            | inversion and the positive   |
 |       | them all.                          |          |                                |                            | region                       |
 |       |                                    |          |                                |                            | (doc/varactor_study.rst,     |
@@ -198,7 +200,87 @@ are listed in the following table.
 |       | unrefused.                         |          |                                |                            |                              |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
 
-1.2  Further cases
+1.2  Findings of revision 3
+---------------------------
+
+The first core was measured as an oscillator with a lumped spiral, which
+gave finding DR-16, and a reviewer read revision 3 of the architecture
+against the requirements, which gave DR-17 to DR-21. They are listed in
+the following table.
+
++-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
+| Id    | Failing case                       | Severity | Fix in revision 3              | Test or run                | Status                       |
++=======+====================================+==========+================================+============================+==============================+
+| DR-16 | With the tank dominated by fixed   | serious  | Varactors at least half of the | Sizing report with the     | Partly in place. ``dayvar    |
+|       | MIM capacitance the frequency      |          | tank, pair at most a quarter,  | shares and the TC budget   | size`` fills the tank with   |
+|       | slope at tt stayed between -174    |          | MIM only to trim f0, pair as   | table. A tt sweep of the   | varactors and trims with     |
+|       | and -94 ppm/K for every vbias from |          | small as the gain allows. TC   | slope against vbias that   | 20.5 fF of MIM (1.6 %). At   |
+|       | 0 V to 3.3 V. Freezing groups      |          | budget table by frozen device  | crosses zero inside the    | tt, 27 C and vbias = 1.65 V  |
+|       | split -93 ppm/K at vbias = 2.0 V   |          | groups.                        | window.                    | the varactors are 46.5 % and |
+|       | into pair -65, reference current   |          |                                |                            | the pair 48.7 % of the tank  |
+|       | -24 and varactors -1 ppm/K.        |          |                                |                            | (design/predicted.md). The   |
+|       |                                    |          |                                |                            | TC budget and the sweep are  |
+|       |                                    |          |                                |                            | pending.                     |
++-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
+| DR-17 | The best 4-turn spiral under 250   | serious  | Highest Q that the area allows | Spiral model checks and    | In place. The model          |
+|       | um reached Q of only 10.5 to 14.3  |          | (outer diameter up to about    | the sizing report's spiral | (dayvar/spiral.py,           |
+|       | at 120 C with skin effect.         |          | 330 um), skin effect always in | figures.                   | models/inductor2.spice) uses |
+|       |                                    |          | the model, Q at 27 C and 120 C |                            | the one-sided skin form. The |
+|       |                                    |          | reported.                      |                            | pick is 3 turns, w 15 um, OD |
+|       |                                    |          |                                |                            | 328.9 um, 4.381 nH, Q 14.66  |
+|       |                                    |          |                                |                            | at 27 C and 11.76 at 120 C.  |
+|       |                                    |          |                                |                            | tests/test_spiral.py         |
+|       |                                    |          |                                |                            | compares modified Wheeler    |
+|       |                                    |          |                                |                            | with the current-sheet form  |
+|       |                                    |          |                                |                            | (+0.27 %), the PCell's       |
+|       |                                    |          |                                |                            | default L estimate (+5.5 %)  |
+|       |                                    |          |                                |                            | and the SPICE model with the |
+|       |                                    |          |                                |                            | Python one. The review's w   |
+|       |                                    |          |                                |                            | 17 um, OD 245 um spiral lies |
+|       |                                    |          |                                |                            | below the PCell's minimum    |
+|       |                                    |          |                                |                            | inner diameter.              |
++-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
+| DR-18 | A pair at gm/ID 10 has omega C / G | serious  | Spiral, pair share and gain    | Sizing report shares and   | Partly in place. The 9 dB    |
+|       | of about 1.56 at ss and 120 C, so  |          | sized together. A larger pair  | gain. One-point gain check | gain needs a pair of 24 NMOS |
+|       | 9 dB at a 25 % share needs a tank  |          | is allowed where the gain      | against an open-loop AC    | and 48 PMOS fingers per      |
+|       | Q of 17.6. The best spirals gave   |          | needs it, with the excess      | deck. The zero-slope       | device, 23.7 points over the |
+|       | 7.2 to 9.4 dB.                     |          | reported.                      | sweep.                     | 25 % share. Predicted gain   |
+|       |                                    |          |                                |                            | 9.02 dB at slow_hot and 120  |
+|       |                                    |          |                                |                            | C, 8.78 dB in the open-loop  |
+|       |                                    |          |                                |                            | AC deck (python3 -m dayvar   |
+|       |                                    |          |                                |                            | check-predictions). The      |
+|       |                                    |          |                                |                            | sweep is pending.            |
++-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
+| DR-19 | The varactor's own TC in inversion | serious  | The lever is stated: the tank  | Sizing report split of     | Partly in place.             |
+|       | is only -26 to -92 ppm/K, so at a  |          | common mode drifts and moves   | a_VAR_Eq, the zero-slope   | tables/window.csv gives the  |
+|       | 50 % share it cannot cancel a rest |          | Vgb along the steep flank of   | sweep, the Taylor against  | intrinsic and the equivalent |
+|       | of tank near -92 ppm/K.            |          | C(V). a_VAR_Eq is split into   | direct invariant.          | TC. The sized core drifts by |
+|       |                                    |          | an intrinsic and a drift part. |                            | 0.21 mV/K at tt, so the      |
+|       |                                    |          |                                |                            | equivalent TC reaches only   |
+|       |                                    |          |                                |                            | -128 ppm/K                   |
+|       |                                    |          |                                |                            | (doc/varactor_study.rst,     |
+|       |                                    |          |                                |                            | section 3.6). The split in   |
+|       |                                    |          |                                |                            | the sizing report is         |
+|       |                                    |          |                                |                            | pending.                     |
++-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
+| DR-20 | A varactor frozen with trise still | serious  | a_osc from a tank with each    | Invariant test of the      | Pending with the TC budget   |
+|       | follows Vcm(T), so a_osc would     |          | varactor replaced by a linear  | Taylor step against the    | part.                        |
+|       | hold the drift and rule 6 would    |          | capacitor of its effective C   | direct reference.          |                              |
+|       | add it again.                      |          | at 27 C.                       |                            |                              |
++-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
+| DR-21 | A tail that tracks Rp rises 1.35   | serious  | Current budgeted at the        | tc bench idd_max_ma at     | Partly in place. ``dayvar    |
+|       | times from 27 C to 120 C, and the  |          | hottest point of every corner, | every corner. Predicted    | size`` budgets the current   |
+|       | 20 ns settling rule forced 0.1 mA  |          | counting tail, reference and   | current per corner in the  | at -20, 27 and 120 C of      |
+|       | into the divider.                  |          | divider. Divider set by        | sizing report.             | every corner with the        |
+|       |                                    |          | leakage and a 1 us tap change. |                            | reference and a 0.03 mA      |
+|       |                                    |          |                                |                            | divider allowance. The       |
+|       |                                    |          |                                |                            | largest is 2.66 mA at        |
+|       |                                    |          |                                |                            | fast_cold against 2.7 mA     |
+|       |                                    |          |                                |                            | (design/predicted.md). The   |
+|       |                                    |          |                                |                            | tc bench is pending.         |
++-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
+
+1.3  Further cases
 ------------------
 
 Two more cases came from a second reading of the architecture and are

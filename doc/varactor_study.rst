@@ -122,8 +122,12 @@ least inversion TC is -108.4 (ss) to -114.0 ppm/K (ff) and the peak is
 A divider fed from ``vdd`` sets vbias anywhere from 0 V to vdd, so Vgb
 reaches from Vcm - vdd to Vcm, with Vcm the tank common mode. Vcm is taken
 from the DC operating point of ``cells/lcosc_core.spice`` at each corner,
-with the tank nodes joined by 10 ohm for the spiral. It rises with
-temperature, so at a fixed vbias Vgb drifts with it. The equivalent TC of
+with the tank nodes joined by 10 ohm for the spiral. Vcm rises with
+temperature, so at a fixed vbias Vgb drifts with it. The table follows the
+core of the sizing step (``design/sizes.toml``), whose Vcm drifts by
+0.21 mV/K at tt. The first core, with a smaller pair (16 NMOS and 32 PMOS
+fingers per device against 24 and 48), drifted by 0.38 mV/K when this study was first run on it, which agrees with the plan's note that a smaller NMOS raises the
+drift. The equivalent TC of
 the letter's equation (3) follows C along Vgb(T) = Vcm(T) - vbias and so
 holds both the intrinsic TC and this drift.
 
@@ -136,31 +140,31 @@ bias of each extreme is in parentheses.
 |           | (V) | 27 C    | drift   |                 | the window        | (vbias)           |
 |           |     | (V)     | (mV/K)  |                 | (Vgb)             |                   |
 +===========+=====+=========+=========+=================+===================+===================+
-| tt        | 3.3 | 0.929   | 0.38    | -2.37 to 0.93   | -111.1 (-1.25) to | -149.3 (2.00) to  |
-|           |     |         |         |                 | +4548 (-0.60)     | +3495 (1.50)      |
+| tt        | 3.3 | 0.881   | 0.21    | -2.42 to 0.88   | -111.1 (-1.25) to | -128.1 (2.05) to  |
+|           |     |         |         |                 | +4548 (-0.60)     | +3910 (1.45)      |
 +-----------+-----+---------+---------+-----------------+-------------------+-------------------+
-| slow_hot  | 3.0 | 0.965   | 0.31    | -2.04 to 0.96   | -108.4 (-1.30) to | -135.2 (2.15) to  |
-|           |     |         |         |                 | +4502 (-0.65)     | +3756 (1.60)      |
+| slow_hot  | 3.0 | 0.919   | 0.15    | -2.08 to 0.92   | -108.4 (-1.30) to | -119.0 (2.15) to  |
+|           |     |         |         |                 | +4502 (-0.65)     | +4147 (1.55)      |
 +-----------+-----+---------+---------+-----------------+-------------------+-------------------+
-| fast_cold | 3.6 | 0.893   | 0.47    | -2.71 to 0.89   | -114.0 (-1.15) to | -167.3 (1.85) to  |
-|           |     |         |         |                 | +4593 (-0.55)     | +3148 (1.45)      |
+| fast_cold | 3.6 | 0.843   | 0.28    | -2.76 to 0.84   | -114.0 (-1.15) to | -140.3 (1.90) to  |
+|           |     |         |         |                 | +4593 (-0.55)     | +3742 (1.40)      |
 +-----------+-----+---------+---------+-----------------+-------------------+-------------------+
-| sf_low    | 3.0 | 0.957   | 0.39    | -2.04 to 0.96   | -112.6 (-1.20) to | -152.6 (2.00) to  |
-|           |     |         |         |                 | +4520 (-0.55)     | +3457 (1.50)      |
+| sf_low    | 3.0 | 0.909   | 0.22    | -2.09 to 0.91   | -112.6 (-1.20) to | -130.8 (2.00) to  |
+|           |     |         |         |                 | +4520 (-0.55)     | +3876 (1.45)      |
 +-----------+-----+---------+---------+-----------------+-------------------+-------------------+
-| fs_high   | 3.6 | 0.899   | 0.37    | -2.70 to 0.90   | -109.8 (-1.25) to | -145.4 (2.00) to  |
-|           |     |         |         |                 | +4455 (-0.60)     | +3552 (1.50)      |
+| fs_high   | 3.6 | 0.852   | 0.20    | -2.75 to 0.85   | -109.8 (-1.25) to | -125.5 (2.05) to  |
+|           |     |         |         |                 | +4455 (-0.60)     | +3966 (1.45)      |
 +-----------+-----+---------+---------+-----------------+-------------------+-------------------+
 
 Every window holds the inversion region and the positive region. None
 reaches the accumulation region above +1.3 V, because Vcm stays below 1 V.
-The equivalent TC at 0.3 V amplitude spans -137.2 to +1468 ppm/K at tt and
--126.1 to +1577 ppm/K at slow_hot, from the same table.
+The equivalent TC at 0.3 V amplitude spans -120.3 to +1709 ppm/K at tt and
+-112.4 to +1792 ppm/K at slow_hot, from the same table.
 
 The gate oxide bounds the window's low end. With vbias at vdd = 3.6 V and a
-0.7 V swing the oxide sees up to 3.41 V, over the 3.3 V maximum of the
+0.7 V swing the oxide sees up to 3.46 V, over the 3.3 V maximum of the
 SG13G2 process specification (sections 2.4 and 2.5), so at the two 3.6 V
-corners the lowest 0.11 V of the window is out of use at that swing. Every
+corners the lowest 0.16 V of the window is out of use at that swing. Every
 negative extreme above lies at least 1 V inside that bound.
 
 3.6  Compensable rest-of-tank TC
@@ -175,11 +179,11 @@ in abundance: at s = 0.5 up to +870 ppm/K of a_osc at tt, small signal. A
 negative a_osc, the usual sign (pair capacitance and spiral both slow the
 tank as it warms), needs a negative a_var_eq, and that is scarce.
 
-With the core as drawn the least equivalent TC is -149 ppm/K at tt and
--135 ppm/K at slow_hot in small signal, and -137 and -126 ppm/K at 0.3 V.
+With the core as sized the least equivalent TC is -128 ppm/K at tt and
+-119 ppm/K at slow_hot in small signal, and -120 and -112 ppm/K at 0.3 V.
 At s = 0.5 the varactors can therefore cancel a rest-of-tank slope no more
-negative than about -37 ppm/K at tt and -32 ppm/K at slow_hot, and with
-the 30 % margin of sizing rule 5 about -26 and -22 ppm/K. At s = 1, the
+negative than about -32 ppm/K at tt and -30 ppm/K at slow_hot, and with
+the 30 % margin of sizing rule 5 about -22 and -21 ppm/K. At s = 1, the
 bound if the varactors were the whole tank, it is twice that. The first
 core's slope of -93 ppm/K at vbias = 2.0 V (finding DR-16 of the design
 review) is far outside this range, as its measurement found.
@@ -190,9 +194,9 @@ rises, and the drift part then outweighs the positive intrinsic TC. From
 the 50 mV table with a straight-line Vcm(T), the least equivalent TC at tt
 is about -435 ppm/K at 1.0 mV/K and -1480 ppm/K at 1.5 mV/K in small
 signal, and about -240 and -530 ppm/K at 0.5 V amplitude. The same
-estimate gives -159 ppm/K for the core's own 0.38 mV/K drift, against
--149 ppm/K in ``tables/window.csv`` from the 10 mV curve and the six
-simulated Vcm values, so the figure is good to about 10 %. Near the steep
+estimate gives -133 ppm/K for the core's own 0.21 mV/K drift, against
+-128 ppm/K in ``tables/window.csv`` from the 10 mV curve and the six
+simulated Vcm values, so the figure is good to about 5 %. Near the steep
 flank at 1.5 mV/K the curve is stepped by the 50 mV grid. A negative
 rest-of-tank TC of the size that DR-16 measured can therefore only be
 cancelled with a common-mode drift of about 1 mV/K or more, so the NMOS

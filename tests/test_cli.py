@@ -62,14 +62,16 @@ def test_netlist_garbled_sizes(capsys, tmp_path):
 
 
 def test_netlist_committed(capsys, tmp_path):
-    assert main(["netlist", "--out", str(tmp_path)]) == 0
+    cells, models = tmp_path / "cells", tmp_path / "models"
+    assert main(["netlist", "--out", str(cells), "--models", str(models)]) == 0
 
-    target = tmp_path / "lcosc_core.spice"
     out, err = capsys.readouterr()
-    assert out == f"wrote {target}\n"
+    written = [cells / "lcosc_core.spice", cells / "lcosc.spice", models / "inductor2.spice"]
+    assert out == "".join(f"wrote {path}\n" for path in written)
     assert err == ""
-    assert [path.name for path in tmp_path.iterdir()] == ["lcosc_core.spice"]
-    assert target.read_text() == (ROOT / "cells" / "lcosc_core.spice").read_text()
+    assert sorted(path.name for path in cells.iterdir()) == ["lcosc.spice", "lcosc_core.spice"]
+    for path in written:
+        assert path.read_text() == (ROOT / path.parent.name / path.name).read_text()
 
 # ==============================================================================
 # characterise, compare-tables and regions

@@ -21,13 +21,14 @@ def test_committed_sizes():
 
     assert list(sizes) == list(SCHEMA)
     assert sizes["pair_nmos"]["l"]            == 0.6
-    assert sizes["pair_nmos"]["fingers"]      == 16
-    assert sizes["pair_pmos"]["fingers"]      == 32
-    assert sizes["tail"]["fingers"]           == 30
+    assert sizes["pair_nmos"]["fingers"]      == 24
+    assert sizes["pair_pmos"]["fingers"]      == 48
+    assert sizes["tail"]["fingers"]           == 32
     assert sizes["reference"]["resistor_l"]   == 7.0
     assert sizes["startup"]["kick_fingers"]   == 1
     assert sizes["varactor"]["finger_w"]      == 10.0
-    assert sizes["tank_cap"]["w"]             == 16.8
+    assert sizes["tank_cap"]["w"]             == 2.56
+    assert sizes["spiral"]["turns"]           == 3
 
 
 def test_committed_kinds():
@@ -79,6 +80,8 @@ REFUSED = [
     ("pair_nmos_l_below.toml",      "pair_nmos.l = 0.599 is below 0.6"),
     ("varactor_fingers_below.toml", "varactor.fingers = 1 is below 2"),
     ("odd_fingers.toml",            "pair_nmos.fingers must be even"),
+    ("spiral_w_below.toml",         "spiral.w = 1.99 is below 2.0"),
+    ("spiral_d_below.toml",         "spiral: spiral d: 215.46 um is below the PCell minimum of 215.465 um"),
 
     # values that are no size
     ("nan_number.toml",   "tank_cap.w = nan is not a finite size"),

@@ -93,8 +93,8 @@ def test_ports(lines):
 
 def test_instance_count(instances):
     # pairs, tail, mirror, diode, wide, resistor, start-up, varactors, MIM
-    expected = 2 * 32 + 2 * 16 + 30 + 2 + 2 + 2 + 8 + 1 + 1 + 2 + 1 + 2 * 12 + 3
-    assert expected == 172
+    expected = 2 * 48 + 2 * 24 + 32 + 2 + 2 + 2 + 8 + 1 + 1 + 2 + 1 + 2 * 36 + 3
+    assert expected == 270
     assert len(instances) == expected
 
 

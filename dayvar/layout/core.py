@@ -14,6 +14,14 @@ PORTS = ["vdd", "vss", "outp", "outn", "vbias"]
 CAP_GAP = 4.0
 STRAP = 1.0
 
+# MIM lengths: both tabs beside the plate from TALL_CAP, and the 2 um
+# TopMetal1 tab within the plate from SHORT_CAP
+TALL_CAP = 5.0
+SHORT_CAP = 2.1
+
+# fingers of one array row before it is folded in two
+ROW_FINGERS = 64
+
 
 def centroid(count):
     """ABBA units for two devices of count units each."""
@@ -23,13 +31,37 @@ def centroid(count):
     return pattern[: 2 * count]
 
 
-def pair_row(kind, part, source, first, second):
+def folded(count):
+    """ABBA units of centroid(count) as one row, or as two for a long array.
+
+    The second row is the first one mirrored, so the two devices keep one
+    centroid across both rows."""
+    pattern = centroid(count)
+    if 2 * len(pattern) <= ROW_FINGERS:
+        return [pattern]
+    half = len(pattern) // 2
+    if len(pattern) % 4:
+        raise RuntimeError(f"{2 * len(pattern)} fingers are no whole number of ABBA groups to fold")
+    if 2 * half > ROW_FINGERS:
+        raise RuntimeError(f"{2 * len(pattern)} fingers need more than two rows")
+    return [pattern[:half], pattern[half:]]
+
+
+def array_rows(kind, part, rail, tracks, a, b, name):
+    """Rows of a two-device ABBA array, each with its own end dummies."""
+    rows = []
+    for order, pattern in enumerate(folded(part["fingers"] // 2)):
+        columns, gates = interleave(pattern, a, b)
+        block = Block(part["l"], columns, gates, f"{name}_{order}")
+        rows.append(Row(kind, part["finger_w"], rail, [block], tracks))
+    return rows
+
+
+def pair_rows(kind, part, source, first, second):
     """Cross-coupled pair: device A drains on first, gated from second."""
     a = {"source": source, "drain": first, "gate": second, "side": "bottom"}
     b = {"source": source, "drain": second, "gate": first, "side": "top"}
-    columns, gates = interleave(centroid(part["fingers"] // 2), a, b)
-    block = Block(part["l"], columns, gates, f"pair_{kind}")
-    return Row(kind, part["finger_w"], source, [block], [source, first, second])
+    return array_rows(kind, part, source, [source, first, second], a, b, f"pair_{kind}")
 
 
 def rows_of(sizes):
@@ -49,15 +81,12 @@ def rows_of(sizes):
     pullup = Block(start["pullup_l"], ["vdd", "sn"], [("nbias", "top")], "pullup")
     upper = Row("p", tail["finger_w"], "vdd", [mirror, pullup], ["vdd", "top", "nbias", "pbias", "sn"])
 
-    pmos = pair_row("p", sizes["pair_pmos"], "top", "outp", "outn")
-    nmos = pair_row("n", sizes["pair_nmos"], "vss", "outp", "outn")
+    pmos = pair_rows("p", sizes["pair_pmos"], "top", "outp", "outn")
+    nmos = pair_rows("n", sizes["pair_nmos"], "vss", "outp", "outn")
 
-    varactor = sizes["varactor"]
     a = {"source": "vbias", "drain": "vbias", "gate": "outp", "side": "bottom"}
     b = {"source": "vbias", "drain": "vbias", "gate": "outn", "side": "top"}
-    columns, gates = interleave(centroid(varactor["fingers"] // 2), a, b)
-    varactors = Row("p", varactor["finger_w"], "vbias",
-                    [Block(varactor["l"], columns, gates, "varactor")], ["vbias"])
+    varactors = array_rows("p", sizes["varactor"], "vbias", ["vbias"], a, b, "varactor")
 
     # reference NMOS, sense and kick devices
     diode = {"source": "vss", "drain": "nbias", "gate": "nbias", "side": "top"}
@@ -71,7 +100,7 @@ def rows_of(sizes):
     if start["kick_fingers"] != 1:
         raise RuntimeError("the kick device is drawn as one finger")
     lower = Row("n", ref["finger_w"], "vss", [left, right, kick], ["vss", "nbias", "sn", "rs", "pbias"])
-    return [upper, pmos, nmos, varactors, lower]
+    return [upper, *pmos, *nmos, *varactors, lower]
 
 
 def draw_core(layout, sizes):
@@ -170,16 +199,22 @@ def draw_resistor(canvas, ref, x, y):
 def draw_cap(canvas, size, x, y, top_net, bottom_net):
     """A MIM capacitor with its bottom plate and top plate led out to the right."""
     width, length = size["w"], size["l"]
+    if length < SHORT_CAP:
+        raise RuntimeError(f"a MIM {length} um long leaves no room for its top-plate tab")
     canvas.pcell("cmim", {"w": f"{width:.3f}u", "l": f"{length:.3f}u"}, x, y)
     right = x + width
 
+    # tab heights; a short plate leads its bottom tab out below itself
+    if length >= TALL_CAP:
+        low, high = y + 1.5, y + length - 2.0
+    else:
+        low, high = y - 1.5, y + length / 2
+
     # bottom plate tab on Metal5, down to Metal4
-    low = y + 1.5
-    canvas.box("Metal5", right + 0.5, low - 1.0, right + 4.0, low + 1.0)
+    canvas.box("Metal5", right - 1.0, low - 1.0, right + 4.0, max(low + 1.0, y))
     canvas.via(4, right + 2.5, low, columns=3, rows=3)
 
     # top plate tab on TopMetal1, down through its own Metal5 island
-    high = y + length - 2.0
     canvas.box("TopMetal1", right - 1.0, high - 1.0, right + 6.5, high + 1.0)
     canvas.via(5, right + 5.0, high)
     canvas.via(4, right + 5.0, high, columns=2, rows=2)

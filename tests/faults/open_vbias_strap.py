@@ -3,9 +3,9 @@
 # open_vbias_strap.py : fault build step, run with klayout -zz in a project copy
 # ------------------------------------------------------------------------------
 #
-# The varactor array reaches the vbias trunk through one Metal2 strap. A slot
-# just right of the trunk leaves sources, drains and wells of the whole array
-# on their own net; lvs must fail.
+# Each varactor row reaches the vbias trunk through one Metal2 strap. A slot
+# just right of the trunk on every strap leaves sources, drains and wells of
+# the whole array on their own net; lvs must fail.
 
 import sys
 from pathlib import Path

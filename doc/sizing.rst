@@ -1,0 +1,223 @@
+.. =============================================================================
+   sizing.rst : sizing report of the oscillator
+   =============================================================================
+
+=========
+4  Sizing
+=========
+
+``dayvar size`` writes ``design/sizes.toml`` and ``design/predicted.md``
+from the spec file, the tables of the varactor study and the signoff
+corners. It picks the spiral from its model, runs the core in ngspice to
+find the tail and the pair, and fills the tank with varactors so that a
+small MIM capacitor only trims the frequency. ``make`` runs it on
+``specs/lcosc.toml``, and signoff holds both files to their rebuilt copies.
+Every figure below comes from ``python3 -m dayvar size`` (and so from
+``design/predicted.md``) unless another command is named.
+
+4.1  Rules
+----------
+
+The rules of the sizing step are listed in the following table. Each is
+written once, in ``dayvar/size.py``.
+
++---------------------------------+------------------------------------------+
+| Rule                            | Value                                    |
++=================================+==========================================+
+| open-loop gain at the ss corner | at least 9 dB at 120 C, before layout    |
++---------------------------------+------------------------------------------+
+| swing at the ss corner          | at least 1.32 Vpp at 120 C (1.2 Vpp of   |
+|                                 | the swing row with 10 % margin)          |
++---------------------------------+------------------------------------------+
+| supply current                  | at most 0.9 of the spec's budget at every|
+|                                 | corner and temperature, with 0.03 mA for |
+|                                 | the divider                              |
++---------------------------------+------------------------------------------+
+| pair gm/ID at tt, 27 C          | at most 10 S/A, from the gm/ID tables    |
++---------------------------------+------------------------------------------+
+| tank                            | varactors at least 50 %, pair at most    |
+|                                 | 25 % where the gain allows, MIM only to  |
+|                                 | trim f0 at tt, 27 C, vbias = vdd / 2     |
++---------------------------------+------------------------------------------+
+| spiral                          | highest Q at f0 and 120 C with 3 to 5    |
+|                                 | turns, 3 nH to 6 nH and an outer         |
+|                                 | diameter of at most 330 um               |
++---------------------------------+------------------------------------------+
+
+The reference and start-up of the first core, the bias capacitor and the
+finger widths and lengths are kept. A spec that the rules cannot meet is
+refused with exit status 2 and a message that names the figure, and no
+file is written.
+
+4.2  Spiral
+-----------
+
+The spiral is the kit's ``inductor2`` PCell. Its model
+(``models/inductor2.spice``, rendered from ``dayvar/spiral.py``) gives L
+by the modified Wheeler expression for an octagon, the series R of
+TopMetal2 (11 mohm/sq, 3 um, 3800 ppm/K, SG13G2 process specification,
+sections 2.13 and 2.16) with the one-sided skin-effect form at f0, and
+the oxide capacitance of the drawn area as a pi network to the third
+terminal. The chosen spiral is listed in the following table.
+
++-------------------------------------+----------------------------------+
+| Figure                              | Value                            |
++=====================================+==================================+
+| turns, width, space, inner diameter | 3, 15 um, 2.1 um, 230.465 um     |
++-------------------------------------+----------------------------------+
+| outer diameter, area with fill      | 328.9 um, 0.1512 mm²             |
++-------------------------------------+----------------------------------+
+| L                                   | 4.381 nH                         |
++-------------------------------------+----------------------------------+
+| R at f0, 27 C and 120 C             | 3.942 ohm, 4.916 ohm             |
++-------------------------------------+----------------------------------+
+| Q at f0, 27 C and 120 C             | 14.66, 11.76                     |
++-------------------------------------+----------------------------------+
+| oxide capacitance                   | 128.2 fF                         |
++-------------------------------------+----------------------------------+
+
+The model was compared with two other sources in ``tests/test_spiral.py``.
+At 4 turns, w = 10 um and an outer diameter of 245 um, the modified
+Wheeler expression gives 4.9195 nH and the current-sheet expression
+4.9064 nH (0.27 % apart, limit 10 %). At the PCell's default geometry the
+model gives 35.15 pH against the PCell's estimate of 33.30 pH (+5.5 %),
+and the PCell's R estimate of 577.7 mohm lies between the model's DC
+resistance (318.6 mohm) and its resistance at 2.1 GHz (616.0 mohm). The
+PCell states no frequency for its estimate, so only that bracket is
+checked. The rendered SPICE model matches the Python model in an AC
+analysis at 27 C and 120 C.
+
+The review's 4-turn, 17 um spiral of 245 um (finding DR-17) cannot be
+drawn, because its inner diameter lies below the PCell's minimum. At
+120 C the chosen spiral reaches Q = 11.76, under the 15 that finding DR-16
+asked for, and the rest of the sizing works with that Q.
+
+4.3  Pair, tail and tank
+------------------------
+
+The tail is first set by the swing at slow_hot and 120 C, and every pair
+whose gm/ID stays within 10 S/A at tt is then run at slow_hot and 120 C
+with the largest tail that the current budget allows. Of the pairs that
+reach 9 dB, the one with the least capacitance is kept, with PMOS to NMOS
+finger ratios of 1, 1.5 and 2 tried, and the tail is then cut to the least
+that keeps 9 dB. The chosen pair has 24 NMOS and 48 PMOS fingers of 5 um
+per device, and the tail 32 fingers.
+
+The shares of the tank at tt, 27 C and vbias = 1.65 V are listed in the
+following table. Capacitances are differential.
+
++-------------------------------+----------+--------+
+| Part                          | C (fF)   | Share  |
++===============================+==========+========+
+| varactors, 36 fingers per     | 606.8    | 46.5 % |
+| side, first harmonic          |          |        |
++-------------------------------+----------+--------+
+| pair and core wiring          | 635.8    | 48.7 % |
++-------------------------------+----------+--------+
+| MIM trim, 2.56 um halves      | 20.5     | 1.6 %  |
++-------------------------------+----------+--------+
+| loads and spiral oxide        | 42.1     | 3.2 %  |
++-------------------------------+----------+--------+
+
+The pair takes 23.7 points more than the quarter of the rule, and the
+varactors fall 3.5 points short of half. Finding DR-18 foresaw this: the
+pair's share needed for 9 dB scales with omega C / G of the devices over
+the tank Q, and with Q = 11.76 at 120 C no pair reaches 9 dB at a lower
+share within the current budget.
+The 2.5 mA budget of the case below is refused for exactly this reason.
+The shortfall stands in ``signoff/pending`` as ``dayvar:rule:varactor_share``.
+
+The larger pair lowers the drift of the tank common mode from 0.38 mV/K
+to 0.21 mV/K at tt (``tables/window.csv``), so the most negative
+equivalent varactor TC in the window is -128 ppm/K (``doc/varactor_study.rst``,
+section 3.6). With a varactor share of 46.5 % that cancels a rest-of-tank
+slope of at most about -30 ppm/K. Whether a zero-slope bias exists is the
+question of the TC budget, which is not built yet.
+
+4.4  Corners
+------------
+
+The predicted figures per corner are listed in the following table. f0 is
+at 27 C with vbias at half the corner's vdd. Gain and swing are the least
+and current the largest over -20, 27 and 120 C.
+
++-----------+----------+-----------+-------------+--------------+
+| Corner    | f0 (GHz) | gain (dB) | swing (Vpp) | current (mA) |
++===========+==========+===========+=============+==============+
+| tt        | 2.0999   | 9.92      | 3.29        | 2.252        |
++-----------+----------+-----------+-------------+--------------+
+| slow_hot  | 2.2173   | 9.02      | 2.82        | 1.926        |
++-----------+----------+-----------+-------------+--------------+
+| fast_cold | 1.9951   | 10.89     | 3.88        | 2.659        |
++-----------+----------+-----------+-------------+--------------+
+| sf_low    | 2.1451   | 9.94      | 3.27        | 2.238        |
++-----------+----------+-----------+-------------+--------------+
+| fs_high   | 2.0617   | 9.91      | 3.31        | 2.258        |
++-----------+----------+-----------+-------------+--------------+
+
+The swing assumes a current-limited pair, (8 / pi) I Rp peak to peak, and
+leaves out the varactor loss. It overstates the swing at tt: the
+transient of section 4.5 settled at 2.80 Vpp against 3.29 Vpp predicted.
+The difference was not analysed further. A pair that leaves the
+current-limited regime and the varactor loss both lower the swing, and
+the formula holds neither. The
+predicted amplitude of 0.82 V per node also lies beyond the table's last
+column of 0.7 V, where the first-harmonic C is held at its 0.7 V value.
+
+4.5  Predictions against ngspice
+--------------------------------
+
+``python3 -m dayvar check-predictions`` runs two decks on the schematic
+with the spiral model and compares them with ``design/predicted.md``. The
+transient starts from the operating point at tt, 27 C, vdd = 3.3 V and
+vbias = 1.65 V with a 100 ps, 50 uA kick into ``outp``, runs 126 periods at
+a step of one four-hundredth of a period with reltol 1e-4, and takes the
+mean frequency of the last 32-period window from the rising zero
+crossings of v(outp) - v(outn). The open-loop deck opens both gate groups
+of the pair at slow_hot and 120 C, closes each break for DC through 1 kH,
+drives the two gate groups in antiphase, loads each tank node with a dummy
+copy of the gates it lost, and reads the return ratio where its phase
+crosses 0 degrees. The results are listed in the following table.
+
++----------------------------+------------+-------------+---------+-------+
+| Figure                     | Predicted  | ngspice     | Error   | Limit |
++============================+============+=============+=========+=======+
+| f0 at tt, 27 C             | 2.0999 GHz | 2.07519 GHz | -1.18 % | 3 %   |
++----------------------------+------------+-------------+---------+-------+
+| gain at slow_hot, 120 C    | 9.02 dB    | 8.78 dB at  | -0.24 dB| 1.5 dB|
+|                            |            | 2.2756 GHz  |         |       |
++----------------------------+------------+-------------+---------+-------+
+
+The last two windows of the transient agreed within 5 ppm (2.07520 and
+2.07519 GHz). Both checks are recorded runs and gate nothing yet. They
+become invariants once the tc and openloop benches exist.
+
+4.6  Other specs
+----------------
+
+``tests/test_size.py`` sizes two other spec files of ``tests/cases/size``
+and refuses two more. The outcomes are listed in the following table.
+
++-------------------------------+--------------------------------------------+
+| Spec                          | Outcome                                    |
++===============================+============================================+
+| f0 of 1.95 GHz                | sized, f0 of 1.9500 GHz at tt, 9.10 dB at  |
+|                               | slow_hot, varactors 41.1 % of the tank     |
++-------------------------------+--------------------------------------------+
+| current budget of 3.3 mA      | sized, same pair, tail of 36 fingers,      |
+|                               | varactors 46.0 %                           |
++-------------------------------+--------------------------------------------+
+| current budget of 2.5 mA      | refused: loop gain, 8.4 dB at slow_hot     |
+|                               | with the largest tail in the budget        |
++-------------------------------+--------------------------------------------+
+| current budget of 0.3 mA      | refused: supply current, the swing alone   |
+|                               | needs 1.48 mA                              |
++-------------------------------+--------------------------------------------+
+
+4.7  Run time
+-------------
+
+On this 8-core machine ``dayvar size`` ran 189 ngspice decks in 28 s of
+wall time (about 2.5 CPU-minutes in all). ``dayvar check-predictions`` took
+200 s, nearly all of it the transient of 126 periods with 270 device
+instances and the spiral model.
