@@ -13,7 +13,7 @@ from dayvar import ngspice, spiral
 from dayvar.characterise import load_corners
 from dayvar.netlist import render_core
 from dayvar.ngspice import Corner, Run
-from dayvar.tables import AMPLITUDES, AMPLITUDE_COLUMNS, read_table
+from dayvar.tables import AMPLITUDES, AMPLITUDE_COLUMNS, TEMPERATURES, read_table
 
 # ==============================================================================
 # Rules
@@ -269,7 +269,7 @@ def size(spec, tables, limits, scratch, workers) -> Sizing:
     f_hz = spec.f_target_ghz * 1e9
     omega = 2 * math.pi * f_hz
     hot, cold = spec.temp_max_c, spec.temp_min_c
-    sweep = sorted({cold, 27.0, hot})
+    sweep = sorted({cold, hot, *(float(t) for t in TEMPERATURES if cold < t < hot), 27.0})
     budget_ma = spec.idd_max_ma * CURRENT_MARGIN
     tables = Path(tables)
     started = time.process_time()

@@ -30,8 +30,8 @@ written once, in ``dayvar/size.py``.
 |                                 | the swing row with 10 % margin)          |
 +---------------------------------+------------------------------------------+
 | supply current                  | at most 0.9 of the spec's budget at every|
-|                                 | corner and temperature, with 0.03 mA for |
-|                                 | the divider                              |
+|                                 | corner and at -20, 0, 27, 60, 90 and     |
+|                                 | 120 C, with 0.03 mA for the divider      |
 +---------------------------------+------------------------------------------+
 | pair gm/ID at tt, 27 C          | at most 10 S/A, from the gm/ID tables    |
 +---------------------------------+------------------------------------------+
@@ -139,7 +139,7 @@ question of the TC budget, which is not built yet.
 
 The predicted figures per corner are listed in the following table. f0 is
 at 27 C with vbias at half the corner's vdd. Gain and swing are the least
-and current the largest over -20, 27 and 120 C.
+and current the largest over -20, 0, 27, 60, 90 and 120 C.
 
 +-----------+----------+-----------+-------------+--------------+
 | Corner    | f0 (GHz) | gain (dB) | swing (Vpp) | current (mA) |
@@ -217,7 +217,7 @@ and refuses two more. The outcomes are listed in the following table.
 4.7  Run time
 -------------
 
-On this 8-core machine ``dayvar size`` ran 189 ngspice decks in 28 s of
-wall time (about 2.5 CPU-minutes in all). ``dayvar check-predictions`` took
+On this 8-core machine ``dayvar size`` ran 249 ngspice decks in 35 s of
+wall time (3.3 CPU-minutes in all, from ``time``). ``dayvar check-predictions`` took
 200 s, nearly all of it the transient of 126 periods with 270 device
 instances and the spiral model.

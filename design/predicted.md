@@ -36,7 +36,7 @@ The varactor share is 46.5%, 3.5% short of the rule's 50%. The pair's share is 4
 
 ## 3 Corners
 
-Every corner is run at -20, 27, 120 C with vbias at half its vdd. f0 is at 27 C; gain and swing are the least and current the largest over the temperatures. The current counts 0.03 mA for the divider. The swing assumes a current-limited pair and leaves out the varactor loss.
+Every corner is run at -20, 0, 27, 60, 90, 120 C with vbias at half its vdd. f0 is at 27 C; gain and swing are the least and current the largest over the temperatures. The current counts 0.03 mA for the divider. The swing assumes a current-limited pair and leaves out the varactor loss.
 
 | Corner | f0 (GHz) | gain (dB) | swing (Vpp) | current (mA) | tail (mA) | Vcm at 27 C (V) | gm/ID n, p at 27 C (S/A) |
 |---|---|---|---|---|---|---|---|
@@ -48,4 +48,4 @@ Every corner is run at -20, 27, 120 C with vbias at half its vdd. f0 is at 27 C;
 
 ## 4 Run
 
-The sizing ran 189 ngspice decks.
+The sizing ran 249 ngspice decks.
