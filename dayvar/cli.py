@@ -127,6 +127,36 @@ def command_check_predictions(args):
         raise DayvarError("a prediction lies outside its limit")
 
 
+def command_tc_study(args):
+    from dayvar.study import STEP_LIMIT_PPM, run_study
+
+    spec = load_spec(args.spec)
+    sizes = load_sizes(args.sizes)
+    command = f"dayvar tc-study {args.spec} --sizes {args.sizes} --label {args.label}"
+    found = run_study(spec, sizes, args.limits, args.scratch, args.jobs, args.out, args.label, command)
+    worst = max(abs(row[key]) for row in found["merge"] for key in ("g_error", "c_error"))
+    print(f"merged fingers against drawn at f0: within {worst:.2e} in G and C")
+    print(f"predicted loop gain at the ss corner, {spec.temp_max_c:g} C: {found['gain']:.2f} dB")
+    print(f"{'vbias (V)':>10}{'f27 (GHz)':>12}{'slope (ppm/K)':>15}{'box (ppm/K)':>13}")
+    for bias, slope, box, f27 in found["summary"]:
+        print(f"{bias:>10.2f}{f27 / 1e9:>12.5f}{slope:>15.2f}{box:>13.2f}")
+    if found["crossings"]:
+        print("zero slope at vbias " + ", ".join(f"{bias:.3f} V" for bias in found["crossings"]))
+    else:
+        print("the slope does not cross zero between "
+              f"{found['summary'][0][0]:g} V and {found['summary'][-1][0]:g} V")
+    print(f"budget at vbias {found['best'][0]:g} V (slope in ppm/K, each group frozen at 27 C):")
+    for name, (slope, box, f27) in found["budget"].items():
+        print(f"  {name:<10}{slope:>10.2f}")
+    step = found["step"]
+    print(f"box TC at vbias {found['best'][0]:g} V: {step['normal']:.3f} ppm/K at the bench's step, "
+          f"{step['fine']:.3f} ppm/K at half the step and twice the window ({step['difference']:+.3f})")
+    print(f"{found['runs']} runs, {found['wall']:.0f} s wall, {found['cpu'] / 60:.1f} CPU-minutes")
+    if abs(step["difference"]) > STEP_LIMIT_PPM:
+        raise DayvarError(f"the box TC moved by {step['difference']:+.3f} ppm/K at half the step, "
+                          f"more than {STEP_LIMIT_PPM:g} ppm/K")
+
+
 def command_regions(args):
     from dayvar.regions import FLAT_PPM_K, label_points, spans
     from dayvar.tables import read_table
@@ -189,6 +219,16 @@ def main(argv=None):
     predictions.add_argument("--scratch", default="build/predict")
     predictions.add_argument("--jobs", type=int, default=2)
     predictions.set_defaults(run=command_check_predictions)
+
+    study = commands.add_parser("tc-study", help="TC budget and slope sweep at tt")
+    study.add_argument("spec", nargs="?", default=DEFAULT_SPEC)
+    study.add_argument("--sizes", default=DEFAULT_SIZES)
+    study.add_argument("--label", default="sized")
+    study.add_argument("--limits", default=DEFAULT_LIMITS)
+    study.add_argument("--out", default="doc/runs")
+    study.add_argument("--scratch", default="build/study")
+    study.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    study.set_defaults(run=command_tc_study)
 
     regions = commands.add_parser("regions", help="label the varactor's TC regions by bias")
     regions.add_argument("--tables", default="tables")

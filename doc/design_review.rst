@@ -20,8 +20,10 @@ extracted core at every corner. The varactor study (``doc/varactor_study.rst``)
 tabulates the varactor, both hv devices and the reachable bias window at
 every corner. The sizing step (``dayvar size``) chooses the spiral, the
 pair, the tail and the tank from the spec and the tables, and the top
-schematic ``cells/lcosc.spice`` adds the spiral model to the core. No
-bench, divider, tap selector, top layout or digital part exists yet.
+schematic ``cells/lcosc.spice`` adds the spiral model to the core. The TC
+study (``dayvar tc-study``) measures the frequency slope of that schematic
+at tt against vbias and with device groups frozen. No bench, divider, tap
+selector, top layout or digital part exists yet.
 
 Fifteen findings (DR-1 to DR-15) were raised on revision 1 of the
 architecture and answered in revision 2. No limit was eased. A finding is
@@ -90,13 +92,16 @@ are listed in the following table.
 |       | 120 C, a spread of 15 ppm/K of box |          | + 2 C_var) at most 20 ns.      |                            |                              |
 |       | TC.                                |          |                                |                            |                              |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
-| DR-5  | Trapezoidal integration on an      | moderate | reltol 1e-4 and a maximum step | One recorded tc run at     | Pending with the varactor    |
-|       | ideal tank read -329, -82 and      |          | of T/400. The step check is    | half the step and twice    | study or the benches.        |
-|       | -21 ppm at maximum steps of T/100, |          | judged on box TC (within       | the windows, in the        |                              |
-|       | T/200 and T/400. At reltol 1e-3    |          | 0.5 ppm/K), because the error  | varactor study or the      |                              |
-|       | the figure jumped by up to 650 ppm |          | of a fixed step is common to   | bench report.              |                              |
-|       | between step sizes, and the        |          | all temperatures.              |                            |                              |
-|       | scatter reached 4 ppm/K of box TC. |          |                                |                            |                              |
+| DR-5  | Trapezoidal integration on an      | moderate | reltol 1e-4 and a maximum step | One recorded tc run at     | In place as a recorded run.  |
+|       | ideal tank read -329, -82 and -21  |          | of T/400. The step check is    | half the step and twice    | At vbias = 2.0 V the box TC  |
+|       | ppm at maximum steps of T/100,     |          | judged on box TC (within 0.5   | the windows, in the        | of the sized design was      |
+|       | T/200 and T/400. At reltol 1e-3    |          | ppm/K), because the error of a | varactor study or the      | 105.963 ppm/K at the bench's |
+|       | the figure jumped by up to 650 ppm |          | fixed step is common to all    | bench report.              | step and window and 105.965  |
+|       | between step sizes, and the        |          | temperatures.                  |                            | ppm/K at half the step and   |
+|       | scatter reached 4 ppm/K of box TC. |          |                                |                            | twice the window (python3 -m |
+|       |                                    |          |                                |                            | dayvar tc-study,             |
+|       |                                    |          |                                |                            | doc/sizing.rst, section      |
+|       |                                    |          |                                |                            | 4.9).                        |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
 | DR-6  | The hv models carry a fixed gate   | serious  | Schematic devices are written  | Schematic against          | In place. Pair and varactors |
 |       | resistance per instance, not       |          | as the extraction lists them.  | extracted negative         | are repeated single-finger   |
@@ -112,11 +117,12 @@ are listed in the following table.
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
 | DR-7  | ngspice keeps the last ``.temp``   | moderate | The bench writes its ``.temp`` | Log reader test with a log | Partly in place. The         |
 |       | card. A corner temperature in the  |          | card after the header and      | at the wrong temperature,  | project's ngspice runner     |
-|       | signoff header after the bench's   |          | reads the temperature back     | which must fail.           | (``dayvar/ngspice.py``)      |
-|       | card puts all six tc runs at one   |          | from each log, failing on a    |                            | reads the analysis           |
-|       | temperature, so the box TC reads   |          | difference.                    |                            | temperature back from every  |
-|       | near zero and both TC rows pass    |          |                                |                            | log and fails on a           |
-|       | falsely.                           |          |                                |                            | difference. A test in        |
+|       | signoff header after the bench's   |          | reads the temperature back     | which must fail.           | reads the analysis           |
+|       | card puts all six tc runs at one   |          | from each log, failing on a    |                            | temperature back from every  |
+|       | temperature, so the box TC reads   |          | difference.                    |                            | log and fails on a           |
+|       | near zero and both TC rows pass    |          |                                |                            | difference, and every        |
+|       | falsely.                           |          |                                |                            | transient of the TC study    |
+|       |                                    |          |                                |                            | runs through it. A test in   |
 |       |                                    |          |                                |                            | tests/test_ngspice_log.py    |
 |       |                                    |          |                                |                            | judges a 27 C log at 60 C    |
 |       |                                    |          |                                |                            | and must fail. The tc        |
@@ -211,16 +217,20 @@ the following table.
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
 | Id    | Failing case                       | Severity | Fix in revision 3              | Test or run                | Status                       |
 +=======+====================================+==========+================================+============================+==============================+
-| DR-16 | With the tank dominated by fixed   | serious  | Varactors at least half of the | Sizing report with the     | Partly in place. ``dayvar    |
-|       | MIM capacitance the frequency      |          | tank, pair at most a quarter,  | shares and the TC budget   | size`` fills the tank with   |
-|       | slope at tt stayed between -174    |          | MIM only to trim f0, pair as   | table. A tt sweep of the   | varactors and trims with     |
-|       | and -94 ppm/K for every vbias from |          | small as the gain allows. TC   | slope against vbias that   | 20.5 fF of MIM (1.6 %). At   |
-|       | 0 V to 3.3 V. Freezing groups      |          | budget table by frozen device  | crosses zero inside the    | tt, 27 C and vbias = 1.65 V  |
-|       | split -93 ppm/K at vbias = 2.0 V   |          | groups.                        | window.                    | the varactors are 46.5 % and |
-|       | into pair -65, reference current   |          |                                |                            | the pair 48.7 % of the tank  |
-|       | -24 and varactors -1 ppm/K.        |          |                                |                            | (design/predicted.md). The   |
-|       |                                    |          |                                |                            | TC budget and the sweep are  |
-|       |                                    |          |                                |                            | pending.                     |
+| DR-16 | With the tank dominated by fixed   | serious  | Varactors at least half of the | Sizing report with the     | Partly in place. The TC      |
+|       | MIM capacitance the frequency      |          | tank, pair at most a quarter,  | shares and the TC budget   | budget table is in           |
+|       | slope at tt stayed between -174    |          | MIM only to trim f0, pair as   | table. A tt sweep of the   | doc/sizing.rst, section 4.9: |
+|       | and -94 ppm/K for every vbias from |          | small as the gain allows. TC   | slope against vbias that   | pair -72.9, reference        |
+|       | 0 V to 3.3 V. Freezing groups      |          | budget table by frozen device  | crosses zero inside the    | current -60.9, varactors     |
+|       | split -93 ppm/K at vbias = 2.0 V   |          | groups.                        | window.                    | -16.1, spiral +25.7 ppm/K at |
+|       | into pair -65, reference current   |          |                                |                            | vbias = 2.0 V. The slope     |
+|       | -24 and varactors -1 ppm/K.        |          |                                |                            | sweep of the sized design    |
+|       |                                    |          |                                |                            | does not cross zero (least   |
+|       |                                    |          |                                |                            | -107 ppm/K). Of three        |
+|       |                                    |          |                                |                            | attempts only a pair of 6    |
+|       |                                    |          |                                |                            | NMOS and 64 PMOS fingers     |
+|       |                                    |          |                                |                            | crosses zero, at 6.61 dB of  |
+|       |                                    |          |                                |                            | gain (section 4.11).         |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
 | DR-17 | The best 4-turn spiral under 250   | serious  | Highest Q that the area allows | Spiral model checks and    | In place. The model          |
 |       | um reached Q of only 10.5 to 14.3  |          | (outer diameter up to about    | the sizing report's spiral | (dayvar/spiral.py,           |
@@ -247,26 +257,36 @@ the following table.
 |       | 7.2 to 9.4 dB.                     |          | reported.                      | sweep.                     | 25 % share. Predicted gain   |
 |       |                                    |          |                                |                            | 9.02 dB at slow_hot and 120  |
 |       |                                    |          |                                |                            | C, 8.78 dB in the open-loop  |
-|       |                                    |          |                                |                            | AC deck (python3 -m dayvar   |
-|       |                                    |          |                                |                            | check-predictions). The      |
-|       |                                    |          |                                |                            | sweep is pending.            |
+|       |                                    |          |                                |                            | AC deck. With that pair the  |
+|       |                                    |          |                                |                            | slope does not cross zero,   |
+|       |                                    |          |                                |                            | and the pair that crosses    |
+|       |                                    |          |                                |                            | zero gives 6.61 dB           |
+|       |                                    |          |                                |                            | (doc/sizing.rst, section     |
+|       |                                    |          |                                |                            | 4.11).                       |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
 | DR-19 | The varactor's own TC in inversion | serious  | The lever is stated: the tank  | Sizing report split of     | Partly in place.             |
 |       | is only -26 to -92 ppm/K, so at a  |          | common mode drifts and moves   | a_VAR_Eq, the zero-slope   | tables/window.csv gives the  |
 |       | 50 % share it cannot cancel a rest |          | Vgb along the steep flank of   | sweep, the Taylor against  | intrinsic and the equivalent |
-|       | of tank near -92 ppm/K.            |          | C(V). a_VAR_Eq is split into   | direct invariant.          | TC. The sized core drifts by |
-|       |                                    |          | an intrinsic and a drift part. |                            | 0.21 mV/K at tt, so the      |
-|       |                                    |          |                                |                            | equivalent TC reaches only   |
-|       |                                    |          |                                |                            | -128 ppm/K                   |
-|       |                                    |          |                                |                            | (doc/varactor_study.rst,     |
-|       |                                    |          |                                |                            | section 3.6). The split in   |
-|       |                                    |          |                                |                            | the sizing report is         |
-|       |                                    |          |                                |                            | pending.                     |
+|       | of tank near -92 ppm/K.            |          | C(V). a_VAR_Eq is split into   | direct invariant.          | TC. In oscillation the       |
+|       |                                    |          | an intrinsic and a drift part. |                            | common mode of the sized     |
+|       |                                    |          |                                |                            | design drifts by 0.65 mV/K,  |
+|       |                                    |          |                                |                            | and the varactors' share of  |
+|       |                                    |          |                                |                            | the slope splits into -16.1  |
+|       |                                    |          |                                |                            | ppm/K intrinsic and +17.4    |
+|       |                                    |          |                                |                            | ppm/K drift (doc/sizing.rst, |
+|       |                                    |          |                                |                            | section 4.9). The Taylor     |
+|       |                                    |          |                                |                            | invariant is pending.        |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
-| DR-20 | A varactor frozen with trise still | serious  | a_osc from a tank with each    | Invariant test of the      | Pending with the TC budget   |
-|       | follows Vcm(T), so a_osc would     |          | varactor replaced by a linear  | Taylor step against the    | part.                        |
-|       | hold the drift and rule 6 would    |          | capacitor of its effective C   | direct reference.          |                              |
-|       | add it again.                      |          | at 27 C.                       |                            |                              |
+| DR-20 | A varactor frozen with trise still | serious  | a_osc from a tank with each    | Invariant test of the      | Partly in place. a_osc is    |
+|       | follows Vcm(T), so a_osc would     |          | varactor replaced by a linear  | Taylor step against the    | taken with each varactor     |
+|       | hold the drift and rule 6 would    |          | capacitor of its effective C   | direct reference.          | replaced by a linear         |
+|       | add it again.                      |          | at 27 C.                       |                            | capacitor of its             |
+|       |                                    |          |                                |                            | first-harmonic C at 27 C:    |
+|       |                                    |          |                                |                            | -107.64 ppm/K for the sized  |
+|       |                                    |          |                                |                            | design (doc/sizing.rst,      |
+|       |                                    |          |                                |                            | section 4.9). The Taylor     |
+|       |                                    |          |                                |                            | against direct invariant is  |
+|       |                                    |          |                                |                            | pending.                     |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
 | DR-21 | A tail that tracks Rp rises 1.35   | serious  | Current budgeted at the        | tc bench idd_max_ma at     | Partly in place. ``dayvar    |
 |       | times from 27 C to 120 C, and the  |          | hottest point of every corner, | every corner. Predicted    | size`` budgets the current   |

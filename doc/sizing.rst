@@ -221,3 +221,192 @@ On this 8-core machine ``dayvar size`` ran 249 ngspice decks in 35 s of
 wall time (3.3 CPU-minutes in all, from ``time``). ``dayvar check-predictions`` took
 200 s, nearly all of it the transient of 126 periods with 270 device
 instances and the spiral model.
+
+4.8  Frequency measurement
+--------------------------
+
+Every transient of the TC study is measured the same way, by
+``dayvar/frequency.py``. The deck starts from the operating point at full
+supply, kicks ``outp`` with 100 ps of 50 uA, and runs 256 periods at a
+step of one four-hundredth of a period with reltol 1e-4. The deck writes
+its ``.temp`` card, and the log's analysis temperature must equal it. The
+rising zero crossings of v(outp) - v(outn) are interpolated, and the
+frequency is the mean of the last 32-period window. A run is settled when
+the last two windows agree within 2 ppm and the mean v(vbias) of the two
+windows within 0.1 mV. A run that has not settled by its last period fails.
+
+The study runs the core with each group of parallel fingers merged onto
+one kit instance with the kit's m=. Before it does, ``dayvar tc-study``
+compares the differential admittance of the core at f0 with the fingers
+apart and merged, at tt and 27 C and at slow_hot and 120 C. The two agreed
+within 3e-10 in both conductance and capacitance, against a limit of 5 %.
+One transient of 400 periods at tt and 27 C gave the same windows to eight
+digits (2.0751894 GHz) with the fingers apart and merged, in 637 s against
+32 s of wall time.
+
+4.9  TC budget
+--------------
+
+The frequency slope at tt is the least-squares slope of f over the six
+temperatures, divided by f at 27 C. Each device group was frozen at 27 C in
+turn with the kit's ``trise`` (``trise`` = 27 - T), and the spiral through
+the ``dtemp`` of its resistor. The varactors were also replaced by linear
+capacitors of their first-harmonic C at 27 C (1594 fF per side from
+``tables/varactor_cv.csv`` at the run's own Vcm and swing), which gives
+the slope of the rest of the tank, a_osc. The budget at vbias = 2.0 V, the
+bias of the sweep nearest zero slope, is listed in the following table,
+from ``python3 -m dayvar tc-study --label sized`` (``doc/runs/sized_budget.csv``).
+
++-------------------------------------+---------------+-----------------+
+| Frozen at 27 C                      | Slope (ppm/K) | Share of the    |
+|                                     |               | slope (ppm/K)   |
++=====================================+===============+=================+
+| nothing                             | -106.35       |                 |
++-------------------------------------+---------------+-----------------+
+| pair                                | -33.47        | -72.9           |
++-------------------------------------+---------------+-----------------+
+| varactors                           | -90.24        | -16.1           |
++-------------------------------------+---------------+-----------------+
+| tail, reference and start-up        | -45.48        | -60.9           |
++-------------------------------------+---------------+-----------------+
+| spiral                              | -132.03       | +25.7           |
++-------------------------------------+---------------+-----------------+
+| all four groups                     | -0.03         |                 |
++-------------------------------------+---------------+-----------------+
+| varactors as linear capacitors      | -107.64       | a_osc           |
++-------------------------------------+---------------+-----------------+
+
+The share of a group is the slope with nothing frozen less the slope with
+that group frozen. The four shares add up to -124 ppm/K against -106 ppm/K
+in all, because the groups act on each other through the swing and the
+common mode. With all four frozen the slope is -0.03 ppm/K, so nothing else
+in the deck moves the frequency.
+
+The varactors' own share splits as the letter's equation (3) suggests. Frozen
+with ``trise`` they still follow the common mode, and their intrinsic TC
+costs -16.1 ppm/K. Replaced by fixed capacitors they cost +1.3 ppm/K
+(-106.35 against -107.64), so the drift of the common mode along C(V) is
+worth +17.4 ppm/K, and the two nearly cancel. The pair's capacitance and
+the tail current, which rises with temperature by design, carry the
+uncompensated slope. In oscillation the common mode drifts by 0.65 mV/K
+(0.675 V at -20 C to 0.765 V at 120 C), three times the 0.21 mV/K of the
+DC operating point in ``tables/window.csv``, so the window table does not
+describe the oscillating tank's drift. The drift stays below the flank's
+own shift of about 1 mV/K (section 3.2), so here it can at best cancel the
+varactor's intrinsic TC and cannot outweigh it.
+
+The step was checked once at vbias = 2.0 V and -20, 27 and 120 C: the box
+TC was 105.963 ppm/K at the bench's step and window and 105.965 ppm/K at
+half the step and twice the window, 0.002 ppm/K apart against a limit of
+0.5 ppm/K (finding DR-5).
+
+4.10  Slope against vbias
+-------------------------
+
+The slope was swept over eight biases from 0 V to 3.3 V at -20, 27 and
+120 C, with 0 C and 60 C added at the two biases nearest zero slope. Every
+bias a divider fed from vdd can reach lies in this range. The results of
+the sized design are listed in the following table
+(``doc/runs/sized_sweep.csv``).
+
++-----------+-----------+---------------+---------------+
+| vbias (V) | f27 (GHz) | slope (ppm/K) | box (ppm/K)   |
++===========+===========+===============+===============+
+| 0.0       | 2.25043   | -335.80       | 333.39        |
++-----------+-----------+---------------+---------------+
+| 0.5       | 2.33158   | -287.83       | 284.55        |
++-----------+-----------+---------------+---------------+
+| 1.0       | 2.28528   | -293.49       | 290.83        |
++-----------+-----------+---------------+---------------+
+| 1.5       | 2.12288   | -195.28       | 193.35        |
++-----------+-----------+---------------+---------------+
+| 2.0       | 1.99032   | -106.97       | 105.96        |
++-----------+-----------+---------------+---------------+
+| 2.5       | 1.97162   | -111.34       | 109.94        |
++-----------+-----------+---------------+---------------+
+| 3.0       | 1.96725   | -119.10       | 116.96        |
++-----------+-----------+---------------+---------------+
+| 3.3       | 1.96605   | -121.81       | 119.67        |
++-----------+-----------+---------------+---------------+
+
+The slope does not cross zero. Its least magnitude, -107 ppm/K at
+vbias = 2.0 V, is five times the 20 ppm/K of the tc_typical row.
+
+.. figure:: plots/slope_sweep.png
+
+   Figure 4-1. Frequency slope at tt against vbias for the sized design and
+   the three attempts of section 4.11 (``python3 doc/plot_sizing.py``).
+
+.. figure:: plots/tc_budget.png
+
+   Figure 4-2. TC budget of the sized design at vbias = 2.0 V
+   (``python3 doc/plot_sizing.py``).
+
+4.11  Attempts
+--------------
+
+The budget points at two levers. The pair's capacitance and the tail
+current carry most of the slope, and the drift of the common mode along
+the varactor's flank is the only term of the right sign. The plan names
+the NMOS size as the designed handle on that drift, so each attempt keeps
+the sized design but for the pair. Each was run with
+``python3 -m dayvar tc-study --sizes doc/runs/attemptN_sizes.toml --label
+attemptN``, and its gain is that of the sizing step's AC run at slow_hot
+and 120 C. The results are listed in the following table.
+
++------------+--------+--------+--------+-----------------+----------------+-----------+
+| Run        | NMOS   | PMOS   | Gain   | Least slope     | a_osc          | Varactors |
+|            | per    | per    | (dB)   | (ppm/K, vbias)  | (ppm/K)        | (ppm/K)   |
+|            | device | device |        |                 |                |           |
++============+========+========+========+=================+================+===========+
+| sized      | 24     | 48     | 9.02   | -106.97 (2.0 V) | -107.64        | +1.3      |
++------------+--------+--------+--------+-----------------+----------------+-----------+
+| attempt 1  | 8      | 64     | 7.21   | -41.01 (2.0 V)  | -108.63        | +68.1     |
++------------+--------+--------+--------+-----------------+----------------+-----------+
+| attempt 2  | 6      | 96     | 7.68   | -29.42 (2.0 V)  | -128.18        | +99.4     |
++------------+--------+--------+--------+-----------------+----------------+-----------+
+| attempt 3  | 6      | 64     | 6.61   | +10.54 (2.0 V), | -102.97        | +114.0    |
+|            |        |        |        | zero at 1.933 V |                |           |
+|            |        |        |        | and 2.064 V     |                |           |
++------------+--------+--------+--------+-----------------+----------------+-----------+
+
+The column "Varactors" is the slope with nothing frozen less a_osc, the
+varactors' whole share. A smaller NMOS raises the drift of the oscillating
+tank's common mode (1.6 to 1.9 mV/K against 0.65 mV/K, from the vcm
+columns of ``doc/runs/*_sweep.csv``), which now outruns the flank's own
+shift, so the varactors' share turns strongly positive while a_osc stays
+near -100 ppm/K. Only attempt 3 crosses zero, at 1.933 V and 2.064 V
+(interpolated on the 0.5 V grid), with a box TC of 11.29 ppm/K at
+vbias = 2.0 V over -20, 0, 27, 60 and 120 C. Its step check gave 10.836
+against 10.819 ppm/K.
+
+Every attempt breaks rule 3 of the sizing: the open-loop gain at slow_hot
+and 120 C falls from 9.02 dB to 6.61 to 7.68 dB, under the 9 dB that the
+rule asks before layout, and attempt 3 keeps only 0.61 dB above the
+6 dB of the loop_gain row. The gain is bound by the current budget (the
+sized tail already draws 2.66 mA of the 2.7 mA at fast_cold and 120 C)
+and by the spiral's Q of 11.76 at 120 C, which the area row bounds. So
+under the rules as they stand no bias between 0 V and 3.3 V gives zero
+slope at tt, and the best figure within the rules is -107 ppm/K at
+vbias = 2.0 V. A zero-slope bias exists with a pair of 6 NMOS and 64 PMOS
+fingers, at a gain of 6.61 dB before layout.
+
+Two levers were not tried. The reference's TC drives the drift as well,
+and in attempt 1 freezing the reference made the slope 40 ppm/K worse, so
+a tail current that rises faster with temperature could give drift without
+so small an NMOS. A smaller swing sharpens the varactor's first-harmonic
+C(V), which the budget cannot separate from the drift.
+
+4.12  Time per transient
+------------------------
+
+A merged-finger transient of the study takes about 20 s for 256 periods
+(80 runs, including three at four times the work, took 30 to 32 CPU-minutes
+per study). With the fingers apart, the 400-period run of section 4.8
+took 637 s of wall time, about 410 s for 256 periods. The plan's budget is
+1.2 CPU-minutes per extracted transient (finding DR-14). The schematic
+with fingers apart is about 5.7 times over it before extraction adds any
+node, and merging the fingers with the kit's m= brings the run to about
+0.35 minutes, a saving of about 95 %. The AC check of section 4.8 showed
+the merged core equal to the drawn one at f0, but the check against the
+extracted pair of plan section 6.3 does not exist yet.

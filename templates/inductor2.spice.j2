@@ -5,7 +5,7 @@
 * w, s and d in metres, nr_r in turns, freq in hertz. The PCell's feed leads
 * are not part of the model; they belong to the top cell's feed lines.
 
-.subckt inductor2 la lb sub w=2u s=2.1u d=15.48u nr_r=1 freq={{ freq }}
+.subckt inductor2 la lb sub w=2u s=2.1u d=15.48u nr_r=1 freq={{ freq }} dtemp=0
 
 * ==============================================================================
 * Constants
@@ -64,7 +64,7 @@
 * Network
 * ==============================================================================
 lspiral la mid {lspiral}
-rspiral mid lb spiral_metal r={rroom} tc1={rtc1} tc2={rtc2}
+rspiral mid lb spiral_metal r={rroom} tc1={rtc1} tc2={rtc2} dtemp={dtemp}
 ca      la sub {coxide/2}
 cb      lb sub {coxide/2}
 .model spiral_metal r (tnom={{ room }})

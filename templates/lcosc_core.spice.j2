@@ -2,10 +2,16 @@
 * ------------------------------------------------------------------------------
 * lcosc_core.spice : oscillator core without the spiral
 * ------------------------------------------------------------------------------
+{%- set study = study | default({}) %}
 {%- macro fingers(name, count, d, g, s, b, model, w, l) %}
+{%- set extra = study.get("trise", {}).get(name, "") %}
+{%- if study.get("merge") %}
+x{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ model }} w={{ w }}u l={{ l }}u ng=1 m={{ count }}{{ extra }}
+{%- else %}
 {%- for index in range(count) %}
-x{{ name }}_{{ index }} {{ d }} {{ g }} {{ s }} {{ b }} {{ model }} w={{ w }}u l={{ l }}u ng=1
+x{{ name }}_{{ index }} {{ d }} {{ g }} {{ s }} {{ b }} {{ model }} w={{ w }}u l={{ l }}u ng=1{{ extra }}
 {%- endfor %}
+{%- endif %}
 {%- endmacro %}
 
 .subckt lcosc_core vdd vss outp outn vbias
@@ -26,20 +32,25 @@ x{{ name }}_{{ index }} {{ d }} {{ g }} {{ s }} {{ b }} {{ model }} w={{ w }}u l
 {{- fingers("mr4", reference.mirror_fingers, "pbias", "pbias", "vdd", "vdd", "sg13_hv_pmos", reference.finger_w, reference.l) }}
 {{- fingers("mr1", reference.diode_fingers, "nbias", "nbias", "vss", "vss", "sg13_hv_nmos", reference.finger_w, reference.l) }}
 {{- fingers("mr2", reference.wide_fingers, "pbias", "nbias", "rs", "vss", "sg13_hv_nmos", reference.finger_w, reference.l) }}
-xrs rs vss vss rppd w={{ reference.resistor_w }}u l={{ reference.resistor_l }}u b=0
+xrs rs vss vss rppd w={{ reference.resistor_w }}u l={{ reference.resistor_l }}u b=0{{ study.get("trise", {}).get("rs", "") }}
 
 * Start-up: sn is high while nbias is low, and the kick device pulls pbias down
 * until the reference conducts. The pull-up gate sits on nbias, so its oxide
 * never sees the full supply once the reference runs.
-xms1 sn nbias vdd vdd sg13_hv_pmos w={{ startup.pullup_w }}u l={{ startup.pullup_l }}u ng=1
+xms1 sn nbias vdd vdd sg13_hv_pmos w={{ startup.pullup_w }}u l={{ startup.pullup_l }}u ng=1{{ study.get("trise", {}).get("ms1", "") }}
 {{- fingers("ms2", startup.sense_fingers, "sn", "nbias", "vss", "vss", "sg13_hv_nmos", startup.finger_w, startup.l) }}
 {{- fingers("ms3", startup.kick_fingers, "pbias", "sn", "vss", "vss", "sg13_hv_nmos", startup.finger_w, startup.l) }}
 
 * ==============================================================================
 * Varactors and capacitors
 * ==============================================================================
+{%- if study.get("varactor_ff") %}
+cv1 outp vbias {{ study.varactor_ff }}f
+cv2 outn vbias {{ study.varactor_ff }}f
+{%- else %}
 {{- fingers("mv1", varactor.fingers, "vbias", "outp", "vbias", "vbias", "sg13_hv_pmos", varactor.finger_w, varactor.l) }}
 {{- fingers("mv2", varactor.fingers, "vbias", "outn", "vbias", "vbias", "sg13_hv_pmos", varactor.finger_w, varactor.l) }}
+{%- endif %}
 xct1 outp outn cap_cmim w={{ tank_cap.w }}u l={{ tank_cap.l }}u
 xct2 outn outp cap_cmim w={{ tank_cap.w }}u l={{ tank_cap.l }}u
 xcb vbias vss cap_cmim w={{ bias_cap.w }}u l={{ bias_cap.l }}u

@@ -7,7 +7,8 @@ import math
 import pytest
 
 from dayvar import ROOT, DayvarError
-from dayvar.frequency import WINDOW_PERIODS, read_waveform, rising_crossings, window_frequencies
+from dayvar.frequency import (WINDOW_PERIODS, measure, read_columns, read_waveform, rising_crossings,
+                              settle, window_frequencies, window_mean)
 
 CASES = ROOT / "tests" / "cases" / "frequency"
 
@@ -76,10 +77,10 @@ def test_one_whole_window(tmp_path):
 # file, text in the message
 REFUSED = [
     ("missing.txt",      "cannot read"),
-    ("three_fields.txt", "3 fields"),
-    ("word.txt",         "not two numbers"),
-    ("nan.txt",          "not finite"),
-    ("inf.txt",          "not finite"),
+    ("three_fields.txt", "found 3"),
+    ("word.txt",         "no finite number"),
+    ("nan.txt",          "no finite number"),
+    ("inf.txt",          "no finite number"),
     ("time_equal.txt",   "does not increase"),
     ("time_back.txt",    "does not increase"),
     ("empty.txt",        "empty"),
@@ -90,3 +91,90 @@ REFUSED = [
 def test_refused(name, message):
     with pytest.raises(DayvarError, match=message):
         read_waveform(CASES / name)
+
+
+# ==============================================================================
+# Settling and the measurement of a transient
+# ==============================================================================
+
+def write_transient(path, frequency, periods, bias=lambda time: 1.65, chirp=0.0):
+    """vd, vcm, vb and idd as wrdata writes them; chirp moves the frequency
+    by that fraction over the whole record."""
+    samples = 400
+    stop = periods / frequency
+    lines = []
+    phase = 0.0
+    step = 1 / frequency / samples
+    for index in range(periods * samples + 1):
+        time = index * step
+        local = frequency * (1 + chirp * time / stop)
+        value = math.sin(phase + 0.1)
+        phase += 2 * math.pi * local * step
+        lines.append(f"{time:.12e} {value:.12e} {time:.12e} 0.9 {time:.12e} {bias(time):.12e} "
+                     f"{time:.12e} 1.7e-3")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_measure_settled(tmp_path):
+    path = tmp_path / "wave.txt"
+    write_transient(path, 2.1e9, 200)
+    found = measure(path)
+
+    assert found.frequency_hz == pytest.approx(2.1e9, rel=1e-6)
+    assert found.vbias == pytest.approx(1.65)
+    assert found.vcm == pytest.approx(0.9)
+    assert found.idd_ma == pytest.approx(1.7)
+    assert found.swing_vpp == pytest.approx(2.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("ppm, settled", [(1.9, True), (2.1, False)])
+def test_settle_frequency_edge(ppm, settled):
+    frequencies = [2.1e9, 2.1e9 * (1 + ppm * 1e-6)]
+    if settled:
+        settle(frequencies, [1.65, 1.65])
+    else:
+        with pytest.raises(DayvarError, match="not settled: the last two windows differ by 2.10 ppm"):
+            settle(frequencies, [1.65, 1.65])
+
+
+@pytest.mark.parametrize("millivolts, settled", [(0.099, True), (0.101, False)])
+def test_settle_bias_edge(millivolts, settled):
+    biases = [1.65, 1.65 + millivolts * 1e-3]
+    if settled:
+        settle([2.1e9, 2.1e9], biases)
+    else:
+        with pytest.raises(DayvarError, match="v\\(vbias\\) moved by 0.101 mV"):
+            settle([2.1e9, 2.1e9], biases)
+
+
+def test_settle_needs_two_windows():
+    with pytest.raises(DayvarError, match="1 whole windows"):
+        settle([2.1e9], [1.65])
+
+
+def test_measure_drifting_frequency(tmp_path):
+    # 200 ppm over 200 periods is about 32 ppm between windows
+    path = tmp_path / "wave.txt"
+    write_transient(path, 2.1e9, 200, chirp=200e-6)
+    with pytest.raises(DayvarError, match="not settled: the last two windows"):
+        measure(path)
+
+
+def test_measure_slow_bias(tmp_path):
+    # a bias node still charging at 1 mV per 10 ns is never settled
+    path = tmp_path / "wave.txt"
+    write_transient(path, 2.1e9, 200, bias=lambda time: 1.65 - 1e5 * time)
+    with pytest.raises(DayvarError, match="not settled: v\\(vbias\\) moved"):
+        measure(path)
+
+
+def test_window_mean_hand_case():
+    # a ramp from 0 to 4 over 0..4 averages 1.5 between 1 and 2
+    assert window_mean([0.0, 4.0], [0.0, 4.0], 1.0, 2.0) == pytest.approx(1.5)
+
+
+def test_time_columns_disagree(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 1 0 2\n1 1 1.5 2\n")
+    with pytest.raises(DayvarError, match="time columns disagree"):
+        read_columns(path, 2)

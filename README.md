@@ -47,6 +47,7 @@ on the list of open items, `signoff/pending`, which `make test` prints.
 | `dayvar characterise [SPEC] [--out DIR] [--jobs N]` | spec, signoff corners, cells/lcosc_core.spice, kit models | tables/*.csv |
 | `dayvar compare-tables COMMITTED REBUILT` | two table folders | a summary line, or the differences and exit status 2 |
 | `dayvar regions [--process P] [--amplitude A]` | tables/varactor_cv.csv | the varactor's TC regions by bias |
+| `dayvar tc-study [SPEC] [--sizes FILE] [--label NAME]` | sizes, cells/, models/, tables/ | doc/runs/NAME_sweep.csv and NAME_budget.csv: the slope sweep and the TC budget at tt (minutes) |
 | `dayvar check-predictions [SPEC]` | design/, cells/, models/ | predicted f0 and gain against a transient and an open-loop AC run (minutes) |
 
 A refused input (missing or garbled file, missing key, value out of range,
@@ -65,5 +66,6 @@ a kit other than ihp-sg13g2) ends with a message and exit status 2.
 | `cells/` | schematic netlists, generated and committed |
 | `benches/` | ngspice decks run by signoff |
 | `signoff/` | sign-off configuration, the locked limits copy and the open items |
-| `doc/` | design documents; `doc/plot_varactor_study.py` draws the study's plots (needs the `plot` extra) |
+| `doc/` | design documents; `doc/plot_varactor_study.py` and `doc/plot_sizing.py` draw their plots (need the `plot` extra) |
+| `doc/runs/` | recorded runs of `dayvar tc-study` and the sizes of its attempts |
 | `tests/` | pytest, with `cases/` (own inputs) and `faults/` (planted faults) |
