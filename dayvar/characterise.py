@@ -8,10 +8,10 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from dayvar import ROOT, DayvarError
+from dayvar import DayvarError
 from dayvar import ngspice
 from dayvar.ngspice import Corner, Run
-from dayvar.tables import (AMPLITUDES, TEMPERATURES, VARACTOR_GRID, fit_tc, write_table)
+from dayvar.tables import AMPLITUDES, TEMPERATURES, VARACTOR_GRID, write_table
 
 # ==============================================================================
 # Settings

@@ -18,6 +18,9 @@ DEFAULT_LIMITS = "signoff/lcosc.limits.toml"
 DEFAULT_CORE = "cells/lcosc_core.spice"
 
 DEFAULT_SPEC = "specs/lcosc.toml"
+
+# Cores this process may use, which taskset or a cpuset can narrow
+CORES = len(os.sched_getaffinity(0))
 DEFAULT_SIZES = "design/sizes.toml"
 
 
@@ -194,7 +197,7 @@ def main(argv=None):
     sizer.add_argument("--limits", default=DEFAULT_LIMITS)
     sizer.add_argument("--out", default="design")
     sizer.add_argument("--scratch", default="build/size")
-    sizer.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    sizer.add_argument("--jobs", type=int, default=CORES)
     sizer.set_defaults(run=command_size)
 
     characterise = commands.add_parser("characterise", help="tabulate the varactor and the devices")
@@ -203,7 +206,7 @@ def main(argv=None):
     characterise.add_argument("--core", default=DEFAULT_CORE)
     characterise.add_argument("--out", default="tables")
     characterise.add_argument("--scratch", default="build/characterise")
-    characterise.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    characterise.add_argument("--jobs", type=int, default=CORES)
     characterise.set_defaults(run=command_characterise)
 
     compare = commands.add_parser("compare-tables", help="hold rebuilt tables to the committed ones")
@@ -227,7 +230,7 @@ def main(argv=None):
     study.add_argument("--limits", default=DEFAULT_LIMITS)
     study.add_argument("--out", default="doc/runs")
     study.add_argument("--scratch", default="build/study")
-    study.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    study.add_argument("--jobs", type=int, default=CORES)
     study.set_defaults(run=command_tc_study)
 
     regions = commands.add_parser("regions", help="label the varactor's TC regions by bias")

@@ -2,12 +2,11 @@
 # frequency.py : settled oscillation frequency from a transient
 # ------------------------------------------------------------------------------
 
-import math
 from dataclasses import dataclass
 from pathlib import Path
 
 from dayvar import DayvarError, ngspice
-from dayvar.ngspice import Corner, Run
+from dayvar.ngspice import Corner
 
 WINDOW_PERIODS   = 32
 SETTLE_PPM       = 2.0

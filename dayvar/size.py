@@ -238,7 +238,6 @@ class Sizing:
     sweep:     list = field(default_factory=list)
     runs:      int = 0
     seconds:   float = 0.0
-    cpu:       float = 0.0
 
 
 class Refused(DayvarError):
@@ -272,7 +271,6 @@ def size(spec, tables, limits, scratch, workers) -> Sizing:
     sweep = sorted({cold, hot, *(float(t) for t in TEMPERATURES if cold < t < hot), 27.0})
     budget_ma = spec.idd_max_ma * CURRENT_MARGIN
     tables = Path(tables)
-    started = time.process_time()
 
     corners = load_corners(limits)
     by_process = {corner.process: corner for corner in corners}
@@ -403,7 +401,6 @@ def size(spec, tables, limits, scratch, workers) -> Sizing:
 
     sizing.runs = simulator.runs
     sizing.seconds = simulator.seconds
-    sizing.cpu = time.process_time() - started
     return sizing
 
 

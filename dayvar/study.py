@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import math
+import os
 import time
 from pathlib import Path
 
@@ -235,8 +236,6 @@ class Study:
 
 
 def _children_cpu() -> float:
-    import os
-
     times = os.times()
     return times.children_user + times.children_system
 
@@ -283,8 +282,6 @@ def slopes(outcomes) -> list[tuple]:
 
 def loop_gain(spec, sizes, limits, scratch, workers) -> float:
     """Predicted gain at the ss corner's hottest point, as the sizing step computes it."""
-    import math
-
     from dayvar import spiral
     from dayvar.design import spiral_geometry
     from dayvar.size import Simulator, gain_db
