@@ -107,11 +107,16 @@ def read_predicted(path, corner) -> dict:
         lines = path.read_text().splitlines()
     except OSError as error:
         raise DayvarError(f"{path}: cannot read ({error.strerror})") from None
-    header = next((line for line in lines if line.startswith("| Corner |")), None)
-    if header is None:
+    start = next((index for index, line in enumerate(lines) if line.startswith("| Corner |")), None)
+    if start is None:
         raise DayvarError(f"{path}: no corner table")
-    names = [cell.strip() for cell in header.strip("|").split("|")]
-    rows = [line for line in lines if line.startswith(f"| {corner} |")]
+    names = [cell.strip() for cell in lines[start].strip("|").split("|")]
+    table = []
+    for line in lines[start + 1:]:
+        if not line.startswith("|"):
+            break
+        table.append(line)
+    rows = [line for line in table if line.startswith(f"| {corner} |")]
     if len(rows) != 1:
         raise DayvarError(f"{path}: {len(rows)} rows for corner {corner}, expected one")
     cells = [cell.strip() for cell in rows[0].strip("|").split("|")]

@@ -391,11 +391,11 @@ slope at tt, and the best figure within the rules is -107 ppm/K at
 vbias = 2.0 V. A zero-slope bias exists with a pair of 6 NMOS and 64 PMOS
 fingers, at a gain of 6.61 dB before layout.
 
-Two levers were not tried. The reference's TC drives the drift as well,
-and in attempt 1 freezing the reference made the slope 40 ppm/K worse, so
-a tail current that rises faster with temperature could give drift without
-so small an NMOS. A smaller swing sharpens the varactor's first-harmonic
-C(V), which the budget cannot separate from the drift.
+Two levers were not tried as attempts. The reference's TC moves both the
+drift and the pair's capacitance: frozen at 27 C, it made the slope of the
+sized design 61 ppm/K better and that of attempt 1 40 ppm/K worse, so its
+best setting depends on the pair. A smaller swing sharpens the varactor's
+first-harmonic C(V), which the budget cannot separate from the drift.
 
 4.12  Time per transient
 ------------------------

@@ -206,3 +206,10 @@ def test_nan_figure(tmp_path):
 def test_missing_predicted(tmp_path):
     with pytest.raises(DayvarError, match="cannot read"):
         read_predicted(tmp_path / "predicted.md", "tt")
+
+
+def test_predicted_row_outside_the_table(tmp_path):
+    # A tt row after the corner table ends is not read as a figure
+    path = tmp_path / "predicted.md"
+    path.write_text(TABLE + "\nNotes\n\n| tt | 9.9999 | 99.9 | | | | | |\n")
+    assert read_predicted(path, "tt")["f0_ghz"] == 2.0999
