@@ -38,7 +38,7 @@ TAIL_MAX          = 200
 
 MIM_AREA_FF_UM2   = 1.5     # SG13G2 process specification, section 2.12
 MIM_EDGE_FF_UM    = 0.04
-MIM_MIN_UM        = 1.14
+MIM_MIN_UM        = 2.1     # the layout's least plate with room for its top-plate tab
 MIM_GRID_UM       = 0.01
 
 # Parts that the sizing step does not change: the reference and start-up of

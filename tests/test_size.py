@@ -32,7 +32,7 @@ def test_mim_hand_calculation():
     assert mim_ff(10.0) == pytest.approx(151.6)
     assert mim_side(151.6) == pytest.approx(10.0)
     assert mim_side(151.7) == pytest.approx(10.01)
-    assert mim_side(0.0) == 1.14
+    assert mim_side(0.0) == 2.1
 
 
 def test_swing_hand_calculation():
