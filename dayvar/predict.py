@@ -7,42 +7,15 @@ from pathlib import Path
 
 from dayvar import ROOT, DayvarError, ngspice
 from dayvar.characterise import load_corners
-from dayvar.frequency import read_waveform, window_frequencies
+from dayvar.frequency import LOAD_FF, measure, transient_deck
 from dayvar.ngspice import NUMBER, Corner, Run
 from dayvar.openloop import expected_widths, open_core, zero_phase_gain
-
-STEPS_PER_PERIOD = 400
-STOP_PERIODS     = 126
-LOAD_FF          = 20
-
 
 def header(corner, temperature, title) -> list[str]:
     return [f"* {title} at {corner.name}, {temperature:g} C",
             *ngspice.model_lines(Corner(corner.process, corner.res, corner.cap)),
             f".temp {temperature:g}",
             f".include {ROOT / 'models' / 'inductor2.spice'}"]
-
-
-def transient_deck(corner, temperature, vbias, f_hz) -> str:
-    step = 1 / f_hz / STEPS_PER_PERIOD
-    stop = STOP_PERIODS / f_hz
-    lines = header(corner, temperature, "lcosc transient") + [
-        f".include {ROOT / 'cells' / 'lcosc_core.spice'}",
-        f".include {ROOT / 'cells' / 'lcosc.spice'}",
-        f"vdd vdd 0 {corner.vdd:g}",
-        f"vbias vbias 0 {vbias:g}",
-        f"cloadp outp 0 {LOAD_FF}f",
-        f"cloadn outn 0 {LOAD_FF}f",
-        # 100 ps, 50 uA into outp from the operating point
-        "ikick 0 outp pulse(0 50u 0.1n 1p 1p 100p 1)",
-        "xdut vdd 0 outp outn vbias lcosc",
-        ".options reltol=1e-4",
-        ".control", "set numdgt=10",
-        f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
-        "let vd = v(outp) - v(outn)",
-        "wrdata wave.txt vd",
-        ".endc", ".end"]
-    return "\n".join(lines) + "\n"
 
 
 def openloop_deck(corner, temperature, vbias, sizes, opened, f_hz) -> str:
@@ -80,17 +53,19 @@ def check(spec, sizes, limits, scratch, workers, predicted_f0, predicted_gain):
     opened.write_text(open_core(core, expected_widths(sizes)))
 
     hot = spec.temp_max_c
-    jobs = [Run(scratch / "transient", transient_deck(typical, 27, typical.vdd / 2, f_hz), 27),
+    # The committed core with every finger apart, as the schematic stands
+    transient = transient_deck((ROOT / "cells" / "lcosc_core.spice").resolve(), typical, 27,
+                               typical.vdd / 2, sizes["spiral"], f_hz,
+                               models=(ROOT / "models" / "inductor2.spice").resolve())
+    jobs = [Run(scratch / "transient", transient, 27),
             Run(scratch / "openloop", openloop_deck(slow, hot, slow.vdd / 2, sizes, opened.resolve(), f_hz), hot)]
     start = time.monotonic()
     ngspice.run_all(jobs, min(2, workers))
     seconds = time.monotonic() - start
 
-    times, values = read_waveform(scratch / "transient" / "wave.txt")
-    windows = window_frequencies(times, values)
-    if len(windows) < 2:
-        raise DayvarError("the transient holds fewer than two whole windows")
-    f0 = windows[-1]
+    settled = measure(scratch / "transient" / "wave.txt")
+    f0 = settled.frequency_hz
+    windows = settled.windows_hz
     crossing_hz, gain = zero_phase_gain(scratch / "openloop" / "ratio.txt", f_hz / 2, 2 * f_hz)
     return {
         "f0_ghz": f0 / 1e9, "f0_previous_ghz": windows[-2] / 1e9, "f0_predicted_ghz": predicted_f0,

@@ -72,7 +72,9 @@ class Point:
     gm_id_p:     float
 
 
-def core_deck(netlist_path, corner, temperature, vbias, f_hz) -> str:
+def core_deck(netlist_path, corner, temperature, vbias, f_hz, probes=True) -> str:
+    """Operating point and the differential admittance at f0 of the core.
+    The probes read finger 0 of each group, so a merged core runs without them."""
     probe_n = "@n.xdut.xmn1_0.nsg13_hv_nmos"
     probe_p = "@n.xdut.xmp1_0.nsg13_hv_pmos"
     probe_t = "@n.xdut.xmt_0.nsg13_hv_pmos"
@@ -86,19 +88,20 @@ def core_deck(netlist_path, corner, temperature, vbias, f_hz) -> str:
              "ldc outp outn 1",
              "iin outn outp dc 0 ac 1",
              "xdut vdd 0 outp outn vbias lcosc_core",
-             ".control", "set numdgt=10", "op",
-             "let vcm = (v(outp) + v(outn))/2",
-             "let idd_ma = -1000*i(vdd)",
-             f"let tail_ma = 1000*{probe_t}[ids]",
-             f"let gm_id_n = {probe_n}[gm]/{probe_n}[ids]",
-             f"let gm_id_p = {probe_p}[gm]/{probe_p}[ids]",
-             "print vcm idd_ma tail_ma gm_id_n gm_id_p",
-             f"ac lin 1 {f_hz:.6g} {f_hz:.6g}",
-             "let admittance = 1/(v(outp) - v(outn))",
-             "let g_ms = 1000*real(admittance)",
-             f"let c_ff = 1e15*imag(admittance)/(2*pi*{f_hz:.6g})",
-             "print g_ms c_ff",
-             ".endc", ".end"]
+             ".control", "set numdgt=10", "op"]
+    if probes:
+        lines += ["let vcm = (v(outp) + v(outn))/2",
+                  "let idd_ma = -1000*i(vdd)",
+                  f"let tail_ma = 1000*{probe_t}[ids]",
+                  f"let gm_id_n = {probe_n}[gm]/{probe_n}[ids]",
+                  f"let gm_id_p = {probe_p}[gm]/{probe_p}[ids]",
+                  "print vcm idd_ma tail_ma gm_id_n gm_id_p"]
+    lines += [f"ac lin 1 {f_hz:.6g} {f_hz:.6g}",
+              "let admittance = 1/(v(outp) - v(outn))",
+              "let g_ms = 1000*real(admittance)",
+              f"let c_ff = 1e15*imag(admittance)/(2*pi*{f_hz:.6g})",
+              "print g_ms c_ff",
+              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -12,8 +12,8 @@ from dayvar.characterise import load_corners
 from dayvar.frequency import (STEPS_PER_PERIOD, STOP_PERIODS, WINDOW_PERIODS, measure,
                               transient_deck)
 from dayvar.netlist import render_core
-from dayvar.ngspice import Corner, Run
-from dayvar.size import Varactor
+from dayvar.ngspice import Run
+from dayvar.size import Varactor, core_deck
 from dayvar.tables import TEMPERATURES, read_table
 
 MERGE_TOLERANCE = 0.05
@@ -89,7 +89,8 @@ class Study:
         self.spec = spec
         self.sizes = sizes
         self.f_hz = spec.f_target_ghz * 1e9
-        self.corner = next(corner for corner in load_corners(limits) if corner.process == "tt")
+        self.corners = {corner.process: corner for corner in load_corners(limits)}
+        self.corner = self.corners["tt"]
         self.scratch = Path(scratch)
         self.workers = workers
         self.models = (ROOT / "models" / "inductor2.spice").resolve()
@@ -133,24 +134,12 @@ class Study:
 
     def merge_check(self) -> list[dict]:
         """Differential G and C of the core at f0, fingers apart against merged."""
-        corners = {corner.process: corner for corner in load_corners(ROOT / "signoff" / "lcosc.limits.toml")}
-        points = [(corners["tt"], 27.0), (corners["ss"], self.spec.temp_max_c)]
+        points = [(self.corners["tt"], 27.0), (self.corners["ss"], self.spec.temp_max_c)]
         netlists = {"apart": self.core("apart", {}), "merged": self.core("merged", {"merge": True})}
         jobs = []
         for corner, temperature in points:
             for kind, path in netlists.items():
-                deck = "\n".join([
-                    f"* core admittance, {kind}, {corner.name}",
-                    *ngspice.model_lines(Corner(corner.process, corner.res, corner.cap)),
-                    f".temp {temperature:g}", f".include {path}",
-                    f"vdd vdd 0 {corner.vdd:g}", f"vbias vbias 0 {corner.vdd / 2:g}",
-                    "ldc outp outn 1", "iin outn outp dc 0 ac 1",
-                    "xdut vdd 0 outp outn vbias lcosc_core",
-                    ".control", "set numdgt=10", f"ac lin 1 {self.f_hz:.6g} {self.f_hz:.6g}",
-                    "let admittance = 1/(v(outp) - v(outn))",
-                    "let g_ms = 1000*real(admittance)",
-                    f"let c_ff = 1e15*imag(admittance)/(2*pi*{self.f_hz:.6g})",
-                    "print g_ms c_ff", ".endc", ".end"]) + "\n"
+                deck = core_deck(path, corner, temperature, corner.vdd / 2, self.f_hz, probes=False)
                 jobs.append(Run(self.scratch / f"merge_{kind}_{corner.name}", deck, temperature))
         logs = ngspice.run_all(jobs, self.workers)
         self.runs += len(jobs)

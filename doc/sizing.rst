@@ -169,11 +169,8 @@ column of 0.7 V, where the first-harmonic C is held at its 0.7 V value.
 
 ``python3 -m dayvar check-predictions`` runs two decks on the schematic
 with the spiral model and compares them with ``design/predicted.md``. The
-transient starts from the operating point at tt, 27 C, vdd = 3.3 V and
-vbias = 1.65 V with a 100 ps, 50 uA kick into ``outp``, runs 126 periods at
-a step of one four-hundredth of a period with reltol 1e-4, and takes the
-mean frequency of the last 32-period window from the rising zero
-crossings of v(outp) - v(outn). The open-loop deck opens both gate groups
+transient is the measurement of section 4.8 on the committed core with
+every finger apart, at tt, 27 C, vdd = 3.3 V and vbias = 1.65 V. The open-loop deck opens both gate groups
 of the pair at slow_hot and 120 C, closes each break for DC through 1 kH,
 drives the two gate groups in antiphase, loads each tank node with a dummy
 copy of the gates it lost, and reads the return ratio where its phase
@@ -188,8 +185,8 @@ crosses 0 degrees. The results are listed in the following table.
 |                            |            | 2.2756 GHz  |         |       |
 +----------------------------+------------+-------------+---------+-------+
 
-The last two windows of the transient agreed within 5 ppm (2.07520 and
-2.07519 GHz). Both checks are recorded runs and gate nothing yet. They
+The run settled: its last two windows agreed within 0.01 ppm
+(2.0751895 GHz). Both checks are recorded runs and gate nothing yet. They
 become invariants once the tc and openloop benches exist.
 
 4.6  Other specs
@@ -219,7 +216,7 @@ and refuses two more. The outcomes are listed in the following table.
 
 On this 8-core machine ``dayvar size`` ran 249 ngspice decks in 35 s of
 wall time (3.3 CPU-minutes in all, from ``time``). ``dayvar check-predictions`` took
-200 s, nearly all of it the transient of 126 periods with 270 device
+370 s, nearly all of it the transient of 256 periods with 270 device
 instances and the spiral model.
 
 4.8  Frequency measurement
