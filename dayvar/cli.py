@@ -60,8 +60,9 @@ def command_size(args):
         temporary = target.with_suffix(target.suffix + ".new")
         temporary.write_text(text)
         temporary.replace(target)
-    print(f"wrote {out}/sizes.toml and predicted.md from {sizing.runs} ngspice runs in "
-          f"{sizing.seconds:.1f} s on {args.jobs} workers")
+    print(f"wrote {out}/sizes.toml and predicted.md from {sizing.runs} operating-point runs and "
+          f"{sizing.transients} transients in {sizing.seconds:.1f} s on {args.jobs} workers "
+          f"({sizing.cpu / 60:.1f} CPU-minutes)")
 
 
 def command_layout(args):
@@ -135,29 +136,57 @@ def command_tc_study(args):
 
     spec = load_spec(args.spec)
     sizes = load_sizes(args.sizes)
+    names = args.corners.split(",") if args.corners else None
     command = f"dayvar tc-study {args.spec} --sizes {args.sizes} --label {args.label}"
-    found = run_study(spec, sizes, args.limits, args.scratch, args.jobs, args.out, args.label, command)
+    if args.corners:
+        command += f" --corners {args.corners}"
+    found = run_study(spec, sizes, args.limits, args.scratch, args.jobs, args.out, args.label, command, names)
+
+    # The sizes of the runs, kept beside them
+    kept = Path(args.out) / f"{args.label}_sizes.toml"
+    if Path(args.sizes).resolve() != kept.resolve():
+        shutil.copyfile(args.sizes, kept)
     worst = max(abs(row[key]) for row in found["merge"] for key in ("g_error", "c_error"))
     print(f"merged fingers against drawn at f0: within {worst:.2e} in G and C")
     print(f"predicted loop gain at the ss corner, {spec.temp_max_c:g} C: {found['gain']:.2f} dB")
-    print(f"{'vbias (V)':>10}{'f27 (GHz)':>12}{'slope (ppm/K)':>15}{'box (ppm/K)':>13}")
-    for bias, slope, box, f27 in found["summary"]:
-        print(f"{bias:>10.2f}{f27 / 1e9:>12.5f}{slope:>15.2f}{box:>13.2f}")
-    if found["crossings"]:
-        print("zero slope at vbias " + ", ".join(f"{bias:.3f} V" for bias in found["crossings"]))
-    else:
-        print("the slope does not cross zero between "
-              f"{found['summary'][0][0]:g} V and {found['summary'][-1][0]:g} V")
-    print(f"budget at vbias {found['best'][0]:g} V (slope in ppm/K, each group frozen at 27 C):")
-    for name, (slope, box, f27) in found["budget"].items():
-        print(f"  {name:<10}{slope:>10.2f}")
-    step = found["step"]
-    print(f"box TC at vbias {found['best'][0]:g} V: {step['normal']:.3f} ppm/K at the bench's step, "
-          f"{step['fine']:.3f} ppm/K at half the step and twice the window ({step['difference']:+.3f})")
+    for summary in found["summaries"]:
+        verdict = summary["verdict"]
+        print(f"{summary['corner']} (vdd {summary['vdd']:g} V):")
+        print(f"{'vbias (V)':>12}{'of vdd':>8}{'slope (ppm/K)':>15}")
+        for bias, slope in summary["curve"]:
+            print(f"{bias:>12.4f}{bias / summary['vdd']:>8.3f}{slope:>15.2f}")
+        print(f"  zero slope at {verdict.fractions(verdict.zeros)}; peak {verdict.peak_ppm:+.2f} ppm/K "
+              f"at {verdict.peak_bias:.4f} V")
+        for row in summary["nearest"]:
+            print(f"  nearest the zero at {row['zero']:.3f} V: {row['bias']:g} V, box {row['box']:.2f} ppm/K over "
+                  f"{', '.join(f'{t:g}' for t in row['temperatures'])} C, f27 {row['f27_ghz']:.5f} GHz, "
+                  f"drift {row['drift_mv_k']:.3f} mV/K")
+        if summary["failed"]:
+            print(f"  {summary['failed']} runs did not settle")
+    if "budget" in found:
+        print(f"budget at vbias {found['best']:g} V (slope in ppm/K, each group frozen at 27 C):")
+        for name, (slope, box, f27) in found["budget"].items():
+            print(f"  {name:<16}{slope:>10.2f}")
+        step = found["step"]
+        print(f"box TC at vbias {found['best']:g} V: {step['normal']:.3f} ppm/K at the bench's step, "
+              f"{step['fine']:.3f} ppm/K at half the step and twice the window ({step['difference']:+.3f})")
     print(f"{found['runs']} runs, {found['wall']:.0f} s wall, {found['cpu'] / 60:.1f} CPU-minutes")
-    if abs(step["difference"]) > STEP_LIMIT_PPM:
-        raise DayvarError(f"the box TC moved by {step['difference']:+.3f} ppm/K at half the step, "
+    if "step" in found and abs(found["step"]["difference"]) > STEP_LIMIT_PPM:
+        raise DayvarError(f"the box TC moved by {found['step']['difference']:+.3f} ppm/K at half the step, "
                           f"more than {STEP_LIMIT_PPM:g} ppm/K")
+
+
+def command_check_sweeps(args):
+    from dayvar.authority import PEAK_MIN_PPM, REACH, check_sweeps
+    from dayvar.characterise import load_corners
+
+    corners = [(corner.name, corner.vdd) for corner in load_corners(args.limits)]
+    verdicts = check_sweeps(corners, args.runs, args.label)
+    for verdict in verdicts:
+        print(f"{verdict.corner:<10} zero slope at {verdict.fractions(verdict.inside)}; "
+              f"peak {verdict.peak_ppm:+.2f} ppm/K at {verdict.peak_bias:.4f} V")
+    print(f"rule 9 holds at {len(verdicts)} corners: a zero between {REACH[0]:g} and {REACH[1]:g} of vdd "
+          f"and a peak of at least {PEAK_MIN_PPM:+g} ppm/K")
 
 
 def command_regions(args):
@@ -223,15 +252,22 @@ def main(argv=None):
     predictions.add_argument("--jobs", type=int, default=2)
     predictions.set_defaults(run=command_check_predictions)
 
-    study = commands.add_parser("tc-study", help="TC budget and slope sweep at tt")
+    study = commands.add_parser("tc-study", help="slope sweeps at every corner, TC budget at tt")
     study.add_argument("spec", nargs="?", default=DEFAULT_SPEC)
     study.add_argument("--sizes", default=DEFAULT_SIZES)
     study.add_argument("--label", default="sized")
     study.add_argument("--limits", default=DEFAULT_LIMITS)
     study.add_argument("--out", default="doc/runs")
     study.add_argument("--scratch", default="build/study")
+    study.add_argument("--corners", default="", help="names, comma-separated; every corner if empty")
     study.add_argument("--jobs", type=int, default=CORES)
     study.set_defaults(run=command_tc_study)
+
+    sweeps = commands.add_parser("check-sweeps", help="rule 9 on the recorded slope sweeps")
+    sweeps.add_argument("--runs", default="doc/runs")
+    sweeps.add_argument("--label", default="sized")
+    sweeps.add_argument("--limits", default=DEFAULT_LIMITS)
+    sweeps.set_defaults(run=command_check_sweeps)
 
     regions = commands.add_parser("regions", help="label the varactor's TC regions by bias")
     regions.add_argument("--tables", default="tables")

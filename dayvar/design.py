@@ -21,6 +21,7 @@ SCHEMA = {
     "startup":   {"pullup_w": (float, 0.3), "pullup_l": (float, 0.5),
                   "sense_fingers": (int, 1), "kick_fingers": (int, 1),
                   "finger_w": (float, 0.3), "l": (float, 0.6)},
+    "source_resistor": {"w": (float, 0.5), "l": (float, 0.5)},
     "varactor":  {"finger_w": (float, 0.3), "l": (float, 0.5), "fingers": (int, 2)},
     "tank_cap":  {"w": (float, 1.14), "l": (float, 1.14)},
     "bias_cap":  {"w": (float, 1.14), "l": (float, 1.14)},

@@ -13,6 +13,7 @@ SETTLE_PPM       = 2.0
 SETTLE_BIAS_V    = 1e-4
 STEPS_PER_PERIOD = 400
 STOP_PERIODS     = 256
+RETRY_PERIODS    = 512     # stop count for a run that had not settled at 256
 LOAD_FF          = 20
 VECTORS          = ("vd", "vcm", "vb", "idd")
 
@@ -110,27 +111,27 @@ class Measurement:
     idd_ma:       float
 
 
-def settle(frequencies, biases) -> None:
+def settle(frequencies, biases, settle_ppm=SETTLE_PPM) -> None:
     """The last two windows must agree in frequency and in vbias."""
     if len(frequencies) < 2:
         raise DayvarError(f"{len(frequencies)} whole windows, two are needed to judge settling")
     drift_ppm = abs(frequencies[-1] / frequencies[-2] - 1) * 1e6
-    if drift_ppm > SETTLE_PPM:
+    if drift_ppm > settle_ppm:
         raise DayvarError(f"not settled: the last two windows differ by {drift_ppm:.2f} ppm, "
-                          f"more than {SETTLE_PPM:g} ppm")
+                          f"more than {settle_ppm:g} ppm")
     drift_v = abs(biases[-1] - biases[-2])
     if drift_v > SETTLE_BIAS_V:
         raise DayvarError(f"not settled: v(vbias) moved by {drift_v * 1e3:.3f} mV between the last two "
                           f"windows, more than {SETTLE_BIAS_V * 1e3:g} mV")
 
 
-def measure(path, periods=WINDOW_PERIODS) -> Measurement:
+def measure(path, periods=WINDOW_PERIODS, settle_ppm=SETTLE_PPM) -> Measurement:
     """Settled figures from the wrdata of vd, vcm, vb and idd."""
     times, (vd, vcm, vb, idd) = read_columns(path, len(VECTORS))
     spans = windows(rising_crossings(times, vd), periods)
     frequencies = [periods / (end - start) for start, end in spans]
     biases = [window_mean(times, vb, start, end) for start, end in spans]
-    settle(frequencies, biases)
+    settle(frequencies, biases, settle_ppm)
     start, end = spans[-1]
     inside = [value for time, value in zip(times, vd) if start <= time <= end]
     return Measurement(frequencies[-1], tuple(frequencies), max(inside) - min(inside),
@@ -169,6 +170,31 @@ def transient_deck(core, corner, temperature, vbias, spiral, f_hz, spiral_dtemp=
              "wrdata wave.txt vd vcm vb idd",
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def run_settled(cases, workers, window=WINDOW_PERIODS, stops=(STOP_PERIODS, RETRY_PERIODS),
+                settle_ppm=SETTLE_PPM) -> tuple[list, int]:
+    """cases: (folder, deck of a stop count, temperature). A run that has not
+    settled is run again at the next stop count. Returns a Measurement or the
+    DayvarError of each case, and the number of runs."""
+    outcomes = [None] * len(cases)
+    pending = list(range(len(cases)))
+    count = 0
+    for periods in stops:
+        jobs = [ngspice.Run(Path(cases[index][0]) / f"p{periods}", cases[index][1](periods), cases[index][2])
+                for index in pending]
+        ngspice.run_all(jobs, workers)
+        count += len(jobs)
+        for index, job in zip(pending, jobs):
+            try:
+                outcomes[index] = measure(job.folder / "wave.txt", window, settle_ppm)
+            except DayvarError as error:
+                outcomes[index] = error
+        pending = [index for index in pending if isinstance(outcomes[index], DayvarError)
+                   and str(outcomes[index]).startswith("not settled")]
+        if not pending:
+            break
+    return outcomes, count
 
 
 def run_transients(jobs, workers) -> list[Measurement]:

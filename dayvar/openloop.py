@@ -15,7 +15,7 @@ GROUPS = {
     "mp2": ("outn", "outp", "gate_b"),
     "mn2": ("outn", "outp", "gate_b"),
 }
-COPY = {"outp": "copy_outp", "outn": "copy_outn", "top": "copy_top", "vss": "vss"}
+COPY = {"outp": "copy_outp", "outn": "copy_outn", "top": "copy_top", "nsrc": "copy_nsrc", "vss": "vss"}
 INSTANCE = re.compile(r"^x(mp1|mn1|mp2|mn2)_(\d+) (\S+) (\S+) (\S+) (\S+) (\S+) (.*)$")
 
 

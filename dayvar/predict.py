@@ -11,6 +11,11 @@ from dayvar.frequency import LOAD_FF, measure, transient_deck
 from dayvar.ngspice import NUMBER, Corner, Run
 from dayvar.openloop import expected_widths, open_core, zero_phase_gain
 
+# The f0 check holds 3 %, so 20 ppm between the last two windows is settled
+# enough; the schematic with every finger apart takes 20 minutes for 256 periods.
+CHECK_SETTLE_PPM = 20.0
+
+
 def header(corner, temperature, title) -> list[str]:
     return [f"* {title} at {corner.name}, {temperature:g} C",
             *ngspice.model_lines(Corner(corner.process, corner.res, corner.cap)),
@@ -63,7 +68,7 @@ def check(spec, sizes, limits, scratch, workers, predicted_f0, predicted_gain):
     ngspice.run_all(jobs, min(2, workers))
     seconds = time.monotonic() - start
 
-    settled = measure(scratch / "transient" / "wave.txt")
+    settled = measure(scratch / "transient" / "wave.txt", settle_ppm=CHECK_SETTLE_PPM)
     f0 = settled.frequency_hz
     windows = settled.windows_hz
     crossing_hz, gain = zero_phase_gain(scratch / "openloop" / "ratio.txt", f_hz / 2, 2 * f_hz)

@@ -4,13 +4,15 @@
 
 import copy
 import math
+import os
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from dayvar import DayvarError
-from dayvar import ngspice, spiral
+from dayvar import authority, ngspice, spiral
 from dayvar.characterise import load_corners
+from dayvar.frequency import run_settled, transient_deck
 from dayvar.netlist import render_core
 from dayvar.ngspice import Corner, Run
 from dayvar.tables import AMPLITUDES, AMPLITUDE_COLUMNS, TEMPERATURES, read_table
@@ -23,7 +25,6 @@ GAIN_MIN_DB       = 9.0     # open loop at 0 degrees, slow corner, hottest point
 SWING_MIN_VPP     = 1.32    # swing row of 1.2 Vpp with 10 % margin
 CURRENT_MARGIN    = 0.9     # of the spec's current budget, before layout
 GMID_MAX          = 10.0    # S/A at tt, so that gm follows W
-VARACTOR_SHARE    = 0.5
 PAIR_SHARE        = 0.25
 DIVIDER_MA        = 0.03    # allowance for the bias divider until it is drawn
 
@@ -32,7 +33,7 @@ SPIRAL_L_RANGE    = (3e-9, 6e-9)
 SPIRAL_TURNS      = (3, 4, 5)
 
 PAIR_NMOS_STEPS   = (2, 4, 6, 8, 10, 12, 14, 16, 20, 24, 28, 32, 40, 48)
-PMOS_PER_NMOS     = (1.0, 1.5, 2.0)
+PMOS_PER_NMOS     = (1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0)
 TAIL_STEP         = 4
 TAIL_MAX          = 200
 
@@ -41,10 +42,40 @@ MIM_EDGE_FF_UM    = 0.04
 MIM_MIN_UM        = 2.1     # the layout's least plate with room for its top-plate tab
 MIM_GRID_UM       = 0.01
 
+# Source resistor: the drop I * RS at tt and 27 C, tried in this order
+DROPS_V           = (0.5, 0.6, 0.7, 0.8)
+TAIL_GUESS_MA     = 1.7     # tail at tt and 27 C before the first operating point
+TAIL_SPARE_V      = 0.1     # tail Vsd over its saturation voltage at slow_hot, 120 C
+PEAK_TARGET_PPM   = 25.0    # predicted peak, over rule 9 by the sweep grid's loss
+BASE_FRACTION     = 0.65    # vbias of the first transients, of vdd
+CURVE_STEP_V      = 0.01
+
+# The prediction's transients settle to 20 ppm between their last two
+# windows. A frequency error common to the three temperatures does not move
+# a slope, and 20 ppm at one of them moves it by 0.15 ppm/K. A run that has
+# not settled goes again at twice the periods.
+PREDICT_STOPS     = (256, 512)
+PREDICT_SETTLE    = 20.0
+
+# rppd, SG13G2 process specification, sections 2.8 and 2.15
+RPPD_SHEET_OHM    = 260.0
+RPPD_HEAD_OHM_UM  = 35.0
+RPPD_DELTA_W_UM   = 0.006
+RPPD_MA_PER_UM    = 1.2
+RPPD_W_MIN_UM     = 2.0     # least width the specification recommends for precision
+CONTACT_MA        = 0.3
+CONTACT_PITCH_UM  = 0.34    # the PCell's contact bar, counted as cuts at the rule's pitch
+CONTACT_INSET_UM  = 0.14    # bar length is the width less this
+RS_W_GRID_UM      = 0.5
+RS_L_GRID_UM      = 0.01
+RS_L_MIN_UM       = 0.5
+
 # Parts that the sizing step does not change: the reference and start-up of
-# the first core, its bias capacitor and the finger widths
+# the first core, its bias capacitor and the finger widths. The reference's
+# PMOS mirror has 8 fingers, not 2, so that the tail runs at a quarter of the
+# current density and stays saturated above the drop across RS.
 FIXED = {
-    "reference": {"finger_w": 5.0, "l": 1.0, "mirror_fingers": 2, "diode_fingers": 2,
+    "reference": {"finger_w": 5.0, "l": 1.0, "mirror_fingers": 8, "diode_fingers": 2,
                   "wide_fingers": 8, "resistor_w": 1.0, "resistor_l": 7.0},
     "startup":   {"pullup_w": 5.0, "pullup_l": 20.0, "sense_fingers": 2, "kick_fingers": 1,
                   "finger_w": 5.0, "l": 1.0},
@@ -70,14 +101,21 @@ class Point:
     c_ff:        float
     gm_id_n:     float
     gm_id_p:     float
+    drop_v:      float
+    tail_spare:  float
 
 
-def core_deck(netlist_path, corner, temperature, vbias, f_hz, probes=True) -> str:
+PROBES = ("vcm", "idd_ma", "tail_ma", "g_ms", "c_ff", "gm_id_n", "gm_id_p", "drop_v", "tail_spare")
+
+
+def core_deck(netlist_path, corner, temperature, vbias, f_hz, probes=True, merged=False) -> str:
     """Operating point and the differential admittance at f0 of the core.
-    The probes read finger 0 of each group, so a merged core runs without them."""
-    probe_n = "@n.xdut.xmn1_0.nsg13_hv_nmos"
-    probe_p = "@n.xdut.xmp1_0.nsg13_hv_pmos"
-    probe_t = "@n.xdut.xmt_0.nsg13_hv_pmos"
+    The probes read finger 0 of each group, or the merged instance, whose
+    currents count every finger."""
+    finger = "" if merged else "_0"
+    probe_n = f"@n.xdut.xmn1{finger}.nsg13_hv_nmos"
+    probe_p = f"@n.xdut.xmp1{finger}.nsg13_hv_pmos"
+    probe_t = f"@n.xdut.xmt{finger}.nsg13_hv_pmos"
     lines = [f"* core at {corner.name}, {temperature} C",
              *ngspice.model_lines(Corner(corner.process, corner.res, corner.cap)),
              f".temp {temperature:g}",
@@ -95,7 +133,9 @@ def core_deck(netlist_path, corner, temperature, vbias, f_hz, probes=True) -> st
                   f"let tail_ma = 1000*{probe_t}[ids]",
                   f"let gm_id_n = {probe_n}[gm]/{probe_n}[ids]",
                   f"let gm_id_p = {probe_p}[gm]/{probe_p}[ids]",
-                  "print vcm idd_ma tail_ma gm_id_n gm_id_p"]
+                  "let drop_v = v(xdut.nsrc)",
+                  f"let tail_spare = v(vdd) - v(xdut.top) - {probe_t}[vdss]",
+                  "print vcm idd_ma tail_ma gm_id_n gm_id_p drop_v tail_spare"]
     lines += [f"ac lin 1 {f_hz:.6g} {f_hz:.6g}",
               "let admittance = 1/(v(outp) - v(outn))",
               "let g_ms = 1000*real(admittance)",
@@ -115,24 +155,28 @@ class Simulator:
         self.sets = 0
         self.runs = 0
         self.seconds = 0.0
+        self.cpu = 0.0
 
-    def points(self, batches) -> list[list[Point]]:
-        """batches: (sizes, [(corner, temperature, vbias), ...]) pairs, run together."""
+    def points(self, batches, merged=False) -> list[list[Point]]:
+        """batches: (sizes, [(corner, temperature, vbias), ...]) pairs, run together,
+        with the fingers of each group on one kit instance where merged."""
         jobs, keys = [], []
         for sizes, requests in batches:
             self.sets += 1
             folder = self.scratch / f"set{self.sets:03d}"
             folder.mkdir(parents=True, exist_ok=True)
             netlist = folder / "lcosc_core.spice"
-            netlist.write_text(render_core(sizes))
+            netlist.write_text(render_core(sizes, {"merge": True} if merged else {}))
             for index, (corner, temperature, vbias) in enumerate(requests):
                 jobs.append(Run(folder / f"{corner.name}_{temperature:g}_{index}",
-                                core_deck(netlist.resolve(), corner, temperature, vbias, self.f_hz),
+                                core_deck(netlist.resolve(), corner, temperature, vbias, self.f_hz,
+                                          merged=merged),
                                 temperature))
                 keys.append((len(keys), sizes, corner, temperature))
-        start = time.monotonic()
+        start, cpu = time.monotonic(), _children_cpu()
         logs = ngspice.run_all(jobs, self.workers)
         self.seconds += time.monotonic() - start
+        self.cpu += _children_cpu() - cpu
         self.runs += len(jobs)
 
         found = []
@@ -142,11 +186,10 @@ class Simulator:
             for corner, temperature, _ in requests:
                 job, log = jobs[cursor], logs[cursor]
                 cursor += 1
-                values = {name: ngspice.printed(log, name, 1, job.folder)[0]
-                          for name in ("vcm", "idd_ma", "tail_ma", "g_ms", "c_ff", "gm_id_n", "gm_id_p")}
-                batch.append(Point(corner.name, temperature, values["vcm"], values["idd_ma"],
-                                   values["tail_ma"] * sizes["tail"]["fingers"], values["g_ms"],
-                                   values["c_ff"], values["gm_id_n"], values["gm_id_p"]))
+                values = {name: ngspice.printed(log, name, 1, job.folder)[0] for name in PROBES}
+                if not merged:
+                    values["tail_ma"] *= sizes["tail"]["fingers"]
+                batch.append(Point(corner.name, temperature, **values))
             found.append(batch)
         return found
 
@@ -234,29 +277,34 @@ def gain_db(g_ms, rp_ohm) -> float:
 
 @dataclass
 class Sizing:
-    sizes:     dict
-    spiral:    spiral.Geometry
-    figures:   dict = field(default_factory=dict)
-    corners:   list = field(default_factory=list)
-    sweep:     list = field(default_factory=list)
-    runs:      int = 0
-    seconds:   float = 0.0
+    sizes:       dict
+    spiral:      spiral.Geometry
+    figures:     dict = field(default_factory=dict)
+    corners:     list = field(default_factory=list)
+    sweep:       list = field(default_factory=list)
+    compensation: list = field(default_factory=list)
+    tried:       list = field(default_factory=list)
+    runs:        int = 0
+    transients:  int = 0
+    seconds:     float = 0.0
+    cpu:         float = 0.0
 
 
 class Refused(DayvarError):
     """A spec that the rules cannot meet; the message names the figure."""
 
 
-def base_sizes(pair, tail, varactor, mim) -> dict:
+def base_sizes(pair, tail, varactor, mim, source) -> dict:
     pair_nmos, pair_pmos = pair
     sizes = copy.deepcopy(FIXED)
     sizes["pair_nmos"] = dict(PAIR_NMOS, fingers=pair_nmos)
     sizes["pair_pmos"] = dict(PAIR_PMOS, fingers=pair_pmos)
     sizes["tail"] = dict(TAIL, fingers=tail)
+    sizes["source_resistor"] = dict(source)
     sizes["varactor"] = dict(VARACTOR, fingers=varactor)
     sizes["tank_cap"] = {"w": mim, "l": mim}
     return {key: sizes[key] for key in ("pair_nmos", "pair_pmos", "tail", "reference", "startup",
-                                        "varactor", "tank_cap", "bias_cap")}
+                                        "source_resistor", "varactor", "tank_cap", "bias_cap")}
 
 
 def even_up(value, step=2) -> int:
@@ -266,6 +314,158 @@ def even_up(value, step=2) -> int:
 def even_down(value, step=2) -> int:
     return step * math.floor(value / step + 1e-9)
 
+# ==============================================================================
+# Source resistor
+# ==============================================================================
+
+def rppd_ohm(w, l) -> float:
+    """Typical rppd of one straight body with its two heads."""
+    return RPPD_SHEET_OHM * l / (w + RPPD_DELTA_W_UM) + 2 * RPPD_HEAD_OHM_UM / w
+
+
+def rppd_width(current_ma) -> float:
+    """Least width on the grid for the body's and the head contacts' current limits."""
+    body = current_ma / RPPD_MA_PER_UM
+    contacts = math.ceil(current_ma / CONTACT_MA - 1e-9)
+    bar = (contacts - 1) * CONTACT_PITCH_UM + CONTACT_PITCH_UM / 2 + CONTACT_INSET_UM
+    least = max(RPPD_W_MIN_UM, body, bar)
+    return math.ceil(least / RS_W_GRID_UM - 1e-9) * RS_W_GRID_UM
+
+
+def source_resistor(ohm, current_ma) -> dict:
+    """w and l of an rppd of the given resistance for the largest tail current."""
+    width = rppd_width(current_ma)
+    body = ohm - 2 * RPPD_HEAD_OHM_UM / width
+    if body <= 0:
+        raise Refused(f"source resistor: {ohm:.0f} ohm is below the heads of a {width:g} um rppd")
+    length = round(body * (width + RPPD_DELTA_W_UM) / RPPD_SHEET_OHM / RS_L_GRID_UM) * RS_L_GRID_UM
+    if length < RS_L_MIN_UM:
+        raise Refused(f"source resistor: {ohm:.0f} ohm needs a {width:g} um rppd of {length:.2f} um, "
+                      f"shorter than {RS_L_MIN_UM:g} um")
+    return {"w": width, "l": round(length, 6)}
+
+# ==============================================================================
+# Slope prediction
+# ==============================================================================
+
+def table_curve(runs, base, fingers, varactor, inductance, series_r, biases) -> list[float]:
+    """Slopes at the given biases from transients at one bias.
+
+    Each run's tank C follows from its frequency. The varactors' first-harmonic
+    C at the run's own Vcm and swing is then moved along the table to each
+    bias, with the rest of the tank, Vcm and the swing held."""
+    temperatures = sorted(runs)
+    totals = {}
+    for temperature in temperatures:
+        found = runs[temperature]
+        omega = 2 * math.pi * found.frequency_hz
+        resistance = series_r(temperature)
+        amplitude = found.swing_vpp / 4
+        c_total = 1 / (inductance * (omega ** 2 + (resistance / inductance) ** 2))
+        c_var = fingers * varactor.capacitance(found.vcm - base, amplitude, temperature) / 2 * 1e-15
+        totals[temperature] = (c_total - c_var, found.vcm, amplitude, resistance)
+    slopes = []
+    for bias in biases:
+        frequencies = []
+        for temperature in temperatures:
+            rest, vcm, amplitude, resistance = totals[temperature]
+            c_var = fingers * varactor.capacitance(vcm - bias, amplitude, temperature) / 2 * 1e-15
+            omega_sq = 1 / (inductance * (rest + c_var)) - (resistance / inductance) ** 2
+            frequencies.append(math.sqrt(omega_sq) / (2 * math.pi))
+        slopes.append(authority.slope_ppm(temperatures, frequencies))
+    return slopes
+
+
+class Predictor:
+    """Transients of the merged core with the spiral model, at the slope
+    temperatures of each corner, and the table curve around them."""
+
+    def __init__(self, spec, varactors, geometry, scratch, workers):
+        self.f_hz = spec.f_target_ghz * 1e9
+        self.varactors = varactors
+        self.geometry = geometry
+        self.inductance = spiral.inductance_wheeler(geometry)
+        self.scratch = Path(scratch) / "transients"
+        self.workers = workers
+        self.sets = 0
+        self.runs = 0
+        self.cpu = 0.0
+
+    def transients(self, sizes, requests) -> list:
+        """requests: (corner, bias) pairs; each gives {temperature: Measurement}."""
+        self.sets += 1
+        folder = self.scratch / f"set{self.sets:03d}"
+        folder.mkdir(parents=True, exist_ok=True)
+        core = folder / "lcosc_core.spice"
+        core.write_text(render_core(sizes, {"merge": True}))
+        models = folder / "inductor2.spice"
+        models.write_text(spiral.render_model(self.f_hz))
+        part = {"w": self.geometry.w, "s": self.geometry.s, "d": self.geometry.d,
+                "turns": int(self.geometry.nr)}
+        cases = []
+        for corner, bias in requests:
+            for temperature in authority.SLOPE_TEMPS:
+                def deck(periods, corner=corner, bias=bias, temperature=temperature):
+                    return transient_deck(core.resolve(), corner, temperature, bias, part, self.f_hz,
+                                          models=models.resolve(), periods=periods)
+                cases.append((folder / f"{corner.name}_{bias:.3f}_{temperature:g}", deck, temperature))
+        start = _children_cpu()
+        outcomes, count = run_settled(cases, self.workers, stops=PREDICT_STOPS, settle_ppm=PREDICT_SETTLE)
+        self.cpu += _children_cpu() - start
+        self.runs += count
+        found = []
+        for index, (corner, bias) in enumerate(requests):
+            per = {}
+            for offset, temperature in enumerate(authority.SLOPE_TEMPS):
+                outcome = outcomes[index * len(authority.SLOPE_TEMPS) + offset]
+                if isinstance(outcome, Exception):
+                    raise DayvarError(f"the transient at {corner.name}, {bias:.3f} V and "
+                                      f"{temperature:g} C failed: {outcome}")
+                per[temperature] = outcome
+            found.append(per)
+        return found
+
+    def curve(self, corner, sizes, runs, base):
+        biases = curve_biases(corner.vdd)
+        series = lambda temperature: spiral.resistance(self.geometry, self.f_hz, temperature)
+        slopes = table_curve(runs, base, sizes["varactor"]["fingers"], self.varactors[corner.name],
+                             self.inductance, series, biases)
+        return biases, slopes
+
+    def compensation(self, sizes, corners) -> list[dict]:
+        """Per corner: a first run at BASE_FRACTION of vdd finds the hump, and a
+        second at the hump's predicted top gives the curve that is judged."""
+        first = self.transients(sizes, [(corner, round(BASE_FRACTION * corner.vdd, 3)) for corner in corners])
+        tops = []
+        for corner, runs in zip(corners, first):
+            biases, slopes = self.curve(corner, sizes, runs, round(BASE_FRACTION * corner.vdd, 3))
+            tops.append(biases[max(range(len(slopes)), key=lambda index: (slopes[index], -index))])
+        second = self.transients(sizes, list(zip(corners, tops)))
+        rows = []
+        for corner, top, runs in zip(corners, tops, second):
+            biases, slopes = self.curve(corner, sizes, runs, top)
+            verdict = authority.judge(corner.name, corner.vdd, biases, slopes)
+            measured = authority.slope_ppm(sorted(runs), [runs[t].frequency_hz for t in sorted(runs)])
+            cold, warm = runs[min(runs)], runs[max(runs)]
+            rows.append({"corner": corner.name, "verdict": verdict, "top_v": top, "top_slope": measured,
+                         "drift_mv_k": (warm.vcm - cold.vcm) / (max(runs) - min(runs)) * 1e3,
+                         "f_top_ghz": runs[27].frequency_hz / 1e9, "swing_vpp": runs[27].swing_vpp})
+        return rows
+
+
+def curve_biases(vdd) -> list[float]:
+    low, high = authority.REACH[0] * vdd, authority.REACH[1] * vdd
+    count = int(math.floor((high - low) / CURVE_STEP_V + 1e-9))
+    return [round(low + index * CURVE_STEP_V, 6) for index in range(count + 1)]
+
+
+def _children_cpu() -> float:
+    times = os.times()
+    return times.children_user + times.children_system
+
+# ==============================================================================
+# Sizing
+# ==============================================================================
 
 def size(spec, tables, limits, scratch, workers) -> Sizing:
     f_hz = spec.f_target_ghz * 1e9
@@ -274,6 +474,7 @@ def size(spec, tables, limits, scratch, workers) -> Sizing:
     sweep = sorted({cold, hot, *(float(t) for t in TEMPERATURES if cold < t < hot), 27.0})
     budget_ma = spec.idd_max_ma * CURRENT_MARGIN
     tables = Path(tables)
+    started = time.monotonic()
 
     corners = load_corners(limits)
     by_process = {corner.process: corner for corner in corners}
@@ -284,6 +485,10 @@ def size(spec, tables, limits, scratch, workers) -> Sizing:
     varactor_rows = read_table(tables / "varactor_cv.csv", "varactor_cv")
     varactors = {corner.name: Varactor(varactor_rows, corner.process) for corner in corners}
     gmid = {device: read_table(tables / f"gmid_{device}.csv", f"gmid_{device}") for device in ("nmos", "pmos")}
+    for corner in corners:
+        for temperature in authority.SLOPE_TEMPS:
+            if temperature not in varactors[corner.name].curves:
+                raise DayvarError(f"varactor table: no rows at {corner.process} and {temperature} C")
 
     # Spiral
     geometry = spiral.best_geometry(f_hz, hot, SPIRAL_OD_MAX_UM, *SPIRAL_L_RANGE, turns=SPIRAL_TURNS)
@@ -299,6 +504,63 @@ def size(spec, tables, limits, scratch, workers) -> Sizing:
     c_needed = 1 / (inductance * (omega ** 2 + (series_r(27) / inductance) ** 2)) * 1e15
     c_outside = spec.c_load_ff / 2 + spiral.oxide_capacitance(geometry) * 1e15 / 4
     simulator = Simulator(scratch, workers, f_hz)
+    predictor = Predictor(spec, varactors, geometry, scratch, workers)
+    context = (simulator, corners, varactors, sweep, f_hz, inductance, series_r, parallel_r,
+               c_outside, c_needed, hot, slow, typical, geometry)
+
+    # Source resistor: the least drop of the ladder whose predicted slope
+    # curve meets rule 9 with the target's margin at every corner. A drop
+    # that the rules cannot build ends the ladder, and so does one that
+    # lowers the least peak, because the headroom that a larger drop takes
+    # from the tail then costs more than its drift gains.
+    tried, best, stopped, sizing = [], None, "", None
+    for drop in DROPS_V:
+        try:
+            candidate = size_core(spec, gmid, budget_ma, drop, context)
+        except Refused as error:
+            if best is None:
+                raise
+            stopped = f"; a drop of {drop:g} V cannot be built ({error})"
+            break
+        candidate.compensation = predictor.compensation(candidate.sizes, corners)
+        verdicts = [row["verdict"] for row in candidate.compensation]
+        least = authority.worst(verdicts)
+        inside = all(verdict.inside for verdict in verdicts)
+        tried.append((drop, candidate.figures["rs_ohm"], least.corner, least.peak_ppm, inside))
+        if inside and least.peak_ppm >= PEAK_TARGET_PPM:
+            sizing = candidate
+            break
+        if best is not None and least.peak_ppm < best[2].peak_ppm:
+            stopped = (f"; a drop of {drop:g} V gave a least peak of {least.peak_ppm:+.1f} ppm/K at "
+                       f"{least.corner}, lower than at {best[0].figures['drop_target_v']:g} V, so no larger "
+                       f"drop was tried")
+            break
+        if best is None or (inside, least.peak_ppm) > (best[1], best[2].peak_ppm):
+            best = (candidate, inside, least, verdicts)
+    if sizing is None:
+        candidate, inside, least, verdicts = best
+        missing = [verdict for verdict in verdicts if not verdict.inside]
+        where = authority.worst(missing) if missing else least
+        zeros = (f"zero-slope biases at {where.fractions(where.inside)}" if where.inside
+                 else "no zero-slope bias")
+        raise Refused(f"slope: with RS of {candidate.figures['rs_ohm']:.0f} ohm "
+                      f"({candidate.figures['drop_target_v']:g} V at {typical.name}), {where.corner} has a "
+                      f"predicted peak slope of {where.peak_ppm:+.1f} ppm/K at {where.peak_bias:.3f} V and "
+                      f"{zeros} inside the divider's reach, against rule 9's {authority.PEAK_MIN_PPM:+g} ppm/K "
+                      f"({PEAK_TARGET_PPM:+g} ppm/K predicted){stopped}")
+    sizing.tried = tried
+
+    sizing.runs = simulator.runs
+    sizing.transients = predictor.runs
+    sizing.seconds = time.monotonic() - started
+    sizing.cpu = simulator.cpu + predictor.cpu
+    return sizing
+
+
+def size_core(spec, gmid, budget_ma, drop, context) -> Sizing:
+    """Pair, tail and tank with a source resistor of the given drop at tt and 27 C."""
+    (simulator, corners, varactors, sweep, f_hz, inductance, series_r, parallel_r,
+     c_outside, c_needed, hot, slow, typical, geometry) = context
 
     def sweep_of(corner_list):
         return [(corner, temperature, corner.vdd / 2) for corner in corner_list for temperature in sweep]
@@ -309,11 +571,23 @@ def size(spec, tables, limits, scratch, workers) -> Sizing:
     varactor_fingers = even_up(0.6 * c_needed / (unit_guess / 2))
     pair_fingers, tail_fingers = (8, 16), 32
     mim = MIM_MIN_UM
+    per_finger = None
 
+    def resistor(tail):
+        """RS for the drop at tt and 27 C, wide enough for the largest tail current."""
+        if per_finger is None:
+            return source_resistor(drop / TAIL_GUESS_MA * 1e3, TAIL_GUESS_MA * 1.6)
+        typical_ma = tail * per_finger[(typical.name, 27.0)]
+        largest_ma = tail * max(per_finger.values())
+        return source_resistor(drop / typical_ma * 1e3, largest_ma)
+
+    # The search runs each group's fingers on one kit instance, which gives
+    # the drawn core's admittance at f0 (the merge check of dayvar tc-study);
+    # the corner runs that the rules judge have the fingers apart.
     for attempt in range(3):
         # Tail per finger and the rest of the supply current, over corners and sweep
-        sizes = base_sizes(pair_fingers, tail_fingers, varactor_fingers, mim)
-        points, = simulator.points([(sizes, sweep_of(corners))])
+        sizes = base_sizes(pair_fingers, tail_fingers, varactor_fingers, mim, resistor(tail_fingers))
+        points, = simulator.points([(sizes, sweep_of(corners))], merged=True)
         per_finger = {(point.corner, point.temperature): point.tail_ma / tail_fingers for point in points}
         other = {(point.corner, point.temperature): point.idd_ma - point.tail_ma for point in points}
 
@@ -333,43 +607,76 @@ def size(spec, tables, limits, scratch, workers) -> Sizing:
                           f"the budget of {budget_ma:.2f} mA ({CURRENT_MARGIN:g} of {spec.idd_max_ma:g} mA)")
         tails = [fingers for fingers in range(least, TAIL_MAX + 1, TAIL_STEP) if supply(fingers)[0] <= budget_ma]
 
-        # Pair: of the pairs whose gain reaches the rule at the largest tail
-        # inside the budget, the one with the least capacitance
-        def gm_id_tt(pair, tail):
-            tail_tt_ma = tail * per_finger[(typical.name, 27.0)]
-            density_n = tail_tt_ma * 1e3 / 2 / (pair[0] * PAIR_NMOS["finger_w"])
-            density_p = tail_tt_ma * 1e3 / 2 / (pair[1] * PAIR_PMOS["finger_w"])
-            return max(gm_id_from_table(gmid["nmos"], "tt", PAIR_NMOS["l"], density_n),
-                       gm_id_from_table(gmid["pmos"], "tt", PAIR_PMOS["l"], density_p))
+        # Pair and tail once, with the first guess of the tank; the later
+        # passes only trim the tank, and the final corner runs check the gain
+        if attempt == 0:
+            # Pairs whose gain reaches the rule at the largest tail inside the budget
+            def gm_id_tt(pair, tail):
+                tail_tt_ma = tail * per_finger[(typical.name, 27.0)]
+                density_n = tail_tt_ma * 1e3 / 2 / (pair[0] * PAIR_NMOS["finger_w"])
+                density_p = tail_tt_ma * 1e3 / 2 / (pair[1] * PAIR_PMOS["finger_w"])
+                return max(gm_id_from_table(gmid["nmos"], "tt", PAIR_NMOS["l"], density_n),
+                           gm_id_from_table(gmid["pmos"], "tt", PAIR_PMOS["l"], density_p))
 
-        largest = tails[-1]
-        pairs = sorted({(nmos, even_up(ratio * nmos)) for ratio in PMOS_PER_NMOS for nmos in PAIR_NMOS_STEPS
-                        if gm_id_tt((nmos, even_up(ratio * nmos)), largest) <= GMID_MAX})
-        if not pairs:
-            raise Refused(f"gm/ID: every pair runs above {GMID_MAX:g} S/A at tt")
-        results = simulator.points([(base_sizes(pair, largest, varactor_fingers, mim), [(slow, hot, slow.vdd / 2)])
-                                    for pair in pairs])
-        outcome = {pair: (gain_db(batch[0].g_ms, parallel_r(hot)), batch[0].c_ff)
-                   for pair, batch in zip(pairs, results)}
-        passing = [pair for pair, (gain, _) in outcome.items() if gain >= GAIN_MIN_DB]
-        if not passing:
-            best = max(outcome, key=lambda pair: outcome[pair][0])
-            raise Refused(f"loop gain: the best pair within gm/ID {GMID_MAX:g} S/A ({best[0]} NMOS and "
-                          f"{best[1]} PMOS fingers) reaches {outcome[best][0]:.1f} dB at {slow.name} and "
-                          f"{hot:g} C with the largest tail inside the current budget, below "
-                          f"{GAIN_MIN_DB:g} dB")
-        pair_fingers = min(passing, key=lambda pair: (outcome[pair][1], pair))
+            def run_at(trials):
+                """(gain, C, tail spare) at the slow corner's hottest point of each (pair, tail)."""
+                results = simulator.points([(base_sizes(pair, tail, varactor_fingers, mim, resistor(tail)),
+                                             [(slow, hot, slow.vdd / 2)]) for pair, tail in trials],
+                                           merged=True)
+                return {trial: (gain_db(batch[0].g_ms, parallel_r(hot)), batch[0].c_ff, batch[0].tail_spare)
+                        for trial, batch in zip(trials, results)}
 
-        # Tail: the least that keeps the gain, within the gm/ID bound
-        trial = [tail for tail in tails if gm_id_tt(pair_fingers, tail) <= GMID_MAX]
-        results = simulator.points([(base_sizes(pair_fingers, tail, varactor_fingers, mim),
-                                     [(slow, hot, slow.vdd / 2)]) for tail in trial])
-        tail_fingers = next((tail for tail, batch in zip(trial, results)
-                             if gain_db(batch[0].g_ms, parallel_r(hot)) >= GAIN_MIN_DB), largest)
+            largest = tails[-1]
+            pairs = sorted({(nmos, even_up(ratio * nmos)) for ratio in PMOS_PER_NMOS for nmos in PAIR_NMOS_STEPS
+                            if gm_id_tt((nmos, even_up(ratio * nmos)), largest) <= GMID_MAX})
+            if not pairs:
+                raise Refused(f"gm/ID: every pair runs above {GMID_MAX:g} S/A at tt")
+            at_largest = run_at([(pair, largest) for pair in pairs])
+            gaining = [pair for pair in pairs if at_largest[(pair, largest)][0] >= GAIN_MIN_DB]
+            if not gaining:
+                best = max(pairs, key=lambda pair: at_largest[(pair, largest)][0])
+                raise Refused(f"loop gain: the best pair within gm/ID {GMID_MAX:g} S/A ({best[0]} NMOS and "
+                              f"{best[1]} PMOS fingers) reaches {at_largest[(best, largest)][0]:.1f} dB at "
+                              f"{slow.name} and {hot:g} C with the largest tail inside the current budget, "
+                              f"below {GAIN_MIN_DB:g} dB")
+
+            # Largest tail of each pair that keeps the tail's headroom, by bisection
+            # over the tails inside the budget and the gm/ID bound, all pairs in
+            # one batch a step. The headroom falls as the tail grows, and the
+            # slope curve's peak rises with the tail current.
+            choices = {pair: [tail for tail in tails if gm_id_tt(pair, tail) <= GMID_MAX] for pair in gaining}
+            found = dict(at_largest)
+            span = {pair: [0, len(choices[pair]) - 1] for pair in gaining}
+            while True:
+                trials = [(pair, choices[pair][(low + high + 1) // 2]) for pair, (low, high) in span.items()
+                          if low < high]
+                if not trials:
+                    break
+                found.update(run_at([trial for trial in trials if trial not in found]))
+                for pair, tail in trials:
+                    low, high = span[pair]
+                    middle = (low + high + 1) // 2
+                    span[pair] = [middle, high] if found[(pair, tail)][2] >= TAIL_SPARE_V else [low, middle - 1]
+            widest = {pair: choices[pair][span[pair][0]] for pair in gaining}
+            missing = [(pair, widest[pair]) for pair in gaining if (pair, widest[pair]) not in found]
+            found.update(run_at(missing) if missing else {})
+
+            # Of the pairs with gain and headroom at that tail, the least
+            # capacitance, because the pair's C takes the varactors' share
+            passing = [pair for pair in gaining if found[(pair, widest[pair])][0] >= GAIN_MIN_DB
+                       and found[(pair, widest[pair])][2] >= TAIL_SPARE_V]
+            if not passing:
+                best = max(gaining, key=lambda pair: found[(pair, widest[pair])][2])
+                raise Refused(f"tail headroom: with {drop:g} V across RS at {typical.name}, no pair of "
+                              f"{GAIN_MIN_DB:g} dB keeps the tail {TAIL_SPARE_V:g} V over its saturation "
+                              f"voltage at {slow.name} and {hot:g} C; the best ({best[0]} NMOS and {best[1]} "
+                              f"PMOS fingers) leaves {found[(best, widest[best])][2]:.3f} V")
+            pair_fingers = min(passing, key=lambda pair: (found[(pair, widest[pair])][1], pair))
+            tail_fingers = widest[pair_fingers]
 
         # Tank at tt and 27 C with vbias in the middle of its window
-        sizes = base_sizes(pair_fingers, tail_fingers, varactor_fingers, MIM_MIN_UM)
-        (point,), = simulator.points([(sizes, [(typical, 27.0, typical.vdd / 2)])])
+        sizes = base_sizes(pair_fingers, tail_fingers, varactor_fingers, MIM_MIN_UM, resistor(tail_fingers))
+        (point,), = simulator.points([(sizes, [(typical, 27.0, typical.vdd / 2)])], merged=True)
         vgb = point.vcm - typical.vdd / 2
         amplitude = swing_vpp(point.tail_ma, parallel_r(27)) / 4
         unit_small = varactors[typical.name].capacitance(vgb, 0.0)
@@ -387,13 +694,21 @@ def size(spec, tables, limits, scratch, workers) -> Sizing:
         if settled and attempt:
             break
 
-    sizes = base_sizes(pair_fingers, tail_fingers, varactor_fingers, mim)
-    sizing = Sizing(sizes, geometry, sweep=sweep)
-    evaluate(sizing, simulator, corners, varactors, sweep, f_hz, inductance, series_r, parallel_r,
-             c_outside, c_needed, hot, slow, typical)
+    # The trimmed tank can take a little of the tail's headroom, which a
+    # smaller tail gives back
+    while True:
+        sizes = base_sizes(pair_fingers, tail_fingers, varactor_fingers, mim, resistor(tail_fingers))
+        sizing = Sizing(sizes, geometry, sweep=sweep)
+        evaluate(sizing, simulator, corners, varactors, sweep, f_hz, inductance, series_r, parallel_r,
+                 c_outside, c_needed, hot, slow, typical)
+        spare = next(row["tail_spare_v"] for row in sizing.corners if row["corner"] == slow.name)
+        if spare >= TAIL_SPARE_V or tail_fingers - TAIL_STEP < least:
+            break
+        tail_fingers -= TAIL_STEP
 
-    gain = min(row["gain_db"] for row in sizing.corners if row["corner"] == slow.name)
-    swing = min(row["swing_vpp"] for row in sizing.corners if row["corner"] == slow.name)
+    rows = {row["corner"]: row for row in sizing.corners}
+    gain = rows[slow.name]["gain_db"]
+    swing = rows[slow.name]["swing_vpp"]
     current = max(row["idd_ma"] for row in sizing.corners)
     if gain < GAIN_MIN_DB:
         raise Refused(f"loop gain: {gain:.1f} dB at {slow.name} after sizing, below {GAIN_MIN_DB:g} dB")
@@ -402,8 +717,19 @@ def size(spec, tables, limits, scratch, workers) -> Sizing:
     if current > budget_ma:
         raise Refused(f"supply current: {current:.2f} mA after sizing, over {budget_ma:.2f} mA")
 
-    sizing.runs = simulator.runs
-    sizing.seconds = simulator.seconds
+    # Headroom and the resistor's current limits at the sized tail
+    spare = rows[slow.name]["tail_spare_v"]
+    if spare < TAIL_SPARE_V:
+        raise Refused(f"tail headroom: with {rows[slow.name]['drop_hot_v']:.3f} V across RS at {slow.name} "
+                      f"and {hot:g} C the tail has {spare:.3f} V over its saturation voltage, less than "
+                      f"{TAIL_SPARE_V:g} V")
+    largest = max(row["tail_ma"] for row in sizing.corners)
+    if rppd_width(largest) > sizes["source_resistor"]["w"]:
+        raise Refused(f"source resistor: {largest:.2f} mA needs an rppd of {rppd_width(largest):g} um, "
+                      f"wider than the {sizes['source_resistor']['w']:g} um drawn")
+    source = sizes["source_resistor"]
+    sizing.figures.update({"drop_target_v": drop, "rs_ohm": rppd_ohm(source["w"], source["l"]),
+                           "tail_largest_ma": largest, "slow_corner": slow.name})
     return sizing
 
 
@@ -417,6 +743,7 @@ def evaluate(sizing, simulator, corners, varactors, sweep, f_hz, inductance, ser
     for corner in corners:
         mine = [point for point in points if point.corner == corner.name]
         at27 = next(point for point in mine if point.temperature == 27.0)
+        at_hot = next(point for point in mine if point.temperature == hot)
         vgb = at27.vcm - corner.vdd / 2
         amplitude = swing_vpp(at27.tail_ma, parallel_r(27)) / 4
         unit_small = varactors[corner.name].capacitance(vgb, 0.0)
@@ -433,6 +760,9 @@ def evaluate(sizing, simulator, corners, varactors, sweep, f_hz, inductance, ser
             "vcm_v":     at27.vcm,
             "gm_id_n":   at27.gm_id_n,
             "gm_id_p":   at27.gm_id_p,
+            "drop_27_v": at27.drop_v,
+            "drop_hot_v": at_hot.drop_v,
+            "tail_spare_v": at_hot.tail_spare,
         })
         if corner is typical:
             c_mim = 2 * mim_ff(sizes["tank_cap"]["w"])
@@ -454,6 +784,7 @@ SECTION_NOTES = {
     "pair_nmos": "cross-coupled NMOS, fingers per device",
     "pair_pmos": "cross-coupled PMOS, fingers per device",
     "tail":      "tail current source, mirrored from the reference",
+    "source_resistor": "source resistor RS, rppd from nsrc to vss, um",
     "reference": "constant-gm reference of the first core, unchanged",
     "startup":   "start-up of the first core, unchanged",
     "varactor":  "varactor fingers per device",
@@ -515,18 +846,27 @@ def predicted_text(sizing, spec, command) -> str:
                       ("MIM trim", "c_mim_ff"), ("loads and spiral oxide", "c_outside_ff")):
         lines.append(f"| {name} | {figures[key]:.1f} | {figures[key] / total:.1%} |")
     lines += [f"| total | {total:.1f} | |", ""]
-    notes = []
-    if figures["varactor_share"] < VARACTOR_SHARE:
-        notes.append(f"The varactor share is {figures['varactor_share']:.1%}, "
-                     f"{VARACTOR_SHARE - figures['varactor_share']:.1%} short of the rule's "
-                     f"{VARACTOR_SHARE:.0%}.")
     if figures["pair_share"] > PAIR_SHARE:
-        notes.append(f"The pair's share is {figures['pair_share']:.1%}, "
-                     f"{figures['pair_share'] - PAIR_SHARE:.1%} over the rule's {PAIR_SHARE:.0%}, "
-                     f"because the {GAIN_MIN_DB:g} dB gain needs it.")
-    if notes:
-        lines += [" ".join(notes), ""]
-    lines += ["## 3 Corners", "",
+        lines += [f"The pair's share is {figures['pair_share']:.1%}, {figures['pair_share'] - PAIR_SHARE:.1%} "
+                  f"over a quarter, because the {GAIN_MIN_DB:g} dB gain needs it.", ""]
+    source = sizing.sizes["source_resistor"]
+    rows = {row["corner"]: row for row in sizing.corners}
+    lines += ["## 3 Source resistor", "",
+              "RS is an rppd between nsrc and vss. Its width is the least on a 0.5 um grid that carries "
+              "the largest tail current within the body's 1.2 mA/um and 0.3 mA per contact, with the "
+              "PCell's contact bar counted at the contact pitch (SG13G2 process specification, sections "
+              "2.8 and 2.15), and at least 2 um.", "",
+              "| Figure | Value |", "|---|---|",
+              f"| w, l | {source['w']:g} um, {source['l']:g} um |",
+              f"| R, typical sheet | {figures['rs_ohm']:.1f} ohm |",
+              f"| largest tail current, every corner and temperature | {figures['tail_largest_ma']:.3f} mA |"]
+    for row in sizing.corners:
+        lines.append(f"| drop at {row['corner']}, 27 C and {sizing.sweep[-1]:g} C | {row['drop_27_v']:.3f} V, "
+                     f"{row['drop_hot_v']:.3f} V |")
+    slow = rows[figures["slow_corner"]]
+    lines += [f"| tail Vsd over its saturation voltage, {slow['corner']} and {sizing.sweep[-1]:g} C | "
+              f"{slow['tail_spare_v']:.3f} V |", ""]
+    lines += ["## 4 Corners", "",
               f"Every corner is run at {', '.join(f'{t:g}' for t in sizing.sweep)} C with vbias at half its vdd. "
               "f0 is at 27 C; gain and swing are the least and current the largest over the temperatures. "
               f"The current counts {DIVIDER_MA:g} mA for the divider. The swing assumes a current-limited "
@@ -538,6 +878,29 @@ def predicted_text(sizing, spec, command) -> str:
         lines.append(f"| {row['corner']} | {row['f0_ghz']:.4f} | {row['gain_db']:.2f} | {row['swing_vpp']:.2f} "
                      f"| {row['idd_ma']:.3f} | {row['tail_ma']:.3f} | {row['vcm_v']:.3f} "
                      f"| {row['gm_id_n']:.2f}, {row['gm_id_p']:.2f} |")
-    lines += ["", "## 4 Run", "",
-              f"The sizing ran {sizing.runs} ngspice decks."]
+    low, high = authority.REACH
+    lines += ["", "## 5 Compensation", "",
+              "Each corner is run as an oscillator (merged fingers, the spiral model, an ideal vbias) at "
+              f"{', '.join(f'{t:g}' for t in authority.SLOPE_TEMPS)} C, first at {BASE_FRACTION:g} of its vdd and "
+              "then at the top of the slope curve that those runs predict. The curve moves the varactors' "
+              "first-harmonic C along tables/varactor_cv.csv at each run's own Vcm and swing, with the rest "
+              f"of the tank held. Rule 9 asks a zero between {low:g} and {high:g} of vdd and a peak of at "
+              f"least {authority.PEAK_MIN_PPM:+g} ppm/K; the sizing asks {PEAK_TARGET_PPM:+g} ppm/K of the "
+              "prediction. The drift is that of the oscillating tank's mean between the coldest and the "
+              "hottest run.", "",
+              "| Corner | top (V) | slope at the top, run (ppm/K) | peak, predicted (ppm/K) | drift (mV/K) "
+              "| f at the top, 27 C (GHz) | zero-slope bias, predicted (V, of vdd) |",
+              "|---|---|---|---|---|---|---|"]
+    for row in sizing.compensation:
+        verdict = row["verdict"]
+        zeros = ", ".join(f"{bias:.3f} ({bias / verdict.vdd:.3f})" for bias in verdict.zeros) or "none"
+        lines.append(f"| {row['corner']} | {row['top_v']:.3f} | {row['top_slope']:+.2f} | "
+                     f"{verdict.peak_ppm:+.2f} | {row['drift_mv_k']:.3f} | {row['f_top_ghz']:.4f} | {zeros} |")
+    lines += ["", "The drops tried, at tt and 27 C, are listed below.", "",
+              "| Drop (V) | RS (ohm) | least predicted peak | zero inside the reach at every corner |",
+              "|---|---|---|---|"]
+    for drop, ohm, corner, peak, inside in sizing.tried:
+        lines.append(f"| {drop:g} | {ohm:.1f} | {peak:+.2f} ppm/K at {corner} | {'yes' if inside else 'no'} |")
+    lines += ["", "## 6 Run", "",
+              f"The sizing ran {sizing.runs} operating-point decks and {sizing.transients} transients."]
     return "\n".join(lines) + "\n"

@@ -8,8 +8,9 @@ import time
 from pathlib import Path
 
 from dayvar import ROOT, DayvarError, ngspice
+from dayvar.authority import SLOPE_TEMPS, judge, slope_ppm, sweep_path, zero_crossing
 from dayvar.characterise import load_corners
-from dayvar.frequency import (STEPS_PER_PERIOD, STOP_PERIODS, WINDOW_PERIODS, measure,
+from dayvar.frequency import (STEPS_PER_PERIOD, STOP_PERIODS, WINDOW_PERIODS, run_settled,
                               transient_deck)
 from dayvar.netlist import render_core
 from dayvar.ngspice import Run
@@ -18,62 +19,39 @@ from dayvar.tables import TEMPERATURES, read_table
 
 MERGE_TOLERANCE = 0.05
 STEP_LIMIT_PPM  = 0.5     # box TC, bench step against half step and twice the window
-SWEEP_BIASES    = (0.0, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 3.3)
-SWEEP_TEMPS     = (-20, 27, 120)
+SWEEP_TEMPS     = SLOPE_TEMPS
 EXTRA_TEMPS     = (0, 60)
 SPAN_C          = 140.0
 
+# Biases of the corner sweeps, as fractions of each corner's vdd; finer where
+# the zeros of the measured points lay
+SWEEP_FRACTIONS = (0.10, 0.20, 0.30, 0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70, 0.75, 0.80, 0.90)
+
 # Device groups of the core, by instance name
 GROUPS = {
-    "pair":      ("mp1", "mp2", "mn1", "mn2"),
-    "varactors": ("mv1", "mv2"),
-    "reference": ("mt", "mr1", "mr2", "mr3", "mr4", "rs", "ms1", "ms2", "ms3"),
+    "pair":            ("mp1", "mp2", "mn1", "mn2"),
+    "varactors":       ("mv1", "mv2"),
+    "reference":       ("mt", "mr1", "mr2", "mr3", "mr4", "rs", "ms1", "ms2", "ms3"),
+    "source_resistor": ("rsrc",),
 }
 FROZEN = {
-    "none":      (),
-    "pair":      ("pair",),
-    "varactors": ("varactors",),
-    "reference": ("reference",),
-    "spiral":    ("spiral",),
-    "all":       ("pair", "varactors", "reference", "spiral"),
+    "none":            (),
+    "pair":            ("pair",),
+    "varactors":       ("varactors",),
+    "reference":       ("reference",),
+    "source":          ("source_resistor",),
+    "spiral":          ("spiral",),
+    "all":             ("pair", "varactors", "reference", "source_resistor", "spiral"),
 }
 
 # ==============================================================================
 # Fits
 # ==============================================================================
 
-def slope_ppm(temperatures, frequencies) -> float:
-    """Least-squares slope of f(T) over f at 27 C, in ppm/K."""
-    if 27 not in temperatures or len(set(temperatures)) < 2:
-        raise DayvarError("a slope needs 27 C and one more temperature")
-    mean_t = sum(temperatures) / len(temperatures)
-    mean_f = sum(frequencies) / len(frequencies)
-    spread = sum((t - mean_t) ** 2 for t in temperatures)
-    slope = sum((t - mean_t) * (f - mean_f) for t, f in zip(temperatures, frequencies)) / spread
-    return slope / frequencies[temperatures.index(27)] * 1e6
-
-
 def box_ppm(temperatures, frequencies) -> float:
     """(fmax - fmin) / (f27 * 140 C), in ppm/K."""
     return (max(frequencies) - min(frequencies)) / (frequencies[temperatures.index(27)] * SPAN_C) * 1e6
 
-
-def nearest_zero(summary, count):
-    """The `count` rows of (bias, slope, ...) whose slope lies nearest zero."""
-    return sorted(summary, key=lambda row: (abs(row[1]), row[0]))[:count]
-
-
-def zero_crossing(biases, slopes):
-    """Biases where the slope changes sign, interpolated linearly, in order."""
-    found = []
-    for (b1, s1), (b2, s2) in zip(zip(biases, slopes), zip(biases[1:], slopes[1:])):
-        if s1 == 0:
-            found.append(b1)
-        elif s1 * s2 < 0:
-            found.append(b1 + (b2 - b1) * s1 / (s1 - s2))
-    if slopes and slopes[-1] == 0:
-        found.append(biases[-1])
-    return found
 
 # ==============================================================================
 # Netlists
@@ -85,12 +63,16 @@ def trise_text(groups, temperature) -> dict:
 
 
 class Study:
-    def __init__(self, spec, sizes, limits, scratch, workers):
+    def __init__(self, spec, sizes, limits, scratch, workers, corner="tt"):
         self.spec = spec
         self.sizes = sizes
         self.f_hz = spec.f_target_ghz * 1e9
-        self.corners = {corner.process: corner for corner in load_corners(limits)}
-        self.corner = self.corners["tt"]
+        self.all_corners = load_corners(limits)
+        self.corners = {entry.process: entry for entry in self.all_corners}
+        named = [entry for entry in self.all_corners if entry.name == corner]
+        if not named:
+            raise DayvarError(f"{limits}: no corner named {corner}")
+        self.corner = named[0]
         self.scratch = Path(scratch)
         self.workers = workers
         self.models = (ROOT / "models" / "inductor2.spice").resolve()
@@ -105,25 +87,29 @@ class Study:
         return path.resolve()
 
     def transients(self, cases, periods=STOP_PERIODS, steps=STEPS_PER_PERIOD, window=WINDOW_PERIODS) -> list:
-        """cases: (label, core path, temperature, vbias, spiral dtemp). Returns
-        a Measurement or the DayvarError of each."""
-        jobs = []
-        for label, core, temperature, vbias, dtemp in cases:
-            deck = transient_deck(core, self.corner, temperature, vbias, self.sizes["spiral"], self.f_hz,
-                                  spiral_dtemp=dtemp, models=self.models, periods=periods, steps=steps)
-            jobs.append(Run(self.scratch / label, deck, temperature))
+        """cases: (label, core path, temperature, vbias, spiral dtemp), with the
+        corner as a sixth field where it is not the study's own. Returns a
+        Measurement or the DayvarError of each; an unsettled run at the
+        bench's stop count is run once more at twice as many periods."""
+        runs = []
+        for label, core, temperature, vbias, dtemp, *corner in cases:
+            corner = corner[0] if corner else self.corner
+
+            def deck(stop, core=core, corner=corner, temperature=temperature, vbias=vbias, dtemp=dtemp):
+                return transient_deck(core, corner, temperature, vbias, self.sizes["spiral"], self.f_hz,
+                                      spiral_dtemp=dtemp, models=self.models, periods=stop, steps=steps)
+
+            if periods == STOP_PERIODS:
+                runs.append((self.scratch / label, deck, temperature))
+            else:
+                runs.append((self.scratch / label,
+                             lambda stop, deck=deck: deck(periods * stop // STOP_PERIODS), temperature))
         start, cpu = time.monotonic(), _children_cpu()
-        outcomes = []
         try:
-            ngspice.run_all(jobs, self.workers)
+            outcomes, count = run_settled(runs, self.workers, window)
         except DayvarError as error:
             raise DayvarError(f"a transient failed: {error}") from None
-        for job in jobs:
-            try:
-                outcomes.append(measure(job.folder / "wave.txt", window))
-            except DayvarError as error:
-                outcomes.append(error)
-        self.runs += len(jobs)
+        self.runs += count
         self.wall += time.monotonic() - start
         self.cpu += _children_cpu() - cpu
         return outcomes
@@ -177,7 +163,7 @@ class Study:
         outcomes = self.transients(cases)
         table = {}
         for (label, _, temperature, _, _), outcome in zip(cases, outcomes):
-            name = label.split("_")[1]
+            name = label[len("budget_"):label.rindex("_")]
             table.setdefault(name, {})[temperature] = outcome
         return table
 
@@ -208,20 +194,6 @@ class Study:
             found[name] = box_ppm(list(temperatures), [outcome.frequency_hz for outcome in outcomes])
         found["difference"] = found["fine"] - found["normal"]
         return found
-
-    # ==========================================================================
-    # Sweep of the slope against vbias
-    # ==========================================================================
-
-    def sweep(self, biases=SWEEP_BIASES, temperatures=SWEEP_TEMPS):
-        core = self.core("sweep", {"merge": True})
-        cases = [(f"sweep_{bias:g}_{temperature}", core, temperature, bias, 0)
-                 for bias in biases for temperature in temperatures]
-        outcomes = self.transients(cases)
-        found = {}
-        for (_, _, temperature, bias, _), outcome in zip(cases, outcomes):
-            found.setdefault(bias, {})[temperature] = outcome
-        return core, found
 
 
 def _children_cpu() -> float:
@@ -285,41 +257,113 @@ def loop_gain(spec, sizes, limits, scratch, workers) -> float:
     return gain_db(point.g_ms, series * (1 + quality ** 2))
 
 
-def run_study(spec, sizes, limits, scratch, workers, out, label, command) -> dict:
+def corner_curve(per_bias):
+    """Biases whose slope runs all settled, and their slopes over SWEEP_TEMPS."""
+    biases, values = [], []
+    for bias in sorted(per_bias):
+        per = per_bias[bias]
+        if any(isinstance(per.get(t), Exception) or t not in per for t in SWEEP_TEMPS):
+            continue
+        biases.append(bias)
+        values.append(slope_ppm(list(SWEEP_TEMPS), [per[t].frequency_hz for t in SWEEP_TEMPS]))
+    return biases, values
+
+
+def next_to(biases, zeros):
+    """The two sweep biases on either side of each zero, in order."""
+    found = []
+    for zero in zeros:
+        below = [bias for bias in biases if bias <= zero]
+        above = [bias for bias in biases if bias >= zero]
+        for bias in (below[-1:] + above[:1]):
+            if bias not in found:
+                found.append(bias)
+    return sorted(found)
+
+
+def sweep_corners(study, corners, core):
+    """Every corner's sweep at SWEEP_TEMPS, then EXTRA_TEMPS at the biases next to its zeros."""
+    cases = []
+    for corner in corners:
+        for fraction in SWEEP_FRACTIONS:
+            bias = round(fraction * corner.vdd, 4)
+            for temperature in SWEEP_TEMPS:
+                cases.append((f"sweep_{corner.name}_{bias:g}_{temperature}", core, temperature, bias, 0, corner))
+    found = {corner.name: {} for corner in corners}
+    for case, outcome in zip(cases, study.transients(cases)):
+        found[case[5].name].setdefault(case[3], {})[case[2]] = outcome
+
+    cases = []
+    for corner in corners:
+        biases, values = corner_curve(found[corner.name])
+        for bias in next_to(biases, zero_crossing(biases, values)):
+            for temperature in EXTRA_TEMPS:
+                cases.append((f"extra_{corner.name}_{bias:g}_{temperature}", core, temperature, bias, 0, corner))
+    for case, outcome in zip(cases, study.transients(cases)):
+        found[case[5].name][case[3]][case[2]] = outcome
+    return found
+
+
+def corner_summary(corner, per_bias) -> dict:
+    """Zeros, peak, and the box TC and drift at the bias nearest each zero."""
+    biases, values = corner_curve(per_bias)
+    if len(biases) < 2:
+        raise DayvarError(f"{corner.name}: fewer than two biases settled at every temperature")
+    verdict = judge(corner.name, corner.vdd, biases, values)
+    nearest = []
+    for zero in verdict.zeros:
+        bias = min(next_to(biases, [zero]), key=lambda value: (abs(value - zero), value))
+        per = per_bias[bias]
+        temperatures = sorted(t for t in per if not isinstance(per[t], Exception))
+        frequencies = [per[t].frequency_hz for t in temperatures]
+        drift = (per[max(temperatures)].vcm - per[min(temperatures)].vcm) / (max(temperatures) - min(temperatures))
+        nearest.append({"zero": zero, "bias": bias, "temperatures": temperatures,
+                        "box": box_ppm(temperatures, frequencies), "f27_ghz": per[27].frequency_hz / 1e9,
+                        "drift_mv_k": drift * 1e3})
+    failed = sum(isinstance(value, Exception) for per in per_bias.values() for value in per.values())
+    return {"corner": corner.name, "vdd": corner.vdd, "curve": list(zip(biases, values)), "verdict": verdict,
+            "nearest": nearest, "failed": failed}
+
+
+def run_study(spec, sizes, limits, scratch, workers, out, label, command, names=None) -> dict:
     study = Study(spec, sizes, limits, scratch, workers)
     merge = study.merge_check()
     gain = loop_gain(spec, sizes, limits, scratch, workers)
+    corners = [corner for corner in study.all_corners if names is None or corner.name in names]
+    if names is not None and len(corners) != len(set(names)):
+        raise DayvarError(f"unknown corner among {', '.join(names)}")
 
-    # Sweep, then 0 and 60 C at the two biases nearest zero slope
-    _, sweep = study.sweep()
-    summary = slopes(sweep)
-    if not summary:
-        raise DayvarError("no bias of the sweep settled at every temperature")
-    nearest = nearest_zero(summary, 2)
-    _, extra = study.sweep(biases=tuple(row[0] for row in nearest), temperatures=EXTRA_TEMPS)
-    for bias, per in extra.items():
-        sweep[bias].update(per)
-    summary = slopes(sweep)
-    biases = [row[0] for row in summary]
-    crossings = zero_crossing(biases, [row[1] for row in summary])
-
-    # Budget and the rest of the tank at the bias nearest zero slope
-    best, = nearest_zero(summary, 1)
-    budget = study.budget(best[0])
-    if isinstance(budget["none"][27], Exception):
-        raise DayvarError(f"the budget's own run at 27 C failed: {budget['none'][27]}")
-    varactor_ff, linear = study.linear_varactors(best[0], budget["none"][27])
-    budget["linear"] = dict(zip(TEMPERATURES, linear))
-
-    step = study.step_check(best[0])
-
+    # Sweeps of every corner, written as they are
+    core = study.core("sweep", {"merge": True})
+    found = sweep_corners(study, corners, core)
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    write_runs(out / f"{label}_sweep.csv", command,
-               f"tt; merged fingers; vbias from an ideal source; one row per transient", "vbias_v", sweep)
-    write_runs(out / f"{label}_budget.csv", command,
-               f"tt; vbias {best[0]:g} V; groups frozen at 27 C with trise; linear: varactors replaced by "
-               f"{varactor_ff:.6g} fF per side", "frozen", budget)
-    return {"merge": merge, "gain": gain, "summary": summary, "crossings": crossings, "best": best,
-            "budget": {key: row for key, *row in slopes(budget)}, "varactor_ff": varactor_ff, "step": step,
-            "runs": study.runs, "wall": study.wall, "cpu": study.cpu}
+    summaries = []
+    for corner in corners:
+        path = sweep_path(out, label, corner.name)
+        write_runs(path, command,
+                   f"{corner.name}: {corner.process}, vdd {corner.vdd:g} V, res {corner.res}, cap {corner.cap}; "
+                   f"merged fingers; vbias from an ideal source; one row per transient", "vbias_v",
+                   found[corner.name])
+        summaries.append(corner_summary(corner, found[corner.name]))
+
+    # Budget, the rest of the tank and the step at tt's bias nearest zero slope
+    typical = next(summary for summary in summaries if summary["corner"] == study.corner.name) \
+        if any(summary["corner"] == study.corner.name for summary in summaries) else None
+    result = {"merge": merge, "gain": gain, "summaries": summaries, "runs": 0}
+    if typical is not None:
+        curve = typical["curve"]
+        best = min(curve, key=lambda row: (abs(row[1]), row[0]))[0]
+        budget = study.budget(best)
+        if isinstance(budget["none"][27], Exception):
+            raise DayvarError(f"the budget's own run at 27 C failed: {budget['none'][27]}")
+        varactor_ff, linear = study.linear_varactors(best, budget["none"][27])
+        budget["linear"] = dict(zip(TEMPERATURES, linear))
+        step = study.step_check(best)
+        write_runs(out / f"{label}_budget.csv", command,
+                   f"{study.corner.name}; vbias {best:g} V; groups frozen at 27 C with trise; linear: varactors "
+                   f"replaced by {varactor_ff:.6g} fF per side", "frozen", budget)
+        result.update({"best": best, "budget": {key: row for key, *row in slopes(budget)},
+                       "varactor_ff": varactor_ff, "step": step})
+    result.update({"runs": study.runs, "wall": study.wall, "cpu": study.cpu})
+    return result

@@ -9,21 +9,27 @@
 
 The core cell ``lcosc_core`` is the only part of Dayvar built so far. It
 contains the cross-coupled pair, the PMOS tail with its constant-gm
-reference and start-up, two PMOS varactors, the tank MIM capacitor and the
-vbias decoupling MIM capacitor. Its schematic netlist
+reference and start-up, the source resistor RS (rppd) from the joined NMOS
+sources (``nsrc``) to vss, two PMOS varactors, the tank MIM capacitor and
+the vbias decoupling MIM capacitor. Its schematic netlist
 ``cells/lcosc_core.spice`` is rendered from ``design/sizes.toml`` through a
 Jinja2 template. Its klayout.db layout is judged by
 ``signoff run signoff/lcosc.toml`` (drc, lvs, pex) with three planted layout
-faults (tank nodes shorted, varactor vbias strap opened, a spacing cut). A
+faults (tank nodes shorted, varactor vbias strap opened, a spacing cut). On
+the design with RS, a run with ``--only drc,lvs,pex,faults`` passes drc,
+lvs and pex and catches the three layout faults. The current density of
+the tail row's tracks and of the RS heads is listed on ``signoff/pending``
+as ``dayvar:layout:em_tracks``. A
 slow-ramp start-up row of the project's own (ref_start) is simulated on the
 extracted core at every corner. The varactor study (``doc/varactor_study.rst``)
 tabulates the varactor, both hv devices and the reachable bias window at
 every corner. The sizing step (``dayvar size``) chooses the spiral, the
-pair, the tail and the tank from the spec and the tables, and the top
+pair, the tail, RS and the tank from the spec and the tables, and the top
 schematic ``cells/lcosc.spice`` adds the spiral model to the core. The TC
-study (``dayvar tc-study``) measures the frequency slope of that schematic
-at tt against vbias and with device groups frozen. No bench, divider, tap
-selector, top layout or digital part exists yet.
+study (``dayvar tc-study``) sweeps the frequency slope of that schematic
+against vbias at every corner and takes the TC budget at tt with device
+groups frozen. No bench, divider, tap selector, top layout or digital part
+exists yet.
 
 Fifteen findings (DR-1 to DR-15) were raised on revision 1 of the
 architecture and answered in revision 2. No limit was eased. A finding is
@@ -50,10 +56,11 @@ are listed in the following table.
 |       | process. A negative TC (at most    |          | reachable window and its       | window.                    | equivalent TC over it at all |
 |       | about -130 ppm/K) needs Vgb below  |          | signed TC are tabulated at     |                            | 5 corners (``python3 -m      |
 |       | about -1.0 V or above +1.3 V.      |          | every corner, and the tool     |                            | dayvar characterise``). At   |
-|       | Whenever the rest-of-tank TC is    |          | fails outside it.              |                            | tt the window is -2.42 V to  |
-|       | negative, every tap has the wrong  |          |                                |                            | +0.88 V and holds the        |
-|       | sign and ``dayvar size`` refuses   |          |                                |                            | inversion and the positive   |
-|       | them all.                          |          |                                |                            | region                       |
+|       | Whenever the rest-of-tank TC is    |          | fails outside it.              |                            | tt the window of the core    |
+|       | negative, every tap has the wrong  |          |                                |                            | with RS is -1.81 V to +1.49  |
+|       | sign and ``dayvar size`` refuses   |          |                                |                            | V. It holds the inversion    |
+|       | them all.                          |          |                                |                            | and the positive region and  |
+|       |                                    |          |                                |                            | reaches into accumulation    |
 |       |                                    |          |                                |                            | (doc/varactor_study.rst,     |
 |       |                                    |          |                                |                            | section 3.5). The divider is |
 |       |                                    |          |                                |                            | not built, and the refusal   |
@@ -94,14 +101,14 @@ are listed in the following table.
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
 | DR-5  | Trapezoidal integration on an      | moderate | reltol 1e-4 and a maximum step | One recorded tc run at     | In place as a recorded run.  |
 |       | ideal tank read -329, -82 and -21  |          | of T/400. The step check is    | half the step and twice    | At vbias = 2.0 V the box TC  |
-|       | ppm at maximum steps of T/100,     |          | judged on box TC (within 0.5   | the windows, in the        | of the sized design was      |
-|       | T/200 and T/400. At reltol 1e-3    |          | ppm/K), because the error of a | varactor study or the      | 105.963 ppm/K at the bench's |
-|       | the figure jumped by up to 650 ppm |          | fixed step is common to all    | bench report.              | step and window and 105.965  |
-|       | between step sizes, and the        |          | temperatures.                  |                            | ppm/K at half the step and   |
-|       | scatter reached 4 ppm/K of box TC. |          |                                |                            | twice the window (python3 -m |
-|       |                                    |          |                                |                            | dayvar tc-study,             |
+|       | ppm at maximum steps of T/100,     |          | judged on box TC (within 0.5   | the windows, in the        | of the first sized design    |
+|       | T/200 and T/400. At reltol 1e-3    |          | ppm/K), because the error of a | varactor study or the      | was 105.963 ppm/K at the     |
+|       | the figure jumped by up to 650 ppm |          | fixed step is common to all    | bench report.              | bench's step and window and  |
+|       | between step sizes, and the        |          | temperatures.                  |                            | 105.965 ppm/K at half the    |
+|       | scatter reached 4 ppm/K of box TC. |          |                                |                            | step and twice the window    |
+|       |                                    |          |                                |                            | (python3 -m dayvar tc-study, |
 |       |                                    |          |                                |                            | doc/sizing.rst, section      |
-|       |                                    |          |                                |                            | 4.9).                        |
+|       |                                    |          |                                |                            | 4.11).                       |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
 | DR-6  | The hv models carry a fixed gate   | serious  | Schematic devices are written  | Schematic against          | In place. Pair and varactors |
 |       | resistance per instance, not       |          | as the extraction lists them.  | extracted negative         | are repeated single-finger   |
@@ -217,20 +224,21 @@ the following table.
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
 | Id    | Failing case                       | Severity | Fix in revision 3              | Test or run                | Status                       |
 +=======+====================================+==========+================================+============================+==============================+
-| DR-16 | With the tank dominated by fixed   | serious  | Varactors at least half of the | Sizing report with the     | Partly in place. The TC      |
-|       | MIM capacitance the frequency      |          | tank, pair at most a quarter,  | shares and the TC budget   | budget table is in           |
-|       | slope at tt stayed between -174    |          | MIM only to trim f0, pair as   | table. A tt sweep of the   | doc/sizing.rst, section 4.9: |
-|       | and -94 ppm/K for every vbias from |          | small as the gain allows. TC   | slope against vbias that   | pair -72.9, reference        |
-|       | 0 V to 3.3 V. Freezing groups      |          | budget table by frozen device  | crosses zero inside the    | current -60.9, varactors     |
-|       | split -93 ppm/K at vbias = 2.0 V   |          | groups.                        | window.                    | -16.1, spiral +25.7 ppm/K at |
-|       | into pair -65, reference current   |          |                                |                            | vbias = 2.0 V. The slope     |
-|       | -24 and varactors -1 ppm/K.        |          |                                |                            | sweep of the sized design    |
-|       |                                    |          |                                |                            | does not cross zero (least   |
-|       |                                    |          |                                |                            | -107 ppm/K). Of three        |
-|       |                                    |          |                                |                            | attempts only a pair of 6    |
-|       |                                    |          |                                |                            | NMOS and 64 PMOS fingers     |
-|       |                                    |          |                                |                            | crosses zero, at 6.61 dB of  |
-|       |                                    |          |                                |                            | gain (section 4.11).         |
+| DR-16 | With the tank dominated by fixed   | serious  | Varactors at least half of the | Sizing report with the     | Partly in place. Revision 4  |
+|       | MIM capacitance the frequency      |          | tank, pair at most a quarter,  | shares and the TC budget   | drops the share rule, and    |
+|       | slope at tt stayed between -174    |          | MIM only to trim f0, pair as   | table. A tt sweep of the   | the shares are reported,     |
+|       | and -94 ppm/K for every vbias from |          | small as the gain allows. TC   | slope against vbias that   | with the varactors at 32.5 % |
+|       | 0 V to 3.3 V. Freezing groups      |          | budget table by frozen device  | crosses zero inside the    | and the pair at 61.9 % of    |
+|       | split -93 ppm/K at vbias = 2.0 V   |          | groups.                        | window.                    | the tank (doc/sizing.rst,    |
+|       | into pair -65, reference current   |          |                                |                            | section 4.3). The tt sweep   |
+|       | -24 and varactors -1 ppm/K.        |          |                                |                            | of the design with RS        |
+|       |                                    |          |                                |                            | crosses zero at 1.912 V and  |
+|       |                                    |          |                                |                            | 2.514 V (section 4.10). The  |
+|       |                                    |          |                                |                            | budget of the design with RS |
+|       |                                    |          |                                |                            | is in doc/sizing.rst,        |
+|       |                                    |          |                                |                            | section 4.9, and that of the |
+|       |                                    |          |                                |                            | first design in section      |
+|       |                                    |          |                                |                            | 4.11.                        |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
 | DR-17 | The best 4-turn spiral under 250   | serious  | Highest Q that the area allows | Spiral model checks and    | In place. The model          |
 |       | um reached Q of only 10.5 to 14.3  |          | (outer diameter up to about    | the sizing report's spiral | (dayvar/spiral.py,           |
@@ -252,55 +260,111 @@ the following table.
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
 | DR-18 | A pair at gm/ID 10 has omega C / G | serious  | Spiral, pair share and gain    | Sizing report shares and   | Partly in place. The 9 dB    |
 |       | of about 1.56 at ss and 120 C, so  |          | sized together. A larger pair  | gain. One-point gain check | gain needs a pair of 24 NMOS |
-|       | 9 dB at a 25 % share needs a tank  |          | is allowed where the gain      | against an open-loop AC    | and 48 PMOS fingers per      |
-|       | Q of 17.6. The best spirals gave   |          | needs it, with the excess      | deck. The zero-slope       | device, 23.7 points over the |
-|       | 7.2 to 9.4 dB.                     |          | reported.                      | sweep.                     | 25 % share. Predicted gain   |
-|       |                                    |          |                                |                            | 9.02 dB at slow_hot and 120  |
-|       |                                    |          |                                |                            | C, 8.78 dB in the open-loop  |
-|       |                                    |          |                                |                            | AC deck. With that pair the  |
-|       |                                    |          |                                |                            | slope does not cross zero,   |
-|       |                                    |          |                                |                            | and the pair that crosses    |
-|       |                                    |          |                                |                            | zero gives 6.61 dB           |
+|       | 9 dB at a 25 % share needs a tank  |          | is allowed where the gain      | against an open-loop AC    | and 72 PMOS fingers per      |
+|       | Q of 17.6. The best spirals gave   |          | needs it, with the excess      | deck. The zero-slope       | device, 61.9 % of the tank.  |
+|       | 7.2 to 9.4 dB.                     |          | reported.                      | sweep.                     | Predicted gain 9.22 dB at    |
+|       |                                    |          |                                |                            | slow_hot and 120 C, 7.89 dB  |
+|       |                                    |          |                                |                            | in the open-loop AC deck     |
 |       |                                    |          |                                |                            | (doc/sizing.rst, section     |
-|       |                                    |          |                                |                            | 4.11).                       |
+|       |                                    |          |                                |                            | 4.5). With RS the slope      |
+|       |                                    |          |                                |                            | crosses zero at every corner |
+|       |                                    |          |                                |                            | at that gain (section 4.10). |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
 | DR-19 | The varactor's own TC in inversion | serious  | The lever is stated: the tank  | Sizing report split of     | Partly in place.             |
 |       | is only -26 to -92 ppm/K, so at a  |          | common mode drifts and moves   | a_VAR_Eq, the zero-slope   | tables/window.csv gives the  |
 |       | 50 % share it cannot cancel a rest |          | Vgb along the steep flank of   | sweep, the Taylor against  | intrinsic and the equivalent |
-|       | of tank near -92 ppm/K.            |          | C(V). a_VAR_Eq is split into   | direct invariant.          | TC. In oscillation the       |
-|       |                                    |          | an intrinsic and a drift part. |                            | common mode of the sized     |
-|       |                                    |          |                                |                            | design drifts by 0.65 mV/K,  |
-|       |                                    |          |                                |                            | and the varactors' share of  |
-|       |                                    |          |                                |                            | the slope splits into -16.1  |
-|       |                                    |          |                                |                            | ppm/K intrinsic and +17.4    |
-|       |                                    |          |                                |                            | ppm/K drift (doc/sizing.rst, |
-|       |                                    |          |                                |                            | section 4.9). The Taylor     |
+|       | of tank near -92 ppm/K.            |          | C(V). a_VAR_Eq is split into   | direct invariant.          | TC. With RS the oscillating  |
+|       |                                    |          | an intrinsic and a drift part. |                            | tank's mean drifts by 2.3 to |
+|       |                                    |          |                                |                            | 2.6 mV/K over the corners    |
+|       |                                    |          |                                |                            | (design/predicted.md,        |
+|       |                                    |          |                                |                            | section 5). The budget of    |
+|       |                                    |          |                                |                            | the design with RS is in     |
+|       |                                    |          |                                |                            | doc/sizing.rst, section 4.9, |
+|       |                                    |          |                                |                            | and the first design's split |
+|       |                                    |          |                                |                            | in section 4.11. The Taylor  |
 |       |                                    |          |                                |                            | invariant is pending.        |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
 | DR-20 | A varactor frozen with trise still | serious  | a_osc from a tank with each    | Invariant test of the      | Partly in place. a_osc is    |
 |       | follows Vcm(T), so a_osc would     |          | varactor replaced by a linear  | Taylor step against the    | taken with each varactor     |
 |       | hold the drift and rule 6 would    |          | capacitor of its effective C   | direct reference.          | replaced by a linear         |
 |       | add it again.                      |          | at 27 C.                       |                            | capacitor of its             |
-|       |                                    |          |                                |                            | first-harmonic C at 27 C:    |
-|       |                                    |          |                                |                            | -107.64 ppm/K for the sized  |
-|       |                                    |          |                                |                            | design (doc/sizing.rst,      |
-|       |                                    |          |                                |                            | section 4.9). The Taylor     |
-|       |                                    |          |                                |                            | against direct invariant is  |
-|       |                                    |          |                                |                            | pending.                     |
+|       |                                    |          |                                |                            | first-harmonic C at 27 C.    |
+|       |                                    |          |                                |                            | The budget of the design     |
+|       |                                    |          |                                |                            | with RS is in                |
+|       |                                    |          |                                |                            | doc/sizing.rst, section 4.9, |
+|       |                                    |          |                                |                            | and the first design's       |
+|       |                                    |          |                                |                            | figure in section 4.11. The  |
+|       |                                    |          |                                |                            | Taylor against direct        |
+|       |                                    |          |                                |                            | invariant is pending.        |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
 | DR-21 | A tail that tracks Rp rises 1.35   | serious  | Current budgeted at the        | tc bench idd_max_ma at     | Partly in place. ``dayvar    |
 |       | times from 27 C to 120 C, and the  |          | hottest point of every corner, | every corner. Predicted    | size`` budgets the current   |
-|       | 20 ns settling rule forced 0.1 mA  |          | counting tail, reference and   | current per corner in the  | at -20, 27 and 120 C of      |
-|       | into the divider.                  |          | divider. Divider set by        | sizing report.             | every corner with the        |
-|       |                                    |          | leakage and a 1 us tap change. |                            | reference and a 0.03 mA      |
+|       | 20 ns settling rule forced 0.1 mA  |          | counting tail, reference and   | current per corner in the  | at -20, 0, 27, 60, 90 and    |
+|       | into the divider.                  |          | divider. Divider set by        | sizing report.             | 120 C of every corner with   |
+|       |                                    |          | leakage and a 1 us tap change. |                            | the reference and a 0.03 mA  |
 |       |                                    |          |                                |                            | divider allowance. The       |
-|       |                                    |          |                                |                            | largest is 2.66 mA at        |
+|       |                                    |          |                                |                            | largest is 2.594 mA at       |
 |       |                                    |          |                                |                            | fast_cold against 2.7 mA     |
 |       |                                    |          |                                |                            | (design/predicted.md). The   |
 |       |                                    |          |                                |                            | tc bench is pending.         |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
 
-1.3  Further cases
+1.3  Findings of revision 4
+---------------------------
+
+Revision 4 of the plan added the source resistor RS and answers findings
+DR-22 to DR-26, which are listed in the following table.
+
++-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
+| Id    | Failing case                       | Severity | Fix in revision 4              | Test or run                | Status                       |
++=======+====================================+==========+================================+============================+==============================+
+| DR-22 | The pair that 9 dB at slow_hot and | serious  | A source resistor RS from the  | Five-corner slope sweep of | In place. The tt sweep of    |
+|       | 120 C needs holds the oscillating  |          | joined NMOS sources (nsrc) to  | the sized design, recorded | the design with RS crosses   |
+|       | common-mode drift to 0.65 mV/K, so |          | vss sets the drift apart from  | with its command; the      | zero at 1.912 V and 2.514 V, |
+|       | the tt slope of the first sized    |          | the pair. Rule 9 asks a        | rule-9 check ``dayvar      | and the least peak over the  |
+|       | design is -107 ppm/K at best       |          | zero-slope bias inside the     | check-sweeps`` and its     | five corners is +39.83 ppm/K |
+|       | (vbias 2.0 V) and never crosses    |          | divider's reach and a peak     | tests.                     | at slow_hot (doc/sizing.rst, |
+|       | zero. A smaller NMOS drifts enough |          | slope of at least +20 ppm/K at |                            | section 4.10). ``python3 -m  |
+|       | but loses the gain.                |          | every corner.                  |                            | dayvar check-sweeps`` judges |
+|       |                                    |          |                                |                            | rule 9 on the recorded       |
+|       |                                    |          |                                |                            | sweeps and passes.           |
+|       |                                    |          |                                |                            | tests/test_authority.py      |
+|       |                                    |          |                                |                            | tests the check.             |
++-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
+| DR-23 | When the oscillation builds up the | serious  | The tc, tc_mc and              | One recorded run with the  | Pending with the divider and |
+|       | tank common mode falls and pulls   |          | co-simulation benches hold     | divider drawn, vbias       | the tc bench. The study's    |
+|       | vbias through the varactor wells.  |          | vbias at its operating-point   | within 0.1 mV after the    | transients use an ideal      |
+|       | With a rule-8 divider vbias is     |          | value through a bench switch   | release and the frequency  | vbias.                       |
+|       | still 15.7 mV low at about 390 ns, |          | of at most 100 ohm for 40 ns,  | within 2 ppm of the        |                              |
+|       | so every tc run fails its settle   |          | then release it. Rule 8 stays  | ideal-source run.          |                              |
+|       | limit.                             |          | for the chip.                  |                            |                              |
++-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
+| DR-24 | The corners' zero-slope biases     | serious  | Taps placed by the corner      | taps.csv with each         | Partly in place. The reach   |
+|       | spread from 0.444 to 0.588 of vdd, |          | picks, unequal divider         | corner's pick and          | is stated as 0.1 to 0.9 of   |
+|       | which eight taps at a 10 ppm/K     |          | segments allowed, rule 9's     | predicted box TC; the tc   | vdd, and every zero of the   |
+|       | pitch cannot span.                 |          | reach stated as a fraction of  | bench at every corner with | sweep is given as a fraction |
+|       |                                    |          | vdd.                           | its own tap.               | of vdd, from 0.513 to 0.838  |
+|       |                                    |          |                                |                            | (doc/sizing.rst, section     |
+|       |                                    |          |                                |                            | 4.10). The tap placement is  |
+|       |                                    |          |                                |                            | pending with                 |
+|       |                                    |          |                                |                            | design/taps.csv.             |
++-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
+| DR-25 | I * RS of an rsil RS scales as     | serious  | RS is rppd like the reference  | The rule-9 sweep of the    | In place. RS is rppd like    |
+|       | R_rsil / R_rppd squared, and the   |          | resistor, so that I * RS       | sized design; the split    | the reference resistor, so   |
+|       | two sheets vary apart, so the      |          | follows one sheet resistance.  | cases only for an RS of    | no split case is needed.     |
+|       | slope loses its zero at a split of |          | An RS of another layer must    | another layer.             |                              |
+|       | the two layers.                    |          | pass both split cases.         |                            |                              |
++-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
+| DR-26 | A Leeson figure from the operating | moderate | The pn figure adds the         | pn bench terms, checked    | Pending with the pn bench.   |
+|       | point alone would read about -125  |          | frequency noise of vbias and   | once against a transient   | nsrc now exists in the core. |
+|       | dBc/Hz at 1 MHz and pass the       |          | nsrc through df/dvbias and     | with a small tone on       |                              |
+|       | stretch row falsely, because the   |          | df/dvnsrc, from .noise at      | vbias.                     |                              |
+|       | divider's and the reference's      |          | those nodes.                   |                            |                              |
+|       | noise reach the frequency through  |          |                                |                            |                              |
+|       | vbias and nsrc.                    |          |                                |                            |                              |
++-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
+
+1.4  Further cases
 ------------------
 
 Two more cases came from a second reading of the architecture and are

@@ -15,12 +15,15 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 from dayvar import DayvarError
-from dayvar.study import slope_ppm, zero_crossing
+from dayvar.authority import REACH, read_sweep, sweep_curve, sweep_path
+from dayvar.characterise import load_corners
+from dayvar.study import box_ppm, slope_ppm, zero_crossing
 
-FOOTER = "python3 doc/plot_sizing.py (runs from python3 -m dayvar tc-study)"
-LABELS = {"sized": "sized (24 NMOS, 48 PMOS)", "attempt1": "attempt 1 (8 NMOS, 64 PMOS)",
-          "attempt2": "attempt 2 (6 NMOS, 96 PMOS)", "attempt3": "attempt 3 (6 NMOS, 64 PMOS)"}
-ORDER  = ("none", "pair", "varactors", "reference", "spiral", "all", "linear")
+FOOTER  = "python3 doc/plot_sizing.py (runs from python3 -m dayvar tc-study)"
+LABELS  = {"first": "first sized design (24 NMOS, 48 PMOS, no RS)", "attempt1": "attempt 1 (8 NMOS, 64 PMOS)",
+           "attempt2": "attempt 2 (6 NMOS, 96 PMOS)", "attempt3": "attempt 3 (6 NMOS, 64 PMOS)"}
+ORDER   = ("none", "pair", "varactors", "reference", "source", "spiral", "all", "linear")
+LIMITS  = ROOT / "signoff" / "lcosc.limits.toml"
 
 
 def read_runs(path, key):
@@ -66,9 +69,37 @@ def main(argv=None):
     try:
         sweeps = {label: slopes_of(read_runs(runs / f"{label}_sweep.csv", "vbias_v")) for label in LABELS}
         budget = slopes_of(read_runs(runs / "sized_budget.csv", "frozen"))
+        corners = [(corner.name, corner.vdd) for corner in load_corners(LIMITS)]
+        sized = {name: read_sweep(sweep_path(runs, "sized", name)) for name, _ in corners}
     except DayvarError as error:
         print(f"plot_sizing: {error}", file=sys.stderr)
         return 2
+
+    # Every corner of the sized design against its fraction of vdd
+    figure, axes = plt.subplots(figsize=(7.0, 4.5))
+    for name, vdd in corners:
+        biases, values = sweep_curve(sized[name])
+        fractions = [bias / vdd for bias in biases]
+        line, = axes.plot(fractions, values, marker="o", markersize=3, label=f"{name} ({vdd:g} V)")
+        for crossing in zero_crossing(biases, values):
+            axes.plot([crossing / vdd], [0], marker="x", markersize=9, color=line.get_color())
+            per = sized[name][min(sized[name], key=lambda bias: (abs(bias - crossing), bias))]
+            temperatures = sorted(per)
+            box = box_ppm(temperatures, [per[t] for t in temperatures])
+            print(f"{name}: zero at {crossing:.3f} V ({crossing / vdd:.3f} of vdd), box "
+                  f"{box:.2f} ppm/K over {', '.join(f'{t:g}' for t in temperatures)} C at the nearest bias")
+    axes.axvspan(0, REACH[0], color="gray", alpha=0.15)
+    axes.axvspan(REACH[1], 1, color="gray", alpha=0.15)
+    axes.axhline(0, color="gray", linewidth=0.8)
+    axes.axhline(20, color="gray", linewidth=0.8, linestyle="--")
+    axes.set_xlim(0, 1)
+    axes.set_xlabel("vbias / vdd (shaded: outside the divider's reach)")
+    axes.set_ylabel("frequency slope, -20 to 120 C (ppm/K)")
+    axes.set_title("Slope against vbias of the sized design, every corner")
+    axes.grid(alpha=0.3)
+    axes.legend(loc="lower center", fontsize=8)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    finish(figure, out / "slope_corners.png")
 
     figure, axes = plt.subplots(figsize=(7.0, 4.5))
     for label, rows in sweeps.items():
@@ -81,7 +112,7 @@ def main(argv=None):
     axes.axhline(0, color="gray", linewidth=0.8)
     axes.set_xlabel("vbias (V)")
     axes.set_ylabel("frequency slope at tt (ppm/K)")
-    axes.set_title("Frequency slope against vbias, tt, -20 to 120 C")
+    axes.set_title("Frequency slope against vbias before RS, tt, -20 to 120 C")
     axes.grid(alpha=0.3)
     axes.legend(loc="lower right", fontsize=8)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
@@ -91,10 +122,11 @@ def main(argv=None):
     found = dict(budget)
     names = [name for name in ORDER if name in found]
     axes.bar(names, [found[name] for name in names], color="tab:blue")
+    axes.tick_params(axis="x", labelrotation=20)
     axes.axhline(0, color="gray", linewidth=0.8)
     axes.set_ylabel("frequency slope at tt (ppm/K)")
     axes.set_xlabel("group frozen at 27 C (linear: varactors as fixed capacitors)")
-    axes.set_title("TC budget of the sized design")
+    axes.set_title("TC budget of the sized design at tt")
     axes.grid(alpha=0.3, axis="y")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     finish(figure, out / "tc_budget.png")

@@ -124,48 +124,73 @@ reaches from Vcm - vdd to Vcm, with Vcm the tank common mode. Vcm is taken
 from the DC operating point of ``cells/lcosc_core.spice`` at each corner,
 with the tank nodes joined by 10 ohm for the spiral. Vcm rises with
 temperature, so at a fixed vbias Vgb drifts with it. The table follows the
-core of the sizing step (``design/sizes.toml``), whose Vcm drifts by
-0.21 mV/K at tt. The first core, with a smaller pair (16 NMOS and 32 PMOS
-fingers per device against 24 and 48), drifted by 0.38 mV/K when this study was first run on it, which agrees with the plan's note that a smaller NMOS raises the
-drift. The equivalent TC of
-the letter's equation (3) follows C along Vgb(T) = Vcm(T) - vbias and so
-holds both the intrinsic TC and this drift.
+core of the sizing step (``design/sizes.toml``), in which the source
+resistor RS (rppd, 341.6 ohm) lifts the joined NMOS sources (net ``nsrc``)
+above vss. The drop across RS rises with temperature, from 0.499 V at 27 C
+to 0.656 V at 120 C at tt (``design/predicted.md``, section 3), and Vcm
+follows it. The core before RS drifted by 0.21 mV/K at tt. The equivalent
+TC of the letter's equation (3) follows C along Vgb(T) = Vcm(T) - vbias
+and so holds both the intrinsic TC and this drift.
 
 The windows are listed in the following table, from ``tables/window.csv``
-(``python3 -m dayvar characterise``), small signal. TCs are in ppm/K and the
-bias of each extreme is in parentheses.
+(``python3 -m dayvar characterise``), small signal. The drift is the slope
+of a least-squares line through Vcm at the six temperatures. TCs are in
+ppm/K and the bias of each extreme is in parentheses.
 
 +-----------+-----+---------+---------+-----------------+-------------------+-------------------+
 | Corner    | vdd | Vcm at  | Vcm     | Vgb window (V)  | Intrinsic TC in   | Equivalent TC     |
 |           | (V) | 27 C    | drift   |                 | the window        | (vbias)           |
 |           |     | (V)     | (mV/K)  |                 | (Vgb)             |                   |
 +===========+=====+=========+=========+=================+===================+===================+
-| tt        | 3.3 | 0.881   | 0.21    | -2.42 to 0.88   | -111.1 (-1.25) to | -128.1 (2.05) to  |
-|           |     |         |         |                 | +4548 (-0.60)     | +3910 (1.45)      |
+| tt        | 3.3 | 1.489   | 2.14    | -1.81 to 1.49   | -121.7 (1.45) to  | -2888 (2.10) to   |
+|           |     |         |         |                 | +4548 (-0.60)     | +1781 (0.70)      |
 +-----------+-----+---------+---------+-----------------+-------------------+-------------------+
-| slow_hot  | 3.0 | 0.919   | 0.15    | -2.08 to 0.92   | -108.4 (-1.30) to | -119.0 (2.15) to  |
-|           |     |         |         |                 | +4502 (-0.65)     | +4147 (1.55)      |
+| slow_hot  | 3.0 | 1.491   | 1.90    | -1.51 to 1.49   | -120.5 (1.45) to  | -2147 (2.20) to   |
+|           |     |         |         |                 | +4502 (-0.65)     | +1593 (0.75)      |
 +-----------+-----+---------+---------+-----------------+-------------------+-------------------+
-| fast_cold | 3.6 | 0.843   | 0.28    | -2.76 to 0.84   | -114.0 (-1.15) to | -140.3 (1.90) to  |
-|           |     |         |         |                 | +4593 (-0.55)     | +3742 (1.40)      |
+| fast_cold | 3.6 | 1.490   | 2.35    | -2.11 to 1.49   | -122.8 (1.45) to  | -3688 (2.05) to   |
+|           |     |         |         |                 | +4593 (-0.55)     | +1987 (0.70)      |
 +-----------+-----+---------+---------+-----------------+-------------------+-------------------+
-| sf_low    | 3.0 | 0.909   | 0.22    | -2.09 to 0.91   | -112.6 (-1.20) to | -130.8 (2.00) to  |
-|           |     |         |         |                 | +4520 (-0.55)     | +3876 (1.45)      |
+| sf_low    | 3.0 | 1.513   | 2.11    | -1.49 to 1.51   | -135.1 (1.50) to  | -3004 (2.10) to   |
+|           |     |         |         |                 | +4520 (-0.55)     | +1824 (0.75)      |
 +-----------+-----+---------+---------+-----------------+-------------------+-------------------+
-| fs_high   | 3.6 | 0.852   | 0.20    | -2.75 to 0.85   | -109.8 (-1.25) to | -125.5 (2.05) to  |
-|           |     |         |         |                 | +4455 (-0.60)     | +3966 (1.45)      |
+| fs_high   | 3.6 | 1.463   | 2.11    | -2.14 to 1.46   | -121.1 (1.45) to  | -2703 (2.10) to   |
+|           |     |         |         |                 | +4455 (-0.60)     | +1726 (0.70)      |
 +-----------+-----+---------+---------+-----------------+-------------------+-------------------+
 
-Every window holds the inversion region and the positive region. None
-reaches the accumulation region above +1.3 V, because Vcm stays below 1 V.
-The equivalent TC at 0.3 V amplitude spans -120.3 to +1709 ppm/K at tt and
--112.4 to +1792 ppm/K at slow_hot, from the same table.
+Every window holds the inversion region and the positive region, and with
+Vcm near 1.5 V it now reaches into the accumulation region as well. The
+regions column of the table lists negative, flat and positive at every
+corner and amplitude. In small signal accumulation begins at +1.30 V at
+every process, so the top 0.16 V (fs_high) to 0.21 V (sf_low) of the window
+lies in it, and the least intrinsic TC of every corner falls there, at
++1.45 V (+1.50 V at sf_low). With a swing accumulation begins higher
+(+1.35 V to +1.45 V at tt), and the least intrinsic TC moves back into
+inversion at every corner except sf_low at 0.3 V.
 
-The gate oxide bounds the window's low end. With vbias at vdd = 3.6 V and a
-0.7 V swing the oxide sees up to 3.46 V, over the 3.3 V maximum of the
-SG13G2 process specification (sections 2.4 and 2.5), so at the two 3.6 V
-corners the lowest 0.16 V of the window is out of use at that swing. Every
-negative extreme above lies at least 1 V inside that bound.
+The least equivalent TC lies at vbias = 2.05 V to 2.20 V, which puts Vgb
+at 27 C between -0.56 V and -0.71 V on the steep flank. It is 18 to 30
+times the least intrinsic TC of the same corner, because the drift of Vcm
+dominates it (section 3.6). The equivalent TC at 0.3 V amplitude spans
+-1388 to +1638 ppm/K at tt and -1074 to +1465 ppm/K at slow_hot, and at
+0.7 V amplitude -679 to +1342 ppm/K and -542 to +1202 ppm/K, from the same
+table.
+
+The gate oxide bounds the window's low end. With vbias at vdd and a 0.7 V
+swing the oxide sees up to vdd - Vcm + 0.7 V, which is 2.84 V at fs_high
+and 2.81 V at fast_cold. Both lie under the 3.3 V maximum of the SG13G2
+process specification (sections 2.4 and 2.5), so the whole window is in
+use at every amplitude of the table. At the swing that
+``design/predicted.md`` (section 4) gives for fast_cold, 3.75 Vpp or about
+0.94 V on each node, the oxide sees about 3.05 V.
+
+The raised Vcm shortens the inversion side of the two 3.0 V corners
+instead, whose windows end at -1.51 V (slow_hot) and -1.49 V (sf_low). At
+0.7 V amplitude the most negative inversion TC of ss and sf lies below
+that, at -1.70 V (-90.2 ppm/K) and -1.60 V (-93.1 ppm/K) in
+``tables/varactor_cv.csv``. The least intrinsic TC inside those two
+windows at 0.7 V is therefore -73.7 ppm/K (slow_hot, -1.50 V) and
+-83.9 ppm/K (sf_low, -1.45 V), from ``tables/window.csv``.
 
 3.6  Compensable rest-of-tank TC
 --------------------------------
@@ -175,38 +200,60 @@ of the letter give a frequency slope of a_osc - (s / 2) a_var_eq to first
 order, where a_osc is the slope of the rest of the tank. Zero slope needs
 a_var_eq = 2 a_osc / s. The sign of the rest-of-tank TC therefore sets the
 region. A positive a_osc needs a positive a_var_eq, which the flank offers
-in abundance: at s = 0.5 up to +870 ppm/K of a_osc at tt, small signal. A
+in abundance: at s = 0.5 up to +445 ppm/K of a_osc at tt, small signal. A
 negative a_osc, the usual sign (pair capacitance and spiral both slow the
-tank as it warms), needs a negative a_var_eq, and that is scarce.
+tank as it warms), needs a negative a_var_eq, and inside the windows the
+intrinsic TC goes no lower than -135.1 ppm/K (sf_low).
 
-With the core as sized the least equivalent TC is -128 ppm/K at tt and
--119 ppm/K at slow_hot in small signal, and -120 and -112 ppm/K at 0.3 V.
-At s = 0.5 the varactors can therefore cancel a rest-of-tank slope no more
-negative than about -32 ppm/K at tt and -30 ppm/K at slow_hot, and with
-the 30 % margin of sizing rule 5 about -22 and -21 ppm/K. At s = 1, the
-bound if the varactors were the whole tank, it is twice that. The first
-core's slope of -93 ppm/K at vbias = 2.0 V (finding DR-16 of the design
-review) is far outside this range, as its measurement found.
+With the core as sized the least equivalent TC in ``tables/window.csv`` is
+-2888 ppm/K at tt and -2147 ppm/K at slow_hot in small signal, -1388 and
+-1074 ppm/K at 0.3 V and -679 and -542 ppm/K at 0.7 V. At s = 0.5 the
+varactors can therefore cancel a rest-of-tank slope down to about
+-722 ppm/K at tt and -537 ppm/K at slow_hot in small signal, and with the
+30 % margin of sizing rule 5 about -505 and -376 ppm/K. At 0.7 V amplitude
+the same bounds are -170 and -135 ppm/K, and -119 and -95 ppm/K with the
+margin. At s = 1, the bound if the varactors were the whole tank, they are
+twice that. The first core's slope of -93 ppm/K at vbias = 2.0 V (finding
+DR-16 of the design review) lies inside this range at tt and slow_hot at
+every amplitude of the table, with little of the margin left at slow_hot
+and 0.7 V. The core before RS reached only -128 ppm/K at tt in small
+signal, about -22 ppm/K of a_osc at s = 0.5 with the margin.
 
 The negative reach grows with the drift of the common mode (Figure 3-5).
 A faster drift moves Vgb along the steep flank, where C falls as Vgb
 rises, and the drift part then outweighs the positive intrinsic TC. From
-the 50 mV table with a straight-line Vcm(T), the least equivalent TC at tt
-is about -435 ppm/K at 1.0 mV/K and -1480 ppm/K at 1.5 mV/K in small
-signal, and about -240 and -530 ppm/K at 0.5 V amplitude. The same
-estimate gives -133 ppm/K for the core's own 0.21 mV/K drift, against
--128 ppm/K in ``tables/window.csv`` from the 10 mV curve and the six
-simulated Vcm values, so the figure is good to about 5 %. Near the steep
-flank at 1.5 mV/K the curve is stepped by the 50 mV grid. A negative
-rest-of-tank TC of the size that DR-16 measured can therefore only be
-cancelled with a common-mode drift of about 1 mV/K or more, so the NMOS
-size, which sets the drift, is a designed handle of the sizing step.
+the 50 mV table with a straight-line Vcm(T) through Vcm at 27 C, as
+``python3 doc/plot_varactor_study.py`` prints it, the least equivalent TC
+at tt is about -433 ppm/K at 1.0 mV/K and -1477 ppm/K at 1.5 mV/K in small
+signal, and about -240 and -531 ppm/K at 0.5 V amplitude. For the core's
+own 2.14 mV/K the same estimate gives -3660 ppm/K in small signal and
+-1131 ppm/K at 0.5 V, against -2888 and -923 ppm/K in
+``tables/window.csv``, so the straight line overstates the reach by about
+a quarter.
+
+The difference comes from the shape of Vcm(T). The three Vcm values in
+``tables/window.csv`` rise by 1.71 mV/K from -20 C to 27 C and by
+2.36 mV/K from 27 C to 120 C. With Vcm(T) taken as the parabola through
+those three values, the 50 mV curves of ``tables/varactor_cv.csv``,
+interpolated as the plot script does, and a 10 mV vbias step give
+-2864 ppm/K in small signal and -913 ppm/K at 0.5 V, within about 1 % of
+the window table. This comparison was computed with a
+short Python read of the two tables, which is not kept in the repository.
+Near the steep flank the curves are stepped by the 50 mV grid.
+
+A negative rest-of-tank TC of the size that DR-16 measured needs a
+common-mode drift of about 1 mV/K or more, and RS gives the present core
+1.90 mV/K to 2.35 mV/K over the five corners. The drop across RS, which
+sets the drift, is therefore a designed handle of the sizing step
+(``design/predicted.md``, section 5).
 
 .. figure:: plots/equivalent_tt.png
 
-   Figure 3-5. Equivalent varactor TC against vbias at tt for the core's
-   drift and for 1.0 and 1.5 mV/K, small signal and 0.5 V amplitude
-   (``python3 doc/plot_varactor_study.py``).
+   Figure 3-5. Equivalent varactor TC against vbias at tt with a
+   straight-line Vcm(T), for the core's drift of 2.14 mV/K and for 1.0 and
+   1.5 mV/K, small signal and 0.5 V amplitude. The small-signal curve of
+   the core's drift falls below the axis's -3000 ppm/K between 2.06 V and
+   2.15 V (``python3 doc/plot_varactor_study.py``).
 
 3.7  Second checks
 ------------------
@@ -276,6 +323,9 @@ changes. ``make test`` rebuilds all four tables into ``build/tables`` and
 ``python3 -m dayvar compare-tables tables build/tables`` holds them to the
 committed copies within 1e-4 relative plus 1e-6 of the column's largest
 value, because a rebuild on another machine can differ in the last digit.
-The 120 ngspice runs took 9.9 s on 8 workers and the whole command 14 s on
-this 8-core machine. Held to 2 cores with ``taskset`` and ``--jobs 2`` the
-command took 50 s and wrote identical tables.
+With the core before RS the 120 ngspice runs took 9.9 s on 8 workers and
+the whole command 14 s on an 8-core machine. Held to 2 cores with
+``taskset`` and ``--jobs 2`` the same command took 50 s and wrote identical
+tables. The present ``window.csv`` comes from a run with ``--jobs 2`` on
+the core with RS, which took 96.5 s for the 120 runs while other
+simulations shared the machine.

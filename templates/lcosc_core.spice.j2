@@ -21,8 +21,12 @@ x{{ name }}_{{ index }} {{ d }} {{ g }} {{ s }} {{ b }} {{ model }} w={{ w }}u l
 * ==============================================================================
 {{- fingers("mp1", pair_pmos.fingers, "outp", "outn", "top", "top", "sg13_hv_pmos", pair_pmos.finger_w, pair_pmos.l) }}
 {{- fingers("mp2", pair_pmos.fingers, "outn", "outp", "top", "top", "sg13_hv_pmos", pair_pmos.finger_w, pair_pmos.l) }}
-{{- fingers("mn1", pair_nmos.fingers, "outp", "outn", "vss", "vss", "sg13_hv_nmos", pair_nmos.finger_w, pair_nmos.l) }}
-{{- fingers("mn2", pair_nmos.fingers, "outn", "outp", "vss", "vss", "sg13_hv_nmos", pair_nmos.finger_w, pair_nmos.l) }}
+{{- fingers("mn1", pair_nmos.fingers, "outp", "outn", "nsrc", "vss", "sg13_hv_nmos", pair_nmos.finger_w, pair_nmos.l) }}
+{{- fingers("mn2", pair_nmos.fingers, "outn", "outp", "nsrc", "vss", "sg13_hv_nmos", pair_nmos.finger_w, pair_nmos.l) }}
+
+* Source resistor: the tail current through it lifts the tank common mode by
+* an I * RS that rises with temperature, which moves the varactors along C(V)
+xrsrc nsrc vss vss rppd w={{ source_resistor.w }}u l={{ source_resistor.l }}u b=0{{ study.get("trise", {}).get("rsrc", "") }}
 
 * ==============================================================================
 * Tail and constant-gm reference

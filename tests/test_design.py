@@ -22,12 +22,14 @@ def test_committed_sizes():
     assert list(sizes) == list(SCHEMA)
     assert sizes["pair_nmos"]["l"]            == 0.6
     assert sizes["pair_nmos"]["fingers"]      == 24
-    assert sizes["pair_pmos"]["fingers"]      == 48
-    assert sizes["tail"]["fingers"]           == 32
+    assert sizes["pair_pmos"]["fingers"]      == 72
+    assert sizes["tail"]["fingers"]           == 120
     assert sizes["reference"]["resistor_l"]   == 7.0
     assert sizes["startup"]["kick_fingers"]   == 1
+    assert sizes["source_resistor"]["w"]      == 3.0
+    assert sizes["source_resistor"]["l"]      == 3.68
     assert sizes["varactor"]["finger_w"]      == 10.0
-    assert sizes["tank_cap"]["w"]             == 2.56
+    assert sizes["tank_cap"]["w"]             == 3.17
     assert sizes["spiral"]["turns"]           == 3
 
 
@@ -43,9 +45,10 @@ def test_committed_kinds():
 # ==============================================================================
 
 ACCEPTED = [
-    ("pair_nmos_l_at_limit.toml",      "pair_nmos", "l",       0.6),
-    ("varactor_fingers_at_limit.toml", "varactor",  "fingers", 2),
-    ("integer_length.toml",            "tail",      "l",       1.0),
+    ("pair_nmos_l_at_limit.toml",       "pair_nmos",       "l",       0.6),
+    ("source_resistor_w_at_limit.toml", "source_resistor", "w",       0.5),
+    ("varactor_fingers_at_limit.toml",  "varactor",        "fingers", 2),
+    ("integer_length.toml",             "tail",            "l",       1.0),
 ]
 
 
@@ -63,25 +66,27 @@ def test_accepted(name, section, key, value):
 # file, text the message must hold
 REFUSED = [
     # syntax
-    ("garbled.toml",                "not valid TOML"),
+    ("garbled.toml",                 "not valid TOML"),
 
     # sections and keys
-    ("missing_section.toml",        "missing section [tail]"),
-    ("missing_key.toml",            "missing key reference.resistor_l"),
-    ("unknown_section.toml",        "unknown section [inductor]"),
-    ("unknown_key.toml",            "unknown key pair_pmos.length"),
+    ("missing_section.toml",         "missing section [tail]"),
+    ("missing_source_resistor.toml", "missing section [source_resistor]"),
+    ("missing_key.toml",             "missing key reference.resistor_l"),
+    ("unknown_section.toml",         "unknown section [inductor]"),
+    ("unknown_key.toml",             "unknown key pair_pmos.length"),
 
     # kinds
-    ("string_number.toml",          "tail.finger_w must be a number"),
-    ("bool_number.toml",            "startup.kick_fingers must be a number"),
-    ("float_fingers.toml",          "pair_nmos.fingers must be a whole number"),
+    ("string_number.toml",           "tail.finger_w must be a number"),
+    ("bool_number.toml",             "startup.kick_fingers must be a number"),
+    ("float_fingers.toml",           "pair_nmos.fingers must be a whole number"),
 
     # bounds and pairing
-    ("pair_nmos_l_below.toml",      "pair_nmos.l = 0.599 is below 0.6"),
-    ("varactor_fingers_below.toml", "varactor.fingers = 1 is below 2"),
-    ("odd_fingers.toml",            "pair_nmos.fingers must be even"),
-    ("spiral_w_below.toml",         "spiral.w = 1.99 is below 2.0"),
-    ("spiral_d_below.toml",         "spiral: spiral d: 215.46 um is below the PCell minimum of 215.465 um"),
+    ("pair_nmos_l_below.toml",       "pair_nmos.l = 0.599 is below 0.6"),
+    ("source_resistor_w_below.toml", "source_resistor.w = 0.49 is below 0.5"),
+    ("varactor_fingers_below.toml",  "varactor.fingers = 1 is below 2"),
+    ("odd_fingers.toml",             "pair_nmos.fingers must be even"),
+    ("spiral_w_below.toml",          "spiral.w = 1.99 is below 2.0"),
+    ("spiral_d_below.toml",          "spiral: spiral d: 215.46 um is below the PCell minimum of 215.465 um"),
 
     # values that are no size
     ("nan_number.toml",   "tank_cap.w = nan is not a finite size"),

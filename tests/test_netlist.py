@@ -92,9 +92,9 @@ def test_ports(lines):
 # ==============================================================================
 
 def test_instance_count(instances):
-    # pairs, tail, mirror, diode, wide, resistor, start-up, varactors, MIM
-    expected = 2 * 48 + 2 * 24 + 32 + 2 + 2 + 2 + 8 + 1 + 1 + 2 + 1 + 2 * 36 + 3
-    assert expected == 270
+    # pairs, tail, mirror, diode, wide, resistor, start-up, RS, varactors, MIM
+    expected = 2 * 72 + 2 * 24 + 120 + 8 + 8 + 2 + 8 + 1 + 1 + 2 + 1 + 1 + 2 * 38 + 3
+    assert expected == 423
     assert len(instances) == expected
 
 
@@ -134,3 +134,28 @@ def test_pair_lengths(instances, device, least):
     found = fingers_of(instances, device)
     assert found
     assert [line for line in found if length_um(line) < least] == []
+
+# ==============================================================================
+# Source resistor
+# ==============================================================================
+
+def test_nmos_sources_on_nsrc(instances):
+    for device in ("mn1", "mn2"):
+        for line in fingers_of(instances, device):
+            drain, gate, source, bulk = line.split()[1:5]
+            assert (source, bulk) == ("nsrc", "vss"), line
+
+
+def test_source_resistor_from_nsrc_to_vss(instances):
+    source = load_sizes(SIZES)["source_resistor"]
+    found = [line for line in instances if line.split()[0] == "xrsrc"]
+
+    assert len(found) == 1
+    tokens = found[0].split()
+    assert tokens[1:5] == ["nsrc", "vss", "vss", "rppd"]
+    assert f"w={source['w']}u" in tokens and f"l={source['l']}u" in tokens
+
+
+def test_nsrc_has_only_the_pair_and_rs(instances):
+    on_nsrc = {line.split()[0].split("_")[0] for line in instances if "nsrc" in line.split()[1:5]}
+    assert on_nsrc == {"xmn1", "xmn2", "xrsrc"}

@@ -11,7 +11,7 @@ from dayvar.predict import read_predicted
 
 CASES = ROOT / "tests" / "cases" / "openloop"
 
-COPIES      = {"copy_outp", "copy_outn", "copy_top", "vss"}
+COPIES      = {"copy_outp", "copy_outn", "copy_top", "copy_nsrc", "vss"}
 SMALL_WIDTH = {"mp1": 10.0, "mp2": 10.0, "mn1": 8.0, "mn2": 8.0}
 LOW_HZ      = 1e9
 HIGH_HZ     = 4e9
@@ -143,6 +143,15 @@ def test_missing_ratio():
     with pytest.raises(DayvarError, match="cannot read the return ratio"):
         zero_phase_gain(CASES / "missing.txt", LOW_HZ, HIGH_HZ)
 
+def test_nmos_dummies_follow_a_copy_of_nsrc():
+    sizes = load_sizes(ROOT / "design" / "sizes.toml")
+    opened = open_core((ROOT / "cells" / "lcosc_core.spice").read_text(), expected_widths(sizes))
+
+    # A dummy source on nsrc itself would draw current through RS
+    for group in ("mn1", "mn2"):
+        assert {fields[3] for fields in instances(opened, f"xdummy_{group}_")} == {"copy_nsrc"}
+    assert "e_copy_nsrc copy_nsrc 0 nsrc 0 1" in opened.splitlines()
+
 # ==============================================================================
 # Predicted figures
 # ==============================================================================
@@ -164,8 +173,8 @@ def test_committed_predicted():
     for row in (typical, slow):
         assert set(row) == {"f0_ghz", "gain_db"}
         assert all(type(value) is float for value in row.values())
-    assert typical == {"f0_ghz": 2.0999, "gain_db": 9.92}
-    assert slow == {"f0_ghz": 2.2173, "gain_db": 9.02}
+    assert typical == {"f0_ghz": 2.1003, "gain_db": 10.42}
+    assert slow == {"f0_ghz": 2.1431, "gain_db": 9.22}
 
 
 def test_small_table(tmp_path):

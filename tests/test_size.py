@@ -3,16 +3,19 @@
 # ------------------------------------------------------------------------------
 
 import math
+import re
 from pathlib import Path
 
 import pytest
 
-from dayvar import DayvarError
+from dayvar import DayvarError, authority
 from dayvar.cli import main
 from dayvar.design import load_sizes
+from dayvar.frequency import Measurement
 from dayvar.predict import read_predicted
-from dayvar.size import (GAIN_MIN_DB, SWING_MIN_VPP, Varactor, even_down, even_up, gain_db,
-                         gm_id_from_table, mim_ff, mim_side, swing_vpp)
+from dayvar.size import (GAIN_MIN_DB, SWING_MIN_VPP, Refused, Varactor, curve_biases, even_down,
+                         even_up, gain_db, gm_id_from_table, mim_ff, mim_side, rppd_ohm, rppd_width,
+                         source_resistor, swing_vpp, table_curve)
 from dayvar.tables import read_table
 
 ROOT  = Path(__file__).resolve().parents[1]
@@ -77,6 +80,146 @@ def test_gm_id_lookup_against_table():
         gm_id_from_table(rows, "tt", 0.7, 10.0)
 
 # ==============================================================================
+# Source resistor
+# ==============================================================================
+
+def test_rppd_hand_calculation():
+    # 260 x 3.68 / 3.006 + 2 x 35 / 3 = 318.30 + 23.33 = 341.63 ohm
+    assert rppd_ohm(3.0, 3.68) == pytest.approx(341.63, abs=0.005)
+
+
+@pytest.mark.parametrize("current_ma, width", [
+    # 1 contact asks 0.17 + 0.14 = 0.31 um: the 2 um floor
+    (0.1,  2.0),
+    # 5 contacts ask 4 x 0.34 + 0.31 = 1.67 um: still the floor
+    (1.5,  2.0),
+    # 6 contacts ask 2.01 um, the body 1.33 um: 2.5 um
+    (1.6,  2.5),
+    # 8 contacts ask 2.69 um, the body 2.0 um: 3.0 um
+    (2.4,  3.0),
+    # 9 contacts ask 3.03 um, the body 2.008 um: 3.5 um
+    (2.41, 3.5),
+])
+def test_rppd_width_contacts_and_floor(current_ma, width):
+    assert rppd_width(current_ma) == width
+
+
+@pytest.mark.parametrize("current_ma, width", [
+    # the body asks 2.0 um, 3 contacts of 1 mA 0.99 um: 2.0 um
+    (2.4,  2.0),
+    # the body asks 2.008 um, 3 contacts 0.99 um: 2.5 um
+    (2.41, 2.5),
+])
+def test_rppd_width_body(current_ma, width, monkeypatch):
+    # At 0.3 mA a contact the bar always asks more than the body, so the
+    # body's limit is shown with contacts rated at 1 mA
+    monkeypatch.setattr("dayvar.size.CONTACT_MA", 1.0)
+    assert rppd_width(current_ma) == width
+
+
+@pytest.mark.parametrize("ohm, current_ma, width, length", [
+    # 3.0 um; (341.63 - 70 / 3) x 3.006 / 260 = 3.680 um
+    (341.63, 2.4, 3.0, 3.68),
+    # 2.5 um; (500 - 70 / 2.5) x 2.506 / 260 = 4.549 um
+    (500.0,  1.6, 2.5, 4.55),
+])
+def test_source_resistor_round_trip(ohm, current_ma, width, length):
+    found = source_resistor(ohm, current_ma)
+    assert found == {"w": width, "l": pytest.approx(length)}
+
+    # Half a 0.01 um step of length is 260 x 0.005 / (w + 0.006) ohm
+    assert rppd_ohm(found["w"], found["l"]) == pytest.approx(ohm, abs=260 * 0.005 / (width + 0.006))
+
+
+def test_source_resistor_below_its_heads():
+    # The heads of a 2 um rppd alone are 2 x 35 / 2 = 35 ohm
+    with pytest.raises(Refused, match="35 ohm is below the heads of a 2 um rppd"):
+        source_resistor(35.0, 0.1)
+    with pytest.raises(Refused, match="30 ohm is below the heads of a 2 um rppd"):
+        source_resistor(30.0, 0.1)
+
+def test_source_resistor_shortest():
+    # 2 um rppd: l = (R - 35) x 2.006 / 260, so 99 ohm needs 0.49 um and 100 ohm 0.50 um
+    with pytest.raises(Refused, match="99 ohm needs a 2 um rppd of 0.49 um, shorter than 0.5 um"):
+        source_resistor(99.0, 0.1)
+    assert source_resistor(100.0, 0.1) == {"w": 2.0, "l": pytest.approx(0.5)}
+
+
+# ==============================================================================
+# Slope prediction
+# ==============================================================================
+
+@pytest.mark.parametrize("vdd, count, low, high", [
+    # 0.33 to 2.97 V: 264 steps
+    (3.3, 265, 0.33, 2.97),
+    # 0.30 to 2.70 V: 240 steps
+    (3.0, 241, 0.30, 2.70),
+])
+def test_curve_biases(vdd, count, low, high):
+    biases = curve_biases(vdd)
+
+    assert len(biases) == count
+    assert biases[0] == low
+    assert biases[-1] == high
+    assert all(b2 - b1 == pytest.approx(0.01) for b1, b2 in zip(biases, biases[1:]))
+
+
+def fake_runs(slope_ppm_k):
+    """Runs at the slope temperatures, f = 2 GHz (1 + slope (T - 27))."""
+    runs = {}
+    for offset, temperature in enumerate(authority.SLOPE_TEMPS):
+        frequency = 2e9 * (1 + slope_ppm_k * 1e-6 * (temperature - 27))
+        runs[temperature] = Measurement(frequency, (frequency, frequency), 1.2, 1.30 + 0.02 * offset,
+                                        2.0, 3.0)
+    return runs
+
+
+def spy_frequencies(monkeypatch):
+    """Frequencies that table_curve hands to the slope fit, per bias in order."""
+    seen = []
+    real = authority.slope_ppm
+
+    def slope_ppm(temperatures, frequencies):
+        seen.append(list(frequencies))
+        return real(temperatures, frequencies)
+
+    monkeypatch.setattr(authority, "slope_ppm", slope_ppm)
+    return seen
+
+
+def test_table_curve_at_its_base(monkeypatch):
+    rows = read_table(ROOT / "tables" / "varactor_cv.csv", "varactor_cv")
+    runs = fake_runs(30.0)
+    series = lambda temperature: 1.0 + 0.004 * (temperature - 27)
+    seen = spy_frequencies(monkeypatch)
+
+    slopes = table_curve(runs, 2.0, 38, Varactor(rows, "tt"), 4e-9, series, [1.5, 2.0, 2.5])
+
+    # At the base the varactor C cancels and the runs' own frequencies come back
+    assert seen[1] == pytest.approx([runs[t].frequency_hz for t in sorted(runs)], rel=1e-12)
+    assert slopes[1] == pytest.approx(30.0)
+    assert slopes[1] == pytest.approx(authority.slope_ppm(sorted(runs),
+                                                          [runs[t].frequency_hz for t in sorted(runs)]))
+
+
+def test_table_curve_more_c_is_lower(monkeypatch):
+    rows = read_table(ROOT / "tables" / "varactor_cv.csv", "varactor_cv")
+    varactor = Varactor(rows, "tt")
+    runs = fake_runs(30.0)
+    series = lambda temperature: 1.0
+    seen = spy_frequencies(monkeypatch)
+
+    # Vcm of 1.30 to 1.34 V: Vgb near 0 V at 1.3 V of bias, near -1.5 V at 2.8 V
+    table_curve(runs, 2.0, 38, varactor, 4e-9, series, [1.3, 2.8])
+
+    for index, temperature in enumerate(sorted(runs)):
+        amplitude = runs[temperature].swing_vpp / 4
+        vcm = runs[temperature].vcm
+        assert varactor.capacitance(vcm - 2.8, amplitude, temperature) > \
+            varactor.capacitance(vcm - 1.3, amplitude, temperature)
+        assert seen[1][index] < seen[0][index]
+
+# ==============================================================================
 # Whole runs
 # ==============================================================================
 
@@ -84,7 +227,7 @@ def corner_rows(path):
     return {corner: read_predicted(path, corner) for corner in ("tt", "slow_hot")}
 
 
-@pytest.mark.parametrize("name, target_ghz", [("target_1950.toml", 1.95), ("budget_3300.toml", 2.1)])
+@pytest.mark.parametrize("name, target_ghz", [("budget_3300.toml", 2.1)])
 def test_other_specs(name, target_ghz, tmp_path, capsys):
     out = tmp_path / "design"
     assert main(["size", str(CASES / name), "--out", str(out), "--scratch", str(tmp_path / "runs")]) == 0
@@ -95,10 +238,18 @@ def test_other_specs(name, target_ghz, tmp_path, capsys):
     assert figures["tt"]["f0_ghz"] == pytest.approx(target_ghz, rel=1e-3)
     assert figures["slow_hot"]["gain_db"] >= GAIN_MIN_DB
     assert sizes["varactor"]["fingers"] >= 2
+    assert sizes["source_resistor"]["w"] >= 2.0
 
 
-@pytest.mark.parametrize("name, figure", [("budget_300u.toml", "supply current: a swing of 1.32 Vpp"),
-                                          ("budget_2500.toml", "loop gain: the best pair")])
+# A rule-9 refusal names the corner with the least predicted peak among
+# those without a zero inside the reach, and that peak
+SLOPE_REFUSAL = (r"slope: with RS of \d+ ohm \(0\.\d V at tt\), (tt|slow_hot|fast_cold|sf_low|fs_high) has a "
+                 r"predicted peak slope of [+-]\d+\.\d ppm/K at \d\.\d{3} V")
+
+
+@pytest.mark.parametrize("name, figure", [("budget_300u.toml", r"supply current: a swing of 1\.32 Vpp"),
+                                          ("budget_2500.toml", SLOPE_REFUSAL),
+                                          ("target_1950.toml", SLOPE_REFUSAL)])
 def test_refused_spec_leaves_files(name, figure, tmp_path, capsys):
     out = tmp_path / "design"
     out.mkdir()
@@ -107,7 +258,7 @@ def test_refused_spec_leaves_files(name, figure, tmp_path, capsys):
 
     assert main(["size", str(CASES / name), "--out", str(out), "--scratch", str(tmp_path / "runs")]) == 2
 
-    assert figure in capsys.readouterr().err
+    assert re.search(figure, capsys.readouterr().err)
     assert sorted(path.name for path in out.iterdir()) == ["predicted.md", "sizes.toml"]
     for file in ("sizes.toml", "predicted.md"):
         assert (out / file).read_text() == "committed\n"

@@ -5,15 +5,21 @@
 import pytest
 
 from dayvar import DayvarError
+from dayvar.characterise import SignoffCorner
 from dayvar.frequency import Measurement
-from dayvar.study import (box_ppm, nearest_zero, run_rows, slope_ppm, slopes, trise_text,
-                          zero_crossing)
+from dayvar.study import (box_ppm, corner_curve, corner_summary, next_to, run_rows,
+                          slope_ppm, slopes, trise_text, zero_crossing)
 
 TEMPERATURES = [-20, 27, 120]
 
 
 def measurement(frequency):
     return Measurement(frequency, (frequency, frequency), 2.6, 0.7, 2.0, 1.7)
+
+
+def sloped(slope, temperatures=TEMPERATURES):
+    """Runs of f = 2 GHz (1 + slope (T - 27)), slope in ppm/K."""
+    return {t: measurement(2e9 * (1 + slope * 1e-6 * (t - 27))) for t in temperatures}
 
 # ==============================================================================
 # Fits
@@ -59,11 +65,50 @@ def test_zero_crossing_exact():
     assert zero_crossing([1.0, 2.0], [0.0, 5.0]) == [1.0]
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_nearest_zero_both_orders(order):
-    summary = [(0.0, -300.0), (1.0, -41.0), (2.0, 40.0), (3.0, -100.0)][::order]
-    assert [row[0] for row in nearest_zero(summary, 2)] == [2.0, 1.0]
-    assert nearest_zero(summary, 1)[0][0] == 2.0
+
+# ==============================================================================
+# Corner curves
+# ==============================================================================
+
+def test_corner_curve_skips_incomplete_biases():
+    failed = sloped(-30.0)
+    failed[27] = DayvarError("not settled")
+    extra_failed = sloped(40.0, TEMPERATURES + [0, 60])
+    extra_failed[60] = DayvarError("not settled")
+    per_bias = {2.0: sloped(20.0), 1.0: sloped(-10.0), 1.5: failed,
+                2.5: sloped(5.0, [-20, 27]), 3.0: extra_failed}
+
+    biases, values = corner_curve(per_bias)
+
+    # A failed run at 60 C is no slope temperature and keeps its bias
+    assert biases == [1.0, 2.0, 3.0]
+    assert values == [pytest.approx(-10.0), pytest.approx(20.0), pytest.approx(40.0)]
+
+
+@pytest.mark.parametrize("zeros, found", [
+    ([1.2, 2.2],  [1.0, 1.5, 2.0, 2.5]),
+    ([2.2, 1.2],  [1.0, 1.5, 2.0, 2.5]),
+    ([1.5],       [1.5]),
+    ([1.2, 1.4],  [1.0, 1.5]),
+    ([1.5, 1.7],  [1.5, 2.0]),
+    ([0.5, 3.0],  [1.0, 2.5]),
+])
+def test_next_to(zeros, found):
+    assert next_to([1.0, 1.5, 2.0, 2.5], zeros) == found
+
+
+def test_corner_summary_takes_the_nearest_bias():
+    # Slopes -10, +40, +40, -10 ppm/K at 1.0 to 2.5 V cross at
+    # 1.0 + 0.5 x 10 / 50 = 1.1 V, nearer 1.0 V, and at
+    # 2.0 + 0.5 x 40 / 50 = 2.4 V, nearer 2.5 V
+    corner = SignoffCorner("tt", "tt", 3.3, "typ", "typ")
+    per_bias = {1.0: sloped(-10.0), 1.5: sloped(40.0), 2.0: sloped(40.0), 2.5: sloped(-10.0)}
+
+    summary = corner_summary(corner, per_bias)
+
+    assert summary["verdict"].zeros == (pytest.approx(1.1), pytest.approx(2.4))
+    assert [row["bias"] for row in summary["nearest"]] == [1.0, 2.5]
+    assert summary["failed"] == 0
 
 # ==============================================================================
 # Records

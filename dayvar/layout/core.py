@@ -2,14 +2,14 @@
 # core.py : layout of lcosc_core
 # ------------------------------------------------------------------------------
 
-from dayvar.layout.geometry import Canvas
+from dayvar.layout.geometry import CUT, PITCH, Canvas
 from dayvar.layout.rows import Block, Row, RowDrawer, interleave, units
 
 ROW_GAP = 3.0
 ROW_HEADROOM = 3.0
 TRUNK_GAP = 1.0
-WIDE = {"vdd": 2.0, "vss": 2.0, "top": 2.0}
-TRUNK_ORDER = ["outp", "outn", "vbias", "vss", "vdd", "top", "pbias", "nbias", "sn", "rs"]
+WIDE = {"vdd": 2.0, "vss": 2.0, "top": 2.0, "nsrc": 2.0}
+TRUNK_ORDER = ["outp", "outn", "vbias", "vss", "vdd", "top", "pbias", "nbias", "sn", "rs", "nsrc"]
 PORTS = ["vdd", "vss", "outp", "outn", "vbias"]
 CAP_GAP = 4.0
 STRAP = 1.0
@@ -19,8 +19,19 @@ STRAP = 1.0
 TALL_CAP = 5.0
 SHORT_CAP = 2.1
 
-# fingers of one array row before it is folded in two
+# fingers of one array row before it is folded
 ROW_FINGERS = 64
+
+# Source resistor leads carry the whole tail current, up to 2.3 mA, so they
+# are at least 1.5 um of Metal2 (2 mA/um) with 7 or more Via1 and Via2 cuts
+# (0.4 mA each), after section 2.15 of the SG13G2 process specification
+SOURCE_TRACK = 1.5
+HEAD_LEAD    = 1.6
+HEAD_PAD     = 1.6
+LEAD_GAP     = 0.8
+HEAD_INSET   = 0.01
+HEAD_COLUMNS = 2
+ENDCAP       = 0.05
 
 
 def centroid(count):
@@ -32,36 +43,40 @@ def centroid(count):
 
 
 def folded(count):
-    """ABBA units of centroid(count) as one row, or as two for a long array.
+    """ABBA units of centroid(count) as one row, or split over several.
 
-    The second row is the first one mirrored, so the two devices keep one
-    centroid across both rows."""
+    Each folded row holds whole ABBA groups, so it is a common centroid of
+    its own. An odd count leaves one AB unit over, which goes to the last row."""
     pattern = centroid(count)
-    if 2 * len(pattern) <= ROW_FINGERS:
+    rows = -(-2 * len(pattern) // ROW_FINGERS)
+    if rows == 1:
         return [pattern]
-    half = len(pattern) // 2
-    if len(pattern) % 4:
-        raise RuntimeError(f"{2 * len(pattern)} fingers are no whole number of ABBA groups to fold")
-    if 2 * half > ROW_FINGERS:
-        raise RuntimeError(f"{2 * len(pattern)} fingers need more than two rows")
-    return [pattern[:half], pattern[half:]]
+    groups, rest = divmod(len(pattern), 4)
+    shares = [groups // rows + (1 if order < groups % rows else 0) for order in range(rows)]
+    folds = ["ABBA" * share for share in shares]
+    folds[-1] += pattern[len(pattern) - rest:]
+    return folds
 
 
-def array_rows(kind, part, rail, tracks, a, b, name):
+def array_rows(kind, part, rail, tracks, a, b, name, wide=None):
     """Rows of a two-device ABBA array, each with its own end dummies."""
     rows = []
     for order, pattern in enumerate(folded(part["fingers"] // 2)):
         columns, gates = interleave(pattern, a, b)
         block = Block(part["l"], columns, gates, f"{name}_{order}")
-        rows.append(Row(kind, part["finger_w"], rail, [block], tracks))
+        rows.append(Row(kind, part["finger_w"], rail, [block], tracks, dict(wide or {})))
     return rows
 
 
-def pair_rows(kind, part, source, first, second):
-    """Cross-coupled pair: device A drains on first, gated from second."""
+def pair_rows(kind, part, source, first, second, rail=None, wide=None):
+    """Cross-coupled pair: device A drains on first, gated from second.
+
+    Dummies and ties sit on rail, which defaults to the source net."""
+    rail = rail or source
     a = {"source": source, "drain": first, "gate": second, "side": "bottom"}
     b = {"source": source, "drain": second, "gate": first, "side": "top"}
-    return array_rows(kind, part, source, [source, first, second], a, b, f"pair_{kind}")
+    tracks = [source, first, second] if rail == source else [rail, source, first, second]
+    return array_rows(kind, part, rail, tracks, a, b, f"pair_{kind}", wide)
 
 
 def rows_of(sizes):
@@ -82,7 +97,7 @@ def rows_of(sizes):
     upper = Row("p", tail["finger_w"], "vdd", [mirror, pullup], ["vdd", "top", "nbias", "pbias", "sn"])
 
     pmos = pair_rows("p", sizes["pair_pmos"], "top", "outp", "outn")
-    nmos = pair_rows("n", sizes["pair_nmos"], "vss", "outp", "outn")
+    nmos = pair_rows("n", sizes["pair_nmos"], "nsrc", "outp", "outn", rail="vss", wide={"nsrc": SOURCE_TRACK})
 
     a = {"source": "vbias", "drain": "vbias", "gate": "outp", "side": "bottom"}
     b = {"source": "vbias", "drain": "vbias", "gate": "outn", "side": "top"}
@@ -119,19 +134,25 @@ def draw_core(layout, sizes):
         cursor += width + TRUNK_GAP
     rows_left = cursor + 2.0
 
-    # rows from the top down, each below the last one's tie strip
+    # rows from the top down, RS right below the NMOS pair
+    rows = rows_of(sizes)
+    last_pair = max(order for order, row in enumerate(rows) if "nsrc" in row.tracks)
     ends = []
     drawn = []
-    y = 0.0
-    for row in rows_of(sizes):
-        if drawn:
-            y = drawn[-1].bottom - ROW_GAP - row.finger_w - ROW_HEADROOM
+    floor = None
+    for order, row in enumerate(rows):
+        y = 0.0 if floor is None else floor - ROW_GAP - row.finger_w - ROW_HEADROOM
         drawer = RowDrawer(canvas)
         drawer.draw(row, rows_left, y)
         drawn.append(drawer)
         ends += drawer.ends
+        floor = drawer.bottom
+        if order == last_pair:
+            found, floor = draw_source_resistor(canvas, sizes["source_resistor"], rows_left,
+                                                floor - ROW_GAP)
+            ends += found
 
-    resistor_y = drawn[-1].bottom - ROW_GAP - 4.0
+    resistor_y = floor - ROW_GAP - 4.0
     ends += draw_resistor(canvas, sizes["reference"], rows_left + 2.0, resistor_y)
 
     # capacitors left of the channel
@@ -152,8 +173,9 @@ def draw_core(layout, sizes):
         width = WIDE.get(net, 0.8)
         canvas.box("Metal2", x - width / 2, height - size / 2, rows_left, height + size / 2)
         columns = max(1, min(4, int((width - 0.1) / 0.41)))
-        canvas.via(2, x, height, columns=columns)
-        spans[net].append(height)
+        lines = max(1, min(3, int((size - 0.1) / 0.41)))
+        canvas.via(2, x, height, columns=columns, rows=lines)
+        spans[net].append((height, max(0.6, size / 2)))
 
     # Metal4 straps from the capacitors into the trunks
     for net, height, start in straps:
@@ -162,17 +184,19 @@ def draw_core(layout, sizes):
         canvas.box("Metal4", start, height - STRAP / 2, x + width / 2, height + STRAP / 2)
         columns = max(1, min(4, int((width - 0.1) / 0.41)))
         canvas.via(3, x, height, columns=columns, rows=2)
-        spans[net].append(height)
+        spans[net].append((height, 0.6))
 
     # trunks and port labels
-    for net, heights in spans.items():
-        if not heights:
+    for net, reached in spans.items():
+        if not reached:
             raise RuntimeError(f"net {net} has no connection")
         width = WIDE.get(net, 0.8)
         x = trunk_x[net]
-        canvas.box("Metal3", x - width / 2, min(heights) - 0.6, x + width / 2, max(heights) + 0.6)
+        low = min(height - reach for height, reach in reached)
+        high = max(height + reach for height, reach in reached)
+        canvas.box("Metal3", x - width / 2, low, x + width / 2, high)
         if net in PORTS:
-            canvas.label(3, net, x, max(heights), width=width - 0.1, height=0.8)
+            canvas.label(3, net, x, max(height for height, _ in reached), width=width - 0.1, height=0.8)
     return cell
 
 
@@ -194,6 +218,46 @@ def draw_resistor(canvas, ref, x, y):
         canvas.box("Metal2", x - 4.0, cy + lift - 0.2, cx + 0.2, cy + lift + 0.2)
         ends.append((net, cy + lift, 0.4))
     return ends
+
+
+def draw_source_resistor(canvas, size, left, top):
+    """RS along x just below top, with nsrc on its left head and vss on its right.
+
+    Returns the Metal2 ends and the lowest y drawn."""
+    width, length = size["w"], size["l"]
+    placed = canvas.pcell("rppd", {"w": f"{width:.3f}u", "l": f"{length:.3f}u", "b": "0"},
+                          left + HEAD_PAD + 1.0, top, rotation=3)
+    heads = placed.boxes("Metal1")
+    if len(heads) != 2:
+        raise RuntimeError("the source resistor has no two heads")
+    (near, far) = sorted(heads)
+
+    # Via1 columns on each head, the outer one on Metal1 grown away from the
+    # body: the kit's 0.3 um head holds a single column, too few cuts for the
+    # tail current. Along the head the cuts keep only V1.c, since its long
+    # sides give the 0.05 um endcap of V1.c1.
+    for head, outward in ((near, -1), (far, 1)):
+        centre = (head[0] + head[2]) / 2
+        edge = centre + outward * ((HEAD_COLUMNS - 1) * PITCH[1] + CUT[1] / 2 + ENDCAP)
+        canvas.box("Metal1", edge, head[1], centre, head[3])
+        span = head[3] - head[1] - 2 * HEAD_INSET - CUT[1]
+        count = int(span / PITCH[1] + 1e-6) + 1
+        first = (head[1] + head[3]) / 2 - (count - 1) * PITCH[1] / 2
+        for column in range(HEAD_COLUMNS):
+            for order in range(count):
+                canvas.centred("Via1", centre + outward * column * PITCH[1], first + order * PITCH[1],
+                               CUT[1], CUT[1])
+
+    # nsrc pad and lead at the head's middle
+    middle = (near[1] + near[3]) / 2
+    canvas.box("Metal2", near[0] - HEAD_PAD, near[1], near[2], near[3])
+    canvas.box("Metal2", left, middle - HEAD_LEAD / 2, near[2], middle + HEAD_LEAD / 2)
+
+    # vss pad, riser and lead back under the body
+    lead = top - width - LEAD_GAP - HEAD_LEAD / 2
+    canvas.box("Metal2", far[0], lead - HEAD_LEAD / 2, far[2] + HEAD_PAD, far[3])
+    canvas.box("Metal2", left, lead - HEAD_LEAD / 2, far[2] + HEAD_PAD, lead + HEAD_LEAD / 2)
+    return [("nsrc", middle, HEAD_LEAD), ("vss", lead, HEAD_LEAD)], lead - HEAD_LEAD / 2
 
 
 def draw_cap(canvas, size, x, y, top_net, bottom_net):

@@ -9,7 +9,8 @@
 # Every Metal2 line of a row ends at the left edge, where the channel of
 # Metal3 trunks picks it up.
 
-from dataclasses import dataclass
+import math
+from dataclasses import dataclass, field
 
 GATE_OVERHANG = 0.50
 CONTACT = 0.16
@@ -19,9 +20,12 @@ PAD = 0.26
 LEVEL_STEP = 0.80
 LEVEL_FIRST = 0.35
 TRACK_EDGE = 0.45
+TRACK = 0.50
+TRACK_SPACE = 0.30
 DEVICE_GAP = 0.60
 TIE_GAP = 1.20
 TIE_HEIGHT = 1.00
+GRID = 0.005
 
 
 @dataclass
@@ -41,6 +45,7 @@ class Row:
     rail: str                # source net of the dummies and net of the tie strip
     blocks: list
     tracks: list             # nets with a Metal2 track, bottom to top
+    wide: dict = field(default_factory=dict)     # track heights other than TRACK
 
 
 def interleave(pattern, unit_a, unit_b):
@@ -80,12 +85,21 @@ class RowDrawer:
 
         # track heights
         count = len(row.tracks)
-        span = width - 2 * TRACK_EDGE
-        step = span / (count - 1) if count > 1 else 0
+        self.track_h = {net: row.wide.get(net, TRACK) for net in row.tracks}
         self.track_y = {}
-        for order, net in enumerate(row.tracks):
-            self.track_y[net] = y + (TRACK_EDGE + order * step if count > 1 else width / 2)
-        self.track_h = min(0.50, step - 0.30) if count > 1 else 0.50
+        if count == 1:
+            self.track_y[row.tracks[0]] = y + width / 2
+        else:
+            low = y + TRACK_EDGE - TRACK / 2
+            gap = (width - 2 * (TRACK_EDGE - TRACK / 2) - sum(self.track_h.values())) / (count - 1)
+            # Snap the gap down to the grid, since an uneven split leaves every
+            # track above the first off grid.
+            gap = GRID * math.floor(gap / GRID + 1e-6)
+            if gap < TRACK_SPACE:
+                raise RuntimeError(f"{count} tracks leave {gap:.2f} um between them on {width} um fingers")
+            for net in row.tracks:
+                self.track_y[net] = low + self.track_h[net] / 2
+                low += self.track_h[net] + gap
         self.track_right = {net: x for net in row.tracks}
 
         # devices with a dummy at each end
@@ -133,9 +147,10 @@ class RowDrawer:
 
         # tracks run from the left edge to their last column
         for net in row.tracks:
-            canvas.box("Metal2", self.x_left, self.track_y[net] - self.track_h / 2,
-                       self.track_right[net], self.track_y[net] + self.track_h / 2)
-            self.ends.append((net, self.track_y[net], self.track_h))
+            half = self.track_h[net] / 2
+            canvas.box("Metal2", self.x_left, self.track_y[net] - half,
+                       self.track_right[net], self.track_y[net] + half)
+            self.ends.append((net, self.track_y[net], self.track_h[net]))
 
         # tie strip below everything, joined to the rail track at the right end
         low = y - LEVEL_FIRST - max(levels["bottom"] - 1, 0) * LEVEL_STEP - 0.20
@@ -152,9 +167,9 @@ class RowDrawer:
         middle = (tie_top + tie_bottom) / 2
         canvas.via(1, joint, middle)
         rail = self.track_y[row.rail]
-        canvas.box("Metal2", joint - 0.25, middle, joint + 0.25, rail + self.track_h / 2)
-        canvas.box("Metal2", self.track_right[row.rail] - 0.3, rail - self.track_h / 2,
-                   joint + 0.25, rail + self.track_h / 2)
+        half = self.track_h[row.rail] / 2
+        canvas.box("Metal2", joint - 0.25, middle, joint + 0.25, rail + half)
+        canvas.box("Metal2", self.track_right[row.rail] - 0.3, rail - half, joint + 0.25, rail + half)
         self.bottom = tie_bottom
         self.top = y + width + LEVEL_FIRST + max(levels["top"] - 1, 0) * LEVEL_STEP + 0.25
 

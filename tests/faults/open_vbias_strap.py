@@ -4,8 +4,8 @@
 # ------------------------------------------------------------------------------
 #
 # Each varactor row reaches the vbias trunk through one Metal2 strap. A slot
-# just right of the trunk on every strap leaves sources, drains and wells of
-# the whole array on their own net; lvs must fail.
+# just right of the trunk on every strap leaves the sources, drains and wells
+# of each row on a net of their own; lvs must fail.
 
 import sys
 from pathlib import Path

@@ -34,6 +34,10 @@ kick_fingers    = 1
 finger_w        = 5.0
 l               = 1.0
 
+[source_resistor]
+w = 3.0
+l = 3.68
+
 [varactor]
 finger_w = 10.0
 l        = 1.0

@@ -47,7 +47,8 @@ on the list of open items, `signoff/pending`, which `make test` prints.
 | `dayvar characterise [SPEC] [--out DIR] [--jobs N]` | spec, signoff corners, cells/lcosc_core.spice, kit models | tables/*.csv |
 | `dayvar compare-tables COMMITTED REBUILT` | two table folders | a summary line, or the differences and exit status 2 |
 | `dayvar regions [--process P] [--amplitude A]` | tables/varactor_cv.csv | the varactor's TC regions by bias |
-| `dayvar tc-study [SPEC] [--sizes FILE] [--label NAME]` | sizes, cells/, models/, tables/ | doc/runs/NAME_sweep.csv and NAME_budget.csv: the slope sweep and the TC budget at tt (minutes) |
+| `dayvar tc-study [SPEC] [--sizes FILE] [--label NAME] [--corners LIST]` | sizes, models/, tables/, signoff corners | doc/runs/NAME_sweep.csv (tt) and NAME_CORNER_sweep.csv: the slope sweep of every corner; NAME_budget.csv: the TC budget at tt; NAME_sizes.toml: the sizes run (tens of minutes) |
+| `dayvar check-sweeps [--runs DIR] [--label NAME]` | doc/runs/NAME*_sweep.csv, signoff corners | rule 9 at every corner: a zero-slope bias inside the divider's reach and a peak slope of at least +20 ppm/K, or exit status 2 |
 | `dayvar check-predictions [SPEC]` | design/, cells/, models/ | predicted f0 and gain against a transient and an open-loop AC run (minutes) |
 
 A refused input (missing or garbled file, missing key, value out of range,
@@ -67,5 +68,5 @@ a kit other than ihp-sg13g2) ends with a message and exit status 2.
 | `benches/` | ngspice decks run by signoff |
 | `signoff/` | sign-off configuration, the locked limits copy and the open items |
 | `doc/` | design documents; `doc/plot_varactor_study.py` and `doc/plot_sizing.py` draw their plots (need the `plot` extra) |
-| `doc/runs/` | recorded runs of `dayvar tc-study` and the sizes of its attempts |
+| `doc/runs/` | recorded runs of `dayvar tc-study` and the sizes they ran |
 | `tests/` | pytest, with `cases/` (own inputs) and `faults/` (planted faults) |

@@ -22,30 +22,64 @@ The spiral is the kit's inductor2 with the geometry below.
 
 ## 2 Tank at tt and 27 C
 
-The tank is trimmed to 2.1 GHz with vbias = 1.65 V (Vgb = -0.769 V) and a predicted amplitude of 0.823 V on each node. Capacitances are differential.
+The tank is trimmed to 2.1 GHz with vbias = 1.65 V (Vgb = -0.161 V) and a predicted amplitude of 0.794 V on each node. Capacitances are differential.
 
 | Part | C (fF) | Share |
 |---|---|---|
-| varactors, first harmonic | 606.8 | 46.5% |
-| pair and core wiring | 635.8 | 48.7% |
-| MIM trim | 20.5 | 1.6% |
+| varactors, first harmonic | 424.2 | 32.5% |
+| pair and core wiring | 807.3 | 61.9% |
+| MIM trim | 31.2 | 2.4% |
 | loads and spiral oxide | 42.1 | 3.2% |
-| total | 1305.2 | |
+| total | 1304.8 | |
 
-The varactor share is 46.5%, 3.5% short of the rule's 50%. The pair's share is 48.7%, 23.7% over the rule's 25%, because the 9 dB gain needs it.
+The pair's share is 61.9%, 36.9% over a quarter, because the 9 dB gain needs it.
 
-## 3 Corners
+## 3 Source resistor
+
+RS is an rppd between nsrc and vss. Its width is the least on a 0.5 um grid that carries the largest tail current within the body's 1.2 mA/um and 0.3 mA per contact, with the PCell's contact bar counted at the contact pitch (SG13G2 process specification, sections 2.8 and 2.15), and at least 2 um.
+
+| Figure | Value |
+|---|---|
+| w, l | 3 um, 3.68 um |
+| R, typical sheet | 341.6 ohm |
+| largest tail current, every corner and temperature | 2.253 mA |
+| drop at tt, 27 C and 120 C | 0.499 V, 0.656 V |
+| drop at slow_hot, 27 C and 120 C | 0.468 V, 0.607 V |
+| drop at fast_cold, 27 C and 120 C | 0.534 V, 0.704 V |
+| drop at sf_low, 27 C and 120 C | 0.495 V, 0.647 V |
+| drop at fs_high, 27 C and 120 C | 0.503 V, 0.658 V |
+| tail Vsd over its saturation voltage, slow_hot and 120 C | 0.106 V |
+
+## 4 Corners
 
 Every corner is run at -20, 0, 27, 60, 90, 120 C with vbias at half its vdd. f0 is at 27 C; gain and swing are the least and current the largest over the temperatures. The current counts 0.03 mA for the divider. The swing assumes a current-limited pair and leaves out the varactor loss.
 
 | Corner | f0 (GHz) | gain (dB) | swing (Vpp) | current (mA) | tail (mA) | Vcm at 27 C (V) | gm/ID n, p at 27 C (S/A) |
 |---|---|---|---|---|---|---|---|
-| tt | 2.0999 | 9.92 | 3.29 | 2.252 | 1.969 | 0.881 | 7.53, 6.05 |
-| slow_hot | 2.2173 | 9.02 | 2.82 | 1.926 | 1.680 | 0.919 | 7.85, 6.31 |
-| fast_cold | 1.9951 | 10.89 | 3.88 | 2.659 | 2.328 | 0.843 | 7.20, 5.77 |
-| sf_low | 2.1451 | 9.94 | 3.27 | 2.238 | 1.957 | 0.909 | 7.47, 6.14 |
-| fs_high | 2.0617 | 9.91 | 3.31 | 2.258 | 1.972 | 0.852 | 7.61, 5.96 |
+| tt | 2.1003 | 10.42 | 3.18 | 2.194 | 1.902 | 1.489 | 7.73, 7.31 |
+| slow_hot | 2.1431 | 9.22 | 2.72 | 1.863 | 1.609 | 1.491 | 8.05, 7.62 |
+| fast_cold | 2.0298 | 11.58 | 3.75 | 2.594 | 2.253 | 1.490 | 7.39, 6.98 |
+| sf_low | 2.1059 | 10.22 | 3.15 | 2.166 | 1.876 | 1.513 | 7.66, 7.42 |
+| fs_high | 2.0784 | 10.52 | 3.20 | 2.202 | 1.908 | 1.463 | 7.80, 7.20 |
 
-## 4 Run
+## 5 Compensation
 
-The sizing ran 249 ngspice decks.
+Each corner is run as an oscillator (merged fingers, the spiral model, an ideal vbias) at -20, 27, 120 C, first at 0.65 of its vdd and then at the top of the slope curve that those runs predict. The curve moves the varactors' first-harmonic C along tables/varactor_cv.csv at each run's own Vcm and swing, with the rest of the tank held. Rule 9 asks a zero between 0.1 and 0.9 of vdd and a peak of at least +20 ppm/K; the sizing asks +25 ppm/K of the prediction. The drift is that of the oscillating tank's mean between the coldest and the hottest run.
+
+| Corner | top (V) | slope at the top, run (ppm/K) | peak, predicted (ppm/K) | drift (mV/K) | f at the top, 27 C (GHz) | zero-slope bias, predicted (V, of vdd) |
+|---|---|---|---|---|---|---|
+| tt | 2.180 | +56.82 | +56.82 | 2.429 | 1.9589 | 1.882 (0.570), 2.470 (0.748) |
+| slow_hot | 2.210 | +37.24 | +37.47 | 2.300 | 2.0099 | 1.967 (0.656), 2.442 (0.814) |
+| fast_cold | 2.190 | +80.68 | +80.68 | 2.590 | 1.8954 | 1.814 (0.504), 2.514 (0.698) |
+| sf_low | 2.180 | +67.72 | +67.81 | 2.480 | 1.9442 | 1.853 (0.618), 2.464 (0.821) |
+| fs_high | 2.210 | +47.71 | +47.71 | 2.363 | 1.9638 | 1.910 (0.531), 2.478 (0.688) |
+
+The drops tried, at tt and 27 C, are listed below.
+
+| Drop (V) | RS (ohm) | least predicted peak | zero inside the reach at every corner |
+|---|---|---|---|
+| 0.5 | 341.6 | +37.47 ppm/K at slow_hot | yes |
+
+## 6 Run
+
+The sizing ran 263 operating-point decks and 31 transients.
