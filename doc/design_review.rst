@@ -71,8 +71,8 @@ are listed in the following table.
 |       | ground gives 1.13 mA at slow_hot   |          | independent of vdd, whose      | idd_max_ma of the tc bench | reference and its start-up   |
 |       | and 1.92 mA at fast_cold. Rp falls |          | current rises with temperature | at 5 corners. Start-up     | are drawn in the core.       |
 |       | 26 % from 27 C to 120 C            |          | about as fast as Rp falls.     | bench at the 4 corner      | Without oscillation the core |
-|       | (TopMetal2, 3800 ppm/K), so 2.0 mA |          | Swing and current are budgeted | crossings.                 | draws 1.44 mA at -20 C and   |
-|       | gives 0.98 Vpp at slow_hot and     |          | over each corner's whole       |                            | 2.09 mA at 120 C at tt       |
+|       | (TopMetal2, 3800 ppm/K), so 2.0 mA |          | Swing and current are budgeted | crossings.                 | draws 1.48 mA at -20 C and   |
+|       | gives 0.98 Vpp at slow_hot and     |          | over each corner's whole       |                            | 2.16 mA at 120 C at tt       |
 |       | 120 C. A tail raised for 1.2 Vpp   |          | sweep.                         |                            | (signoff sim ref_start).     |
 |       | takes fast_cold near 3.6 mA.       |          |                                |                            | Swing is not simulated. The  |
 |       |                                    |          |                                |                            | budget is pending with       |
@@ -374,7 +374,7 @@ waits for the digital part.
 +----+----------------------------------+------------------------------+--------------------------------+------------------------------+
 | Id | Failing case                     | Fix in the design            | Test or run                    | Status                       |
 +====+==================================+==============================+================================+==============================+
-| A  | The constant-gm reference has a  | The reference must start     | Row ref_start of               | Core row met, least 1.23 mA  |
+| A  | The constant-gm reference has a  | The reference must start     | Row ref_start of               | Core row met, least 1.27 mA  |
 |    | second stable state at zero      | from a 1 ms supply ramp from | ``signoff/lcosc.toml``: supply | at slow_hot and -20 C        |
 |    | current. Every tc run starts     | 0 V at each corner's process | current after a 1 ms ramp from | (signoff sim ref_start). The |
 |    | from a DC operating point on     | and supply, at -20 C and     | 0 V with every node at 0 V, at | fault no_kick is not caught, |

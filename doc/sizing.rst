@@ -352,6 +352,12 @@ tops, each a merged-finger oscillator of 256 periods, and one run that
 went on to 512 periods because it had not settled to 20 ppm. A rule-9
 refusal costs about twice that, because it tries a second drop.
 
+``.ci/run`` on a fresh clone with an empty HOME took 1636 s on this
+8-core machine. Of that, pytest took 1214 s, most of it the four spec
+files of ``tests/test_size.py`` (one sized, three refused, two of them by
+rule 9), and ``make signoff`` sized the default spec once more for its
+rebuilt views. CI was not timed on 2 cores.
+
 4.8  Frequency measurement
 --------------------------
 
@@ -522,8 +528,8 @@ holds at all five corners. Every zero lies between 0.513 (fast_cold) and
 peak is +39.83 ppm/K at slow_hot. The nearest sweep bias lies 3 mV
 (fs_high, 2.52 V) to 113 mV (sf_low, 2.40 V) from its zero, so each box TC
 above holds the residual slope at that bias and is not the box TC at the
-zero. The taps of the next part (``design/taps.csv``) are placed on the
-zeros themselves.
+zero. The tap table (``design/taps.csv``, not built yet) is to pick each
+corner's bias by its predicted box TC, as rule 7 of the plan asks.
 
 .. figure:: plots/slope_corners.png
 
