@@ -251,10 +251,10 @@ divider.
 +-----------+----------+-----------+-------------+--------------+-----------+---------+
 
 The swing assumes a current-limited pair, (8 / pi) I Rp peak to peak, and
-leaves out the varactor loss. On the first design it overstated the swing
-at tt, where the transient of section 4.5 settled at 2.80 Vpp against
-3.29 Vpp predicted. The swing of that transient on the design with RS is
-not recorded here. A pair that leaves the current-limited regime and the
+leaves out the varactor loss. It overstates the swing at tt: the
+transient of section 4.5 settled at 2.52 Vpp against 3.18 Vpp predicted
+(2.80 against 3.29 Vpp on the first design). A pair that leaves the
+current-limited regime and the
 varactor loss both lower the swing, and the formula holds neither. The
 predicted amplitude of 0.794 V per node at tt (``design/predicted.md``,
 section 2) also lies beyond the varactor table's last column of 0.7 V,
@@ -353,7 +353,8 @@ went on to 512 periods because it had not settled to 20 ppm. A rule-9
 refusal costs about twice that, because it tries a second drop.
 
 ``.ci/run`` on a fresh clone with an empty HOME took 1636 s on this
-8-core machine. Of that, pytest took 1214 s, most of it the four spec
+8-core machine, and 1694 s on the next commit. Of the first run, pytest
+took 1214 s, most of it the four spec
 files of ``tests/test_size.py`` (one sized, three refused, two of them by
 rule 9), and ``make signoff`` sized the default spec once more for its
 rebuilt views. CI was not timed on 2 cores.
