@@ -11,7 +11,9 @@ from pathlib import Path
 from dayvar import DayvarError
 from dayvar import ngspice
 from dayvar.ngspice import Corner, Run
-from dayvar.tables import AMPLITUDES, TEMPERATURES, VARACTOR_GRID, write_table
+from dayvar.tables import (AMPLITUDES, FINE_LOW_V, FINE_POINTS, FINE_STEP_V, TEMPERATURES, VARACTOR_GRID,
+                           describing_c, write_table)
+from dayvar.window import window_rows
 
 # ==============================================================================
 # Settings
@@ -21,20 +23,10 @@ from dayvar.tables import AMPLITUDES, TEMPERATURES, VARACTOR_GRID, write_table
 VARACTOR_W_UM = 10.0
 VARACTOR_L_UM = 1.0
 
-# Fine grid of the simulation; the table keeps every fifth point. It reaches
-# 0.7 V past the table on both sides so that every amplitude fits.
-FINE_STEP_V  = 0.01
-FINE_LOW_V   = -3.7
-FINE_POINTS  = 641
-FINE_PER_ROW = 5
-
 # Reference finger of the gm/ID tables, per device: lengths in um
 FINGER_W_UM = 5.0
 LENGTHS_UM  = {"nmos": (0.6, 1.0, 2.0), "pmos": (0.5, 1.0, 2.0)}
 VGS_STEP_V  = 0.05
-
-# Points of the describing-function integral over half a period
-DF_POINTS = 200
 
 # A core drawing less than this at its operating point has a dead reference
 LIVE_IDD_MA = 0.5
@@ -104,30 +96,6 @@ end
 .endc
 .end
 """
-
-
-def fine_voltage(index) -> float:
-    return round(FINE_LOW_V + index * FINE_STEP_V, 6)
-
-
-def interpolate(curve, vgb) -> float:
-    position = (vgb - FINE_LOW_V) / FINE_STEP_V
-    if position < -1e-9 or position > FINE_POINTS - 1 + 1e-9:
-        raise DayvarError(f"Vgb = {vgb:.3f} V is outside the simulated range")
-    low = min(int(position), FINE_POINTS - 2)
-    part = position - low
-    return curve[low] * (1 - part) + curve[low + 1] * part
-
-
-def describing_c(curve, centre, amplitude) -> float:
-    """First-harmonic capacitance of C(V) under centre + amplitude cos(theta)."""
-    if amplitude == 0:
-        return interpolate(curve, centre)
-    total = 0.0
-    for step in range(DF_POINTS):
-        theta = math.pi * (step + 0.5) / DF_POINTS
-        total += interpolate(curve, centre + amplitude * math.cos(theta)) * math.sin(theta) ** 2
-    return 2 * total / DF_POINTS
 
 
 def varactor_rows(curves, processes_used):
@@ -231,7 +199,6 @@ def core_common_mode(log, where) -> float:
 # ==============================================================================
 
 def characterise(spec, limits_path, netlist, out, workers, scratch):
-    from dayvar.window import window_rows
 
     corners = load_corners(limits_path)
     used = processes(corners)

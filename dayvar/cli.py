@@ -31,11 +31,26 @@ def command_spec(args):
           f"at most {spec.idd_max_ma} mA")
 
 
+def command_check(args):
+    from dayvar.check import check_design
+
+    spec = load_spec(args.spec)
+    results = check_design(args.sizes, args.tables, args.limits, spec.f_target_ghz * 1e9)
+    for row in results:
+        found = row["taylor"]
+        print(f"{row['corner']:<10} tap {row['code']} at {row['ratio']:.4f} of vdd ({row['bias']:.3f} V): "
+              f"equivalent {found.equivalent:+.0f} ppm/K, required {found.required:+.0f} ppm/K, window "
+              f"{row['window'].low:+.0f} to {row['window'].high:+.0f} ppm/K")
+    print(f"{args.sizes}: every corner's tap lies in the region of its requirement's sign")
+
+
 def command_netlist(args):
+    from dayvar.check import check_design
     from dayvar.spiral import render_model
 
     spec = load_spec(args.spec)
     sizes = load_sizes(args.sizes)
+    check_design(args.sizes, args.tables, args.limits, spec.f_target_ghz * 1e9)
     texts = {Path(args.out) / "lcosc_core.spice": render_core(sizes),
              Path(args.out) / "lcosc.spice": render_top(sizes),
              Path(args.models) / "inductor2.spice": render_model(spec.f_target_ghz * 1e9)}
@@ -47,6 +62,8 @@ def command_netlist(args):
 
 def command_size(args):
     from dayvar.size import predicted_text, size, sizes_text
+    from dayvar.taps import write_taps
+    from dayvar.taylor import write_sources
 
     spec = load_spec(args.spec)
     sizing = size(spec, args.tables, args.limits, args.scratch, args.jobs)
@@ -55,12 +72,23 @@ def command_size(args):
     out.mkdir(parents=True, exist_ok=True)
     texts = {out / "sizes.toml": sizes_text(sizing, command),
              out / "predicted.md": predicted_text(sizing, spec, command)}
-    # Both files are written only once the sizing has passed every rule
+    # The files are written only once the sizing has passed every rule
+    staged = []
     for target, text in texts.items():
         temporary = target.with_suffix(target.suffix + ".new")
         temporary.write_text(text)
+        staged.append((temporary, target))
+    temporary = out / "taps.csv.new"
+    write_taps(temporary, command, sizing.ratios, sizing.corner_taps,
+               {row["corner"]: row["code"] for row in sizing.picks})
+    staged.append((temporary, out / "taps.csv"))
+    temporary = out / "taylor.csv.new"
+    write_sources(temporary, command, "Oscillator runs at each predicted zero (merged fingers, the spiral model, "
+                  "an ideal vbias); the Taylor step's sources", sizing.sources)
+    staged.append((temporary, out / "taylor.csv"))
+    for temporary, target in staged:
         temporary.replace(target)
-    print(f"wrote {out}/sizes.toml and predicted.md from {sizing.runs} operating-point runs and "
+    print(f"wrote {out}/sizes.toml, taps.csv, taylor.csv and predicted.md from {sizing.runs} operating-point runs and "
           f"{sizing.transients} transients in {sizing.seconds:.1f} s on {args.jobs} workers "
           f"({sizing.cpu / 60:.1f} CPU-minutes)")
 
@@ -176,6 +204,45 @@ def command_tc_study(args):
                           f"more than {STEP_LIMIT_PPM:g} ppm/K")
 
 
+def command_tc_reference(args):
+    from dayvar.reference import run_reference
+
+    spec = load_spec(args.spec)
+    command = f"dayvar tc-reference {args.spec} --sizes {args.sizes} --out {args.out}"
+    found = run_reference(spec, args.sizes, args.limits, args.scratch, args.jobs, args.out, command)
+    print(f"wrote {args.out} from {found['runs']} runs in {found['wall']:.0f} s wall "
+          f"({found['cpu'] / 60:.1f} CPU-minutes)")
+    if found["failed"]:
+        raise DayvarError(f"{found['failed']} reference runs did not settle; see {args.out}")
+
+
+def command_check_taylor(args):
+    from dayvar.reference import AGREEMENT, BOX_LIMIT_PPM, compare
+
+    spec = load_spec(args.spec)
+    found = compare(args.sizes, args.tables, args.limits, args.reference, spec.f_target_ghz * 1e9)
+    print(f"{'corner':<10}{'tap':>4}{'zero (V)':>10}{'direct':>9}{'Taylor':>9}{'error':>8}"
+          f"{'box, direct':>13}{'predicted':>11}")
+    for row in found:
+        print(f"{row.corner:<10}{row.pick:>4}{row.zero:>10.4f}{row.direct:>9.1f}{row.required:>9.1f}"
+              f"{row.error:>8.1%}{row.box_direct:>13.2f}{row.box_taylor:>11.2f}")
+    from dayvar.characterise import load_corners
+
+    name = next(corner.name for corner in load_corners(args.limits) if corner.process == "tt")
+    typical = next(row for row in found if row.corner == name)
+    problems = [f"{row.corner}: the Taylor requirement {row.required:+.1f} ppm/K "
+                + ("differs in sign from" if row.required * row.direct <= 0 else
+                   f"lies {row.error:+.1%} from")
+                + f" the direct reference {row.direct:+.1f} ppm/K" for row in found if not row.agrees]
+    if abs(typical.box_taylor - typical.box_direct) > BOX_LIMIT_PPM:
+        problems.append(f"{typical.corner}: predicted box TC {typical.box_taylor:.2f} ppm/K at the default tap, "
+                        f"direct {typical.box_direct:.2f} ppm/K, more than {BOX_LIMIT_PPM:g} ppm/K apart")
+    if problems:
+        raise DayvarError("Taylor step against the direct reference:\n  " + "\n  ".join(problems))
+    print(f"the Taylor requirement agrees with the direct reference in sign and within {AGREEMENT:.0%} at "
+          f"{len(found)} corners, and the box TC at {typical.corner} within {BOX_LIMIT_PPM:g} ppm/K")
+
+
 def command_check_sweeps(args):
     from dayvar.authority import PEAK_MIN_PPM, REACH, check_sweeps
     from dayvar.characterise import load_corners
@@ -218,7 +285,16 @@ def main(argv=None):
         sub.add_argument("--out", default=out)
         if name == "netlist":
             sub.add_argument("--models", default="models")
+            sub.add_argument("--tables", default="tables")
+            sub.add_argument("--limits", default=DEFAULT_LIMITS)
         sub.set_defaults(run=run)
+
+    check = commands.add_parser("check", help="wrong-region test of the design against the tables")
+    check.add_argument("spec", nargs="?", default=DEFAULT_SPEC)
+    check.add_argument("--sizes", default=DEFAULT_SIZES)
+    check.add_argument("--tables", default="tables")
+    check.add_argument("--limits", default=DEFAULT_LIMITS)
+    check.set_defaults(run=command_check)
 
     sizer = commands.add_parser("size", help="size the oscillator from the spec and tables")
     sizer.add_argument("spec", nargs="?", default=DEFAULT_SPEC)
@@ -262,6 +338,23 @@ def main(argv=None):
     study.add_argument("--corners", default="", help="names, comma-separated; every corner if empty")
     study.add_argument("--jobs", type=int, default=CORES)
     study.set_defaults(run=command_tc_study)
+
+    reference = commands.add_parser("tc-reference", help="direct reference runs at the taps around each pick")
+    reference.add_argument("spec", nargs="?", default=DEFAULT_SPEC)
+    reference.add_argument("--sizes", default=DEFAULT_SIZES)
+    reference.add_argument("--limits", default=DEFAULT_LIMITS)
+    reference.add_argument("--out", default="doc/runs/reference.csv")
+    reference.add_argument("--scratch", default="build/reference")
+    reference.add_argument("--jobs", type=int, default=CORES)
+    reference.set_defaults(run=command_tc_reference)
+
+    taylor = commands.add_parser("check-taylor", help="Taylor requirement against the direct reference")
+    taylor.add_argument("spec", nargs="?", default=DEFAULT_SPEC)
+    taylor.add_argument("--sizes", default=DEFAULT_SIZES)
+    taylor.add_argument("--tables", default="tables")
+    taylor.add_argument("--limits", default=DEFAULT_LIMITS)
+    taylor.add_argument("--reference", default="doc/runs/reference.csv")
+    taylor.set_defaults(run=command_check_taylor)
 
     sweeps = commands.add_parser("check-sweeps", help="rule 9 on the recorded slope sweeps")
     sweeps.add_argument("--runs", default="doc/runs")

@@ -28,6 +28,12 @@ SCHEMA = {
     "spiral":    {"w": (float, 2.0), "s": (float, 2.1), "d": (float, 15.48), "turns": (int, 1)},
 }
 
+# Tap ratios of the bias divider, written once the taps are placed; a sizes
+# file from before the tap pick has none
+OPTIONAL = {
+    "divider": {**{f"tap{code}": (float, 0.0) for code in range(8)}, "default": (int, 0)},
+}
+
 # Finger counts that the common-centroid rows need in pairs
 EVEN = [("pair_nmos", "fingers"), ("pair_pmos", "fingers"), ("tail", "fingers"),
         ("reference", "mirror_fingers"), ("reference", "diode_fingers"),
@@ -48,12 +54,13 @@ def load_sizes(path):
     except tomllib.TOMLDecodeError as error:
         raise DayvarError(f"{path}: not valid TOML ({error})")
 
-    unknown = sorted(set(data) - set(SCHEMA))
+    unknown = sorted(set(data) - set(SCHEMA) - set(OPTIONAL))
     if unknown:
         raise DayvarError(f"{path}: unknown section [{unknown[0]}]")
 
     sizes = {}
-    for section, keys in SCHEMA.items():
+    sections = dict(SCHEMA, **{name: keys for name, keys in OPTIONAL.items() if name in data})
+    for section, keys in sections.items():
         table = data.get(section)
         if not isinstance(table, dict):
             raise DayvarError(f"{path}: missing section [{section}]")
@@ -78,6 +85,16 @@ def load_sizes(path):
     for section, key in EVEN:
         if sizes[section][key] % 2:
             raise DayvarError(f"{path}: {section}.{key} must be even")
+
+    if "divider" in sizes:
+        divider = sizes["divider"]
+        ratios = [divider[f"tap{code}"] for code in range(8)]
+        if not all(0 < ratio < 1 for ratio in ratios):
+            raise DayvarError(f"{path}: divider taps must lie between 0 and 1 of vdd")
+        if any(above <= below for below, above in zip(ratios, ratios[1:])):
+            raise DayvarError(f"{path}: divider taps must rise with the code")
+        if divider["default"] > 7:
+            raise DayvarError(f"{path}: divider.default = {divider['default']} is not a code of 0 to 7")
 
     try:
         spiral_geometry(sizes).validate()

@@ -114,6 +114,12 @@ def printed(log: str, name: str, count: int, where) -> list[float]:
     return values
 
 
+def children_cpu() -> float:
+    """CPU seconds of the ended ngspice runs of this process."""
+    times = os.times()
+    return times.children_user + times.children_system
+
+
 def run_all(jobs: list[Run], workers: int) -> list[str]:
     """Runs the decks in parallel, one ngspice thread each; logs in the order given."""
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:

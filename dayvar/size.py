@@ -4,7 +4,6 @@
 
 import copy
 import math
-import os
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -12,10 +11,14 @@ from pathlib import Path
 from dayvar import DayvarError
 from dayvar import authority, ngspice, spiral
 from dayvar.characterise import load_corners
-from dayvar.frequency import run_settled, transient_deck
+from dayvar.check import RULE5_MARGIN, region_test, window
+from dayvar.taps import CornerTaps, judge, place
+from dayvar.regions import classify
+from dayvar.taylor import ROOT_SPAN_V, Source, Tank
+from dayvar.frequency import STEPS_PER_PERIOD, run_settled, transient_deck
 from dayvar.netlist import render_core
 from dayvar.ngspice import Corner, Run
-from dayvar.tables import AMPLITUDES, AMPLITUDE_COLUMNS, TEMPERATURES, read_table
+from dayvar.tables import TEMPERATURES, Varactor, read_table
 
 # ==============================================================================
 # Rules
@@ -56,6 +59,11 @@ CURVE_STEP_V      = 0.01
 # not settled goes again at twice the periods.
 PREDICT_STOPS     = (256, 512)
 PREDICT_SETTLE    = 20.0
+
+# The Taylor step's runs take half the bench's time step. At the tt default
+# tap this moved the box TC over the bench temperatures by 0.05 ppm/K
+# (doc/runs/taylor_step_check.txt).
+TAYLOR_STEPS      = 200
 
 # rppd, SG13G2 process specification, sections 2.8 and 2.15
 RPPD_SHEET_OHM    = 260.0
@@ -173,10 +181,10 @@ class Simulator:
                                           merged=merged),
                                 temperature))
                 keys.append((len(keys), sizes, corner, temperature))
-        start, cpu = time.monotonic(), _children_cpu()
+        start, cpu = time.monotonic(), ngspice.children_cpu()
         logs = ngspice.run_all(jobs, self.workers)
         self.seconds += time.monotonic() - start
-        self.cpu += _children_cpu() - cpu
+        self.cpu += ngspice.children_cpu() - cpu
         self.runs += len(jobs)
 
         found = []
@@ -196,40 +204,6 @@ class Simulator:
 # ==============================================================================
 # Table look-ups
 # ==============================================================================
-
-class Varactor:
-    """C of one unit at tt from tables/varactor_cv.csv, in fF."""
-
-    def __init__(self, rows, process="tt"):
-        self.curves = {}
-        for row in rows:
-            if row["process"] != process:
-                continue
-            curve = self.curves.setdefault(int(row["temp_c"]), [])
-            curve.append((float(row["vgb_v"]), [row[AMPLITUDE_COLUMNS[a]] for a in AMPLITUDES]))
-        if 27 not in self.curves:
-            raise DayvarError(f"varactor table: no rows at {process} and 27 C")
-        for curve in self.curves.values():
-            curve.sort()
-
-    def capacitance(self, vgb, amplitude, temperature=27) -> float:
-        curve = self.curves[temperature]
-        if not curve[0][0] <= vgb <= curve[-1][0]:
-            raise DayvarError(f"varactor table: Vgb = {vgb:.3f} V is outside the table")
-        low = max(index for index, (bias, _) in enumerate(curve) if bias <= vgb)
-        high = min(low + 1, len(curve) - 1)
-        part = 0.0 if high == low else (vgb - curve[low][0]) / (curve[high][0] - curve[low][0])
-        by_amplitude = [curve[low][1][k] * (1 - part) + curve[high][1][k] * part
-                        for k in range(len(AMPLITUDES))]
-        # Linear between the amplitude columns; held at the last one beyond it
-        if amplitude >= AMPLITUDES[-1]:
-            return by_amplitude[-1]
-        upper = next(k for k, value in enumerate(AMPLITUDES) if value > amplitude)
-        lower = upper - 1
-        span = AMPLITUDES[upper] - AMPLITUDES[lower]
-        share = (amplitude - AMPLITUDES[lower]) / span
-        return by_amplitude[lower] * (1 - share) + by_amplitude[upper] * share
-
 
 def gm_id_from_table(rows, process, length, current_per_um_ua) -> float:
     """gm/ID at 27 C where ID/W equals the given current density."""
@@ -284,6 +258,11 @@ class Sizing:
     sweep:       list = field(default_factory=list)
     compensation: list = field(default_factory=list)
     tried:       list = field(default_factory=list)
+    sources:     list = field(default_factory=list)
+    roots:       list = field(default_factory=list)
+    ratios:      list = field(default_factory=list)
+    picks:       list = field(default_factory=list)
+    corner_taps: list = field(default_factory=list)
     runs:        int = 0
     transients:  int = 0
     seconds:     float = 0.0
@@ -391,7 +370,7 @@ class Predictor:
         self.runs = 0
         self.cpu = 0.0
 
-    def transients(self, sizes, requests) -> list:
+    def transients(self, sizes, requests, temperatures=authority.SLOPE_TEMPS, steps=STEPS_PER_PERIOD) -> list:
         """requests: (corner, bias) pairs; each gives {temperature: Measurement}."""
         self.sets += 1
         folder = self.scratch / f"set{self.sets:03d}"
@@ -404,20 +383,20 @@ class Predictor:
                 "turns": int(self.geometry.nr)}
         cases = []
         for corner, bias in requests:
-            for temperature in authority.SLOPE_TEMPS:
+            for temperature in temperatures:
                 def deck(periods, corner=corner, bias=bias, temperature=temperature):
                     return transient_deck(core.resolve(), corner, temperature, bias, part, self.f_hz,
-                                          models=models.resolve(), periods=periods)
-                cases.append((folder / f"{corner.name}_{bias:.3f}_{temperature:g}", deck, temperature))
-        start = _children_cpu()
+                                          models=models.resolve(), periods=periods, steps=steps)
+                cases.append((folder / f"{corner.name}_{bias:.4f}_{temperature:g}", deck, temperature))
+        start = ngspice.children_cpu()
         outcomes, count = run_settled(cases, self.workers, stops=PREDICT_STOPS, settle_ppm=PREDICT_SETTLE)
-        self.cpu += _children_cpu() - start
+        self.cpu += ngspice.children_cpu() - start
         self.runs += count
         found = []
         for index, (corner, bias) in enumerate(requests):
             per = {}
-            for offset, temperature in enumerate(authority.SLOPE_TEMPS):
-                outcome = outcomes[index * len(authority.SLOPE_TEMPS) + offset]
+            for offset, temperature in enumerate(temperatures):
+                outcome = outcomes[index * len(temperatures) + offset]
                 if isinstance(outcome, Exception):
                     raise DayvarError(f"the transient at {corner.name}, {bias:.3f} V and "
                                       f"{temperature:g} C failed: {outcome}")
@@ -453,15 +432,18 @@ class Predictor:
         return rows
 
 
+    def sources(self, sizes, requests, temperatures=authority.SLOPE_TEMPS) -> list[Source]:
+        """Runs for the Taylor step at (corner, bias) requests."""
+        found = self.transients(sizes, requests, temperatures, TAYLOR_STEPS)
+        return [Source(corner.name, corner.vdd, bias,
+                       {t: (run.frequency_hz, run.vcm, run.swing_vpp) for t, run in runs.items()})
+                for (corner, bias), runs in zip(requests, found)]
+
+
 def curve_biases(vdd) -> list[float]:
     low, high = authority.REACH[0] * vdd, authority.REACH[1] * vdd
     count = int(math.floor((high - low) / CURVE_STEP_V + 1e-9))
     return [round(low + index * CURVE_STEP_V, 6) for index in range(count + 1)]
-
-
-def _children_cpu() -> float:
-    times = os.times()
-    return times.children_user + times.children_system
 
 # ==============================================================================
 # Sizing
@@ -549,6 +531,18 @@ def size(spec, tables, limits, scratch, workers) -> Sizing:
                       f"{zeros} inside the divider's reach, against rule 9's {authority.PEAK_MIN_PPM:+g} ppm/K "
                       f"({PEAK_TARGET_PPM:+g} ppm/K predicted){stopped}")
     sizing.tried = tried
+
+    # Taylor step at the predicted zeros; then once more at each corner's
+    # root of least predicted box TC, over the bench temperatures, because
+    # the tank held from a run 50 mV away misplaced the tt zero by 13 mV
+    requests = [(corner, round(zero, 3)) for corner, row in zip(corners, sizing.compensation)
+                for zero in row["verdict"].inside]
+    sizing.sources = predictor.sources(sizing.sizes, requests)
+    window_rows = read_table(tables / "window.csv", "window")
+    best = best_roots(sizing, corners, varactors, inductance, series_r)
+    sizing.sources += predictor.sources(sizing.sizes, [(corner, round(best[corner.name], 4)) for corner in corners],
+                                        TEMPERATURES)
+    taylor_step(sizing, corners, varactors, inductance, series_r, window_rows, typical)
 
     sizing.runs = simulator.runs
     sizing.transients = predictor.runs
@@ -733,6 +727,100 @@ def size_core(spec, gmid, budget_ma, drop, context) -> Sizing:
     return sizing
 
 
+# ==============================================================================
+# Taylor step and taps
+# ==============================================================================
+
+def corner_tanks(sizing, corner, varactors, inductance, series_r) -> list[Tank]:
+    fingers = sizing.sizes["varactor"]["fingers"]
+    tanks = [Tank(source, varactors[corner.name].capacitance, fingers, inductance, series_r)
+             for source in sizing.sources if source.corner == corner.name]
+    if not tanks:
+        raise Refused(f"taylor: {corner.name} has no predicted zero-slope bias to run the Taylor step at")
+    return tanks
+
+
+def best_roots(sizing, corners, varactors, inductance, series_r) -> dict:
+    """Each corner's root of the Taylor requirement with the least predicted box TC."""
+    best = {}
+    for corner in corners:
+        found = [(tank.box(roots[0]), roots[0]) for tank in corner_tanks(sizing, corner, varactors, inductance,
+                                                                         series_r)
+                 for roots in [tank.roots(0.0, corner.vdd)] if roots]
+        if not found:
+            raise Refused(f"taylor: at {corner.name} no bias within {ROOT_SPAN_V:g} V of a predicted zero meets "
+                          f"the requirement")
+        best[corner.name] = min(found)[1]
+    return best
+
+
+def taylor_step(sizing, corners, varactors, inductance, series_r, window_rows, typical):
+    """Roots of the Taylor requirement near each source, the taps by rule 7
+    and the wrong-region test of every corner's pick."""
+    low, high = authority.REACH
+    sizing.roots, sizing.corner_taps = [], []
+    for corner in corners:
+        tanks = corner_tanks(sizing, corner, varactors, inductance, series_r)
+        roots = []
+        for tank in tanks:
+            source = tank.source.bias
+            found = tank.roots(0.0, corner.vdd)
+            if not found:
+                at = tank.taylor(source)
+                raise Refused(f"taylor: at {corner.name} no bias within {ROOT_SPAN_V:g} V of {source:.3f} V meets "
+                              f"the requirement; there the tank needs {at.required:+.0f} ppm/K and the varactors "
+                              f"give {at.equivalent:+.0f} ppm/K")
+            root = found[0]
+            if not low <= root / corner.vdd <= high:
+                at = tank.taylor(root)
+                raise Refused(f"taylor: at {corner.name} the bias that meets the requirement, {root:.3f} V "
+                              f"({root / corner.vdd:.3f} of vdd), lies outside the divider's reach of {low:g} to "
+                              f"{high:g} of vdd; the tank needs a {classify(at.required)} equivalent varactor TC "
+                              f"({at.required:+.0f} ppm/K)")
+            found = tank.taylor(root)
+            span = window(window_rows, corner.name, tank.path(root, 27)[1])
+            roots.append(root)
+            sizing.roots.append({"corner": corner.name, "source": source, "root": root, "taylor": found,
+                                 "slope": tank.slope(root), "box": tank.box(root), "window": span,
+                                 "margin": span.margin(found.required)})
+
+        def chosen(bias, tanks=tanks):
+            return min(tanks, key=lambda tank: (abs(tank.source.bias - bias), tank.source.bias))
+
+        sizing.corner_taps.append(CornerTaps(corner.name, corner.vdd, lambda bias, pick=chosen: pick(bias).box(bias),
+                                             lambda bias, pick=chosen: pick(bias).taylor(bias).equivalent,
+                                             tuple(roots), tank=chosen))
+
+    try:
+        ratios = place(sizing.corner_taps, typical.name)
+        picks = judge(ratios, sizing.corner_taps, typical.name)
+    except DayvarError as error:
+        raise Refused(str(error)) from None
+
+    # Every pick in the region of the requirement's sign
+    sizing.ratios, sizing.picks = ratios, []
+    for corner, taps in zip(corners, sizing.corner_taps):
+        code = picks[corner.name]
+        bias = ratios[code] * corner.vdd
+        tank = taps.tank(bias)
+        found = tank.taylor(bias)
+        span = window(window_rows, corner.name, tank.path(bias, 27)[1])
+        try:
+            region_test(corner.name, code, ratios[code], corner.vdd, found, span=span)
+        except DayvarError as error:
+            raise Refused(str(error)) from None
+        if not span.holds(found.required):
+            raise Refused(f"taylor: at {corner.name} the pick, tap {code} at {bias:.3f} V, needs "
+                          f"{found.required:+.0f} ppm/K of equivalent varactor TC, outside the {span.low:+.0f} to "
+                          f"{span.high:+.0f} ppm/K that tables/window.csv reaches")
+        sizing.picks.append({"corner": corner.name, "code": code, "ratio": ratios[code], "bias": bias,
+                             "taylor": found, "box": tank.box(bias), "slope": tank.slope(bias),
+                             "least": taps.least, "window": span, "margin": span.margin(found.required),
+                             "source": tank.source.bias})
+    sizing.figures["default_code"] = picks[typical.name]
+    sizing.figures["default_corner"] = typical.name
+
+
 def evaluate(sizing, simulator, corners, varactors, sweep, f_hz, inductance, series_r, parallel_r,
              c_outside, c_needed, hot, slow, typical):
     sizes = sizing.sizes
@@ -791,6 +879,7 @@ SECTION_NOTES = {
     "tank_cap":  "each of the two cross-wired MIM halves, trims f0",
     "bias_cap":  "vbias decoupling",
     "spiral":    "inductor2, um and turns",
+    "divider":   "bias divider taps as fractions of vdd, code 0 lowest; default is the tt pick",
 }
 
 
@@ -798,6 +887,9 @@ def sizes_text(sizing, command) -> str:
     sizes = dict(sizing.sizes)
     sizes["spiral"] = {"w": sizing.spiral.w, "s": sizing.spiral.s, "d": sizing.spiral.d,
                        "turns": int(sizing.spiral.nr)}
+    if sizing.ratios:
+        sizes["divider"] = {**{f"tap{code}": ratio for code, ratio in enumerate(sizing.ratios)},
+                            "default": sizing.figures["default_code"]}
     lines = [f"# Generated by '{command}'; do not edit.",
              "# " + "-" * 78,
              "# sizes.toml : sizes of lcosc from the sizing step",
@@ -901,6 +993,58 @@ def predicted_text(sizing, spec, command) -> str:
               "|---|---|---|---|"]
     for drop, ohm, corner, peak, inside in sizing.tried:
         lines.append(f"| {drop:g} | {ohm:.1f} | {peak:+.2f} ppm/K at {corner} | {'yes' if inside else 'no'} |")
-    lines += ["", "## 6 Run", "",
+    lines += taylor_lines(sizing)
+    lines += ["", "## 8 Run", "",
               f"The sizing ran {sizing.runs} operating-point decks and {sizing.transients} transients."]
     return "\n".join(lines) + "\n"
+
+
+def taylor_lines(sizing) -> list[str]:
+    temperatures = ", ".join(f"{t:g}" for t in authority.SLOPE_TEMPS)
+    lines = ["", "## 6 Taylor step", "",
+             f"Each predicted zero is run again as an oscillator at {temperatures} C, and each corner's root "
+             "of least predicted box TC once more at the bench temperatures; these runs are the sources in "
+             "design/taylor.csv. The rest of the tank is "
+             "the run's tank C less the varactors' first-harmonic C from the table at the run's own Vcm and "
+             "swing, taken at the run's temperatures and on the parabola through the slope temperatures "
+             "between them. a_osc is the least-squares slope of f with the varactors held at their C at 27 C, and "
+             "c_osc the second-order term of the parabola through the three points. Equation (1) of the letter, "
+             "expanded to second order in the varactors' change, gives the required equivalent varactor TC, "
+             "and the root is the bias where the table's equivalent TC along Vgb = Vcm(T) - vbias with A(T) "
+             "meets it. The intrinsic part is taken at the fixed Vgb and amplitude of 27 C, and the drift part "
+             "is the rest. The window is the reachable equivalent TC of tables/window.csv at the root's "
+             f"amplitude, and rule 5 asks the requirement to stay {RULE5_MARGIN:.0%} inside its end. TCs are in "
+             "ppm/K, c_osc in ppm/K2.", "",
+             "| Corner | source (V) | root (V, of vdd) | a_osc | c_osc | share | R2C/L | required, first order "
+             "| required | equivalent | intrinsic | drift | box at the root | window end | left of the end |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for row in sizing.roots:
+        found, span = row["taylor"], row["window"]
+        vdd = next(taps.vdd for taps in sizing.corner_taps if taps.name == row["corner"])
+        end = span.low if found.required < 0 else span.high
+        left = f"{row['margin']:.0%}" if span.holds(found.required) else "outside"
+        lines.append(f"| {row['corner']} | {row['source']:.4f} | {row['root']:.4f} ({row['root'] / vdd:.4f}) "
+                     f"| {found.a_osc:+.1f} | {found.c_osc:+.4f} | {found.share:.3f} | {found.loss:.4f} "
+                     f"| {found.first_order:+.1f} | {found.required:+.1f} | {found.equivalent:+.1f} "
+                     f"| {found.intrinsic:+.1f} | {found.drift:+.1f} | {row['box']:.2f} | {end:+.0f} | {left} |")
+    short = [row for row in sizing.roots if row["margin"] < RULE5_MARGIN]
+    if short:
+        lines += ["", "Rule 5's margin is not met at " + ", ".join(
+            f"{row['corner']} ({row['root']:.3f} V)" for row in short) + ". The window is built from the "
+            "operating point's drift of Vcm, which is smaller than the oscillating one, so it understates the "
+            "reach; the tap picks below are tested against it."]
+    lines += ["", "## 7 Taps", "",
+              "The taps are placed by rule 7 and listed in design/taps.csv. Each corner picks the tap with the "
+              "least predicted box TC over the bench temperatures, from the Taylor tank whose source lies "
+              f"nearest. The default tap, code {sizing.figures['default_code']}, is the pick at "
+              f"{sizing.figures['default_corner']}.", "",
+              "| Corner | code | ratio | vbias (V) | box (ppm/K) | least box (ppm/K, of vdd) | slope (ppm/K) "
+              "| required | equivalent | region | left of the window's end |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for row in sizing.picks:
+        found = row["taylor"]
+        ratio, least = row["least"]
+        lines.append(f"| {row['corner']} | {row['code']} | {row['ratio']:.4f} | {row['bias']:.4f} | {row['box']:.2f} "
+                     f"| {least:.2f} ({ratio:.4f}) | {row['slope']:+.2f} | {found.required:+.1f} "
+                     f"| {found.equivalent:+.1f} | {classify(found.equivalent)} | {row['margin']:.0%} |")
+    return lines

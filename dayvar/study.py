@@ -3,25 +3,23 @@
 # ------------------------------------------------------------------------------
 
 import math
-import os
 import time
 from pathlib import Path
 
 from dayvar import ROOT, DayvarError, ngspice
-from dayvar.authority import SLOPE_TEMPS, judge, slope_ppm, sweep_path, zero_crossing
+from dayvar.authority import SLOPE_TEMPS, box_ppm, judge, slope_ppm, sweep_path, zero_crossing
 from dayvar.characterise import load_corners
 from dayvar.frequency import (STEPS_PER_PERIOD, STOP_PERIODS, WINDOW_PERIODS, run_settled,
                               transient_deck)
 from dayvar.netlist import render_core
 from dayvar.ngspice import Run
-from dayvar.size import Varactor, core_deck
-from dayvar.tables import TEMPERATURES, read_table
+from dayvar.size import core_deck
+from dayvar.tables import TEMPERATURES, Varactor, read_table
 
 MERGE_TOLERANCE = 0.05
 STEP_LIMIT_PPM  = 0.5     # box TC, bench step against half step and twice the window
 SWEEP_TEMPS     = SLOPE_TEMPS
 EXTRA_TEMPS     = (0, 60)
-SPAN_C          = 140.0
 
 # Biases of the corner sweeps, as fractions of each corner's vdd; finer where
 # the zeros of the measured points lay
@@ -43,15 +41,6 @@ FROZEN = {
     "spiral":          ("spiral",),
     "all":             ("pair", "varactors", "reference", "source_resistor", "spiral"),
 }
-
-# ==============================================================================
-# Fits
-# ==============================================================================
-
-def box_ppm(temperatures, frequencies) -> float:
-    """(fmax - fmin) / (f27 * 140 C), in ppm/K."""
-    return (max(frequencies) - min(frequencies)) / (frequencies[temperatures.index(27)] * SPAN_C) * 1e6
-
 
 # ==============================================================================
 # Netlists
@@ -104,14 +93,14 @@ class Study:
             else:
                 runs.append((self.scratch / label,
                              lambda stop, deck=deck: deck(periods * stop // STOP_PERIODS), temperature))
-        start, cpu = time.monotonic(), _children_cpu()
+        start, cpu = time.monotonic(), ngspice.children_cpu()
         try:
             outcomes, count = run_settled(runs, self.workers, window)
         except DayvarError as error:
             raise DayvarError(f"a transient failed: {error}") from None
         self.runs += count
         self.wall += time.monotonic() - start
-        self.cpu += _children_cpu() - cpu
+        self.cpu += ngspice.children_cpu() - cpu
         return outcomes
 
     # ==========================================================================
@@ -195,10 +184,6 @@ class Study:
         found["difference"] = found["fine"] - found["normal"]
         return found
 
-
-def _children_cpu() -> float:
-    times = os.times()
-    return times.children_user + times.children_system
 
 # ==============================================================================
 # Records

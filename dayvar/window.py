@@ -3,9 +3,8 @@
 # ------------------------------------------------------------------------------
 
 from dayvar import DayvarError
-from dayvar.characterise import describing_c
 from dayvar.regions import LABELS, classify
-from dayvar.tables import AMPLITUDES, REFERENCE_C, TEMPERATURES, VARACTOR_GRID, fit_tc
+from dayvar.tables import AMPLITUDES, REFERENCE_C, TEMPERATURES, VARACTOR_GRID, describing_c, fit_tc
 
 VBIAS_STEP_V = 0.05
 

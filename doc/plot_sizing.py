@@ -17,7 +17,7 @@ import matplotlib.pyplot as plt
 from dayvar import DayvarError
 from dayvar.authority import REACH, read_sweep, sweep_curve, sweep_path
 from dayvar.characterise import load_corners
-from dayvar.study import box_ppm, slope_ppm, zero_crossing
+from dayvar.authority import box_ppm, slope_ppm, zero_crossing
 
 FOOTER  = "python3 doc/plot_sizing.py (runs from python3 -m dayvar tc-study)"
 LABELS  = {"first": "first sized design (24 NMOS, 48 PMOS, no RS)", "attempt1": "attempt 1 (8 NMOS, 64 PMOS)",

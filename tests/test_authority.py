@@ -10,6 +10,7 @@ from dayvar import ROOT, DayvarError
 from dayvar.authority import (PEAK_MIN_PPM, REACH, check_sweeps, judge, read_sweep, require,
                               slope_ppm, sweep_curve, sweep_path, worst, zero_crossing)
 from dayvar.characterise import load_corners
+from dayvar.design import load_sizes
 from dayvar.cli import main
 
 CASES  = ROOT / "tests" / "cases" / "authority"
@@ -351,5 +352,8 @@ def test_committed_sweeps_meet_rule_9():
 
 
 def test_committed_sweeps_are_of_the_design():
-    kept = (ROOT / "doc" / "runs" / "sized_sizes.toml").read_text()
-    assert kept == (ROOT / "design" / "sizes.toml").read_text()
+    # The sweeps hold vbias from an ideal source, so the divider is not theirs
+    kept = load_sizes(ROOT / "doc" / "runs" / "sized_sizes.toml")
+    design = load_sizes(ROOT / "design" / "sizes.toml")
+    design.pop("divider")
+    assert kept == design

@@ -19,7 +19,7 @@ CASES = ROOT / "tests" / "cases" / "sizes"
 def test_committed_sizes():
     sizes = load_sizes(ROOT / "design" / "sizes.toml")
 
-    assert list(sizes) == list(SCHEMA)
+    assert list(sizes) == list(SCHEMA) + ["divider"]
     assert sizes["pair_nmos"]["l"]            == 0.6
     assert sizes["pair_nmos"]["fingers"]      == 24
     assert sizes["pair_pmos"]["fingers"]      == 72
@@ -31,6 +31,28 @@ def test_committed_sizes():
     assert sizes["varactor"]["finger_w"]      == 10.0
     assert sizes["tank_cap"]["w"]             == 3.17
     assert sizes["spiral"]["turns"]           == 3
+    assert 0 <= sizes["divider"]["default"]  <= 7
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("tap1", "0.69", "must rise with the code"),
+    ("tap1", "0.698", "must rise with the code"),
+    ("tap7", "1.0", "between 0 and 1"),
+    ("tap0", "0.0", "between 0 and 1"),
+    ("default", "8", "not a code of 0 to 7"),
+    ("default", "4.0", "whole number"),
+])
+def test_divider_refusals(tmp_path, key, value, message):
+    text = (ROOT / "design" / "sizes.toml").read_text().splitlines()
+    text = [f"{key} = {value}" if line.split("=")[0].strip() == key and "=" in line else line for line in text]
+    path = tmp_path / "sizes.toml"
+    path.write_text("\n".join(text) + "\n")
+    with pytest.raises(DayvarError, match=message):
+        load_sizes(path)
+
+
+def test_sizes_without_divider():
+    assert "divider" not in load_sizes(ROOT / "doc" / "runs" / "sized_sizes.toml")
 
 
 def test_committed_kinds():

@@ -266,3 +266,80 @@ def test_refused_spec_leaves_files(name, figure, tmp_path, capsys):
 
 def test_swing_rule_is_the_specification_with_margin():
     assert SWING_MIN_VPP == pytest.approx(1.2 * 1.1)
+
+# ==============================================================================
+# Taylor step on a tank of known parts
+# ==============================================================================
+#
+# The tank of test_taylor.py: 4 nH, no series R, a rest of 1000 fF rising
+# 400 ppm/K and 20 varactor units of 100 fF * (1 - 0.2 Vgb - 0.1 Vgb^2) on a
+# common mode rising 2 mV/K from 1.0 V. Three corners of other vdd put the
+# root, near 1.05 V, at three tap ratios.
+
+from types import SimpleNamespace
+
+from dayvar.size import Sizing, taylor_step
+from dayvar.taylor import Source
+
+
+class Unit:
+    @staticmethod
+    def capacitance(vgb, amplitude, temperature):
+        return 100.0 * (1 - 0.2 * vgb - 0.1 * vgb * vgb)
+
+
+def known_source(name, vdd, bias=1.0):
+    runs = {}
+    for temperature in (-20, 27, 120):
+        vcm = 1.0 + 0.002 * (temperature - 27)
+        c_total = 1000e-15 * (1 + 400e-6 * (temperature - 27)) + 20 * Unit.capacitance(vcm - bias, 0.5, 0) / 2e15
+        runs[temperature] = (1 / (2 * math.pi * math.sqrt(4e-9 * c_total)), vcm, 2.0)
+    return Source(name, vdd, bias, runs)
+
+
+def window_rows(low, high, names):
+    return [{"corner": name, "amplitude_v": f"{amplitude:g}", "eq_tc_min_ppm_k": low, "eq_tc_max_ppm_k": high}
+            for name in names for amplitude in (0.0, 0.3, 0.5, 0.7)]
+
+
+def known_sizing(names_vdd):
+    sizing = Sizing({"varactor": {"fingers": 20}}, None)
+    sizing.sources = [known_source(name, vdd) for name, vdd in names_vdd]
+    corners = [SimpleNamespace(name=name, vdd=vdd, process="tt") for name, vdd in names_vdd]
+    return sizing, corners, {name: Unit for name, _ in names_vdd}
+
+
+CORNERS = [("tt", 1.5), ("slow", 2.0), ("fast", 3.3)]
+
+
+def test_taylor_step_places_taps():
+    sizing, corners, units = known_sizing(CORNERS)
+    taylor_step(sizing, corners, units, 4e-9, lambda t: 0.0, window_rows(-900, 1000, [n for n, _ in CORNERS]),
+                corners[0])
+    assert len(sizing.ratios) == 8
+    # Each corner's least predicted box TC lies on its own tap
+    assert [row["ratio"] for row in sizing.picks] == [row["least"][0] for row in sizing.picks]
+    assert len({row["code"] for row in sizing.picks}) == 3
+    assert all(1.0 < row["root"] < 1.1 for row in sizing.roots)
+    assert sizing.figures["default_code"] == sizing.picks[0]["code"]
+
+
+@pytest.mark.parametrize("low, refused", [(-410.0, False), (-390.0, True)])
+def test_requirement_outside_the_window_is_refused(low, refused):
+    # The picks need about -400 ppm/K of the varactors
+    sizing, corners, units = known_sizing(CORNERS)
+    rows = window_rows(low, 1000, [n for n, _ in CORNERS])
+    if refused:
+        with pytest.raises(Refused, match="outside the .* that tables/window.csv reaches"):
+            taylor_step(sizing, corners, units, 4e-9, lambda t: 0.0, rows, corners[0])
+    else:
+        taylor_step(sizing, corners, units, 4e-9, lambda t: 0.0, rows, corners[0])
+
+
+def test_root_outside_the_reach_is_refused():
+    # At vdd = 11 V the root near 1.05 V lies under a tenth of vdd
+    sizing, corners, units = known_sizing([("tt", 1.5), ("low", 11.0)])
+    with pytest.raises(Refused, match=r"outside the divider's reach of 0\.1 to 0\.9 of vdd; the tank needs a "
+                                      r"negative equivalent varactor TC"):
+        taylor_step(sizing, corners, units, 4e-9, lambda t: 0.0, window_rows(-900, 1000, ["tt", "low"]),
+                    corners[0])

@@ -5,9 +5,10 @@
 import pytest
 
 from dayvar import DayvarError
+from dayvar.authority import box_ppm
 from dayvar.characterise import SignoffCorner
 from dayvar.frequency import Measurement
-from dayvar.study import (box_ppm, corner_curve, corner_summary, next_to, run_rows,
+from dayvar.study import (corner_curve, corner_summary, next_to, run_rows,
                           slope_ppm, slopes, trise_text, zero_crossing)
 
 TEMPERATURES = [-20, 27, 120]

@@ -7,11 +7,11 @@ import math
 import pytest
 
 from dayvar import ROOT, DayvarError
-from dayvar.characterise import (FINE_POINTS, FINE_STEP_V, LENGTHS_UM, VGS_STEP_V, describing_c,
-                                 fine_voltage, interpolate, load_corners, processes)
+from dayvar.characterise import LENGTHS_UM, VGS_STEP_V, load_corners, processes
 from dayvar.spec import load_spec
-from dayvar.tables import (AMPLITUDES, GENERATED, SCHEMAS, TEMPERATURES, VARACTOR_GRID, columns,
-                           fit_tc, read_table, write_table)
+from dayvar.tables import (AMPLITUDES, FINE_POINTS, FINE_STEP_V, GENERATED, SCHEMAS, TEMPERATURES,
+                           VARACTOR_GRID, columns, describing_c, fine_voltage, fit_tc, interpolate,
+                           read_table, write_table)
 
 CASES  = ROOT / "tests" / "cases" / "varactor"
 TABLES = ROOT / "tables"

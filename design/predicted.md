@@ -80,6 +80,42 @@ The drops tried, at tt and 27 C, are listed below.
 |---|---|---|---|
 | 0.5 | 341.6 | +37.47 ppm/K at slow_hot | yes |
 
-## 6 Run
+## 6 Taylor step
 
-The sizing ran 263 operating-point decks and 31 transients.
+Each predicted zero is run again as an oscillator at -20, 27, 120 C, and each corner's root of least predicted box TC once more at the bench temperatures; these runs are the sources in design/taylor.csv. The rest of the tank is the run's tank C less the varactors' first-harmonic C from the table at the run's own Vcm and swing, taken at the run's temperatures and on the parabola through the slope temperatures between them. a_osc is the least-squares slope of f with the varactors held at their C at 27 C, and c_osc the second-order term of the parabola through the three points. Equation (1) of the letter, expanded to second order in the varactors' change, gives the required equivalent varactor TC, and the root is the bias where the table's equivalent TC along Vgb = Vcm(T) - vbias with A(T) meets it. The intrinsic part is taken at the fixed Vgb and amplitude of 27 C, and the drift part is the rest. The window is the reachable equivalent TC of tables/window.csv at the root's amplitude, and rule 5 asks the requirement to stay 30% inside its end. TCs are in ppm/K, c_osc in ppm/K2.
+
+| Corner | source (V) | root (V, of vdd) | a_osc | c_osc | share | R2C/L | required, first order | required | equivalent | intrinsic | drift | box at the root | window end | left of the end |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.8820 | 1.9017 (0.5763) | -203.3 | -0.5161 | 0.422 | 0.0049 | -958.3 | -969.7 | -969.7 | +908.7 | -1878.4 | 15.94 | -769 | outside |
+| tt | 2.4700 | 2.5242 (0.7649) | -156.2 | -0.3540 | 0.516 | 0.0058 | -602.2 | -606.2 | -606.2 | +6.2 | -612.4 | 6.60 | -808 | 25% |
+| tt | 2.5242 | 2.5063 (0.7595) | -162.6 | -0.3324 | 0.515 | 0.0058 | -627.9 | -632.3 | -632.3 | +19.1 | -651.4 | 11.22 | -814 | 22% |
+| slow_hot | 1.9670 | 1.9870 (0.6623) | -203.0 | -0.4829 | 0.440 | 0.0047 | -918.1 | -928.9 | -928.9 | +894.9 | -1823.8 | 12.47 | -632 | outside |
+| slow_hot | 2.4420 | 2.5017 (0.8339) | -160.8 | -0.3883 | 0.520 | 0.0054 | -615.8 | -620.4 | -620.4 | +59.4 | -679.8 | 2.89 | -657 | 6% |
+| slow_hot | 2.5017 | 2.4982 (0.8327) | -162.7 | -0.3297 | 0.519 | 0.0055 | -623.3 | -627.8 | -627.8 | +57.2 | -685.0 | 6.60 | -664 | 5% |
+| fast_cold | 1.8140 | 1.8385 (0.5107) | -200.8 | -0.5152 | 0.405 | 0.0051 | -986.7 | -998.2 | -998.2 | +896.3 | -1894.5 | 19.43 | -895 | outside |
+| fast_cold | 2.5140 | 2.5470 (0.7075) | -154.4 | -0.3252 | 0.508 | 0.0061 | -603.7 | -607.3 | -607.3 | -27.4 | -579.9 | 11.62 | -953 | 36% |
+| fast_cold | 2.5470 | 2.5374 (0.7048) | -158.2 | -0.3560 | 0.508 | 0.0061 | -618.5 | -622.4 | -622.4 | -22.4 | -600.0 | 13.42 | -955 | 35% |
+| sf_low | 1.8530 | 1.8742 (0.6247) | -214.1 | -0.5029 | 0.420 | 0.0049 | -1013.9 | -1026.6 | -1026.6 | +947.6 | -1974.2 | 18.11 | -801 | outside |
+| sf_low | 2.4640 | 2.5129 (0.8376) | -162.3 | -0.3170 | 0.518 | 0.0058 | -622.6 | -626.7 | -626.7 | +0.5 | -627.2 | 9.83 | -843 | 26% |
+| sf_low | 2.5129 | 2.4970 (0.8323) | -168.5 | -0.3137 | 0.518 | 0.0058 | -647.0 | -651.6 | -651.6 | +10.2 | -661.8 | 11.74 | -848 | 23% |
+| fs_high | 1.9100 | 1.9355 (0.5376) | -191.5 | -0.5182 | 0.425 | 0.0049 | -897.5 | -907.6 | -907.6 | +867.4 | -1775.0 | 13.66 | -720 | outside |
+| fs_high | 2.4780 | 2.5311 (0.7031) | -149.8 | -0.3675 | 0.512 | 0.0057 | -582.1 | -585.9 | -585.9 | +17.3 | -603.2 | 5.50 | -755 | 22% |
+| fs_high | 2.5311 | 2.5148 (0.6986) | -155.4 | -0.3494 | 0.511 | 0.0057 | -604.5 | -608.5 | -608.5 | +28.4 | -636.9 | 7.30 | -761 | 20% |
+
+Rule 5's margin is not met at tt (1.902 V), tt (2.524 V), tt (2.506 V), slow_hot (1.987 V), slow_hot (2.502 V), slow_hot (2.498 V), fast_cold (1.839 V), sf_low (1.874 V), sf_low (2.513 V), sf_low (2.497 V), fs_high (1.936 V), fs_high (2.531 V), fs_high (2.515 V). The window is built from the operating point's drift of Vcm, which is smaller than the oscillating one, so it understates the reach; the tap picks below are tested against it.
+
+## 7 Taps
+
+The taps are placed by rule 7 and listed in design/taps.csv. Each corner picks the tap with the least predicted box TC over the bench temperatures, from the Taylor tank whose source lies nearest. The default tap, code 4, is the pick at tt.
+
+| Corner | code | ratio | vbias (V) | box (ppm/K) | least box (ppm/K, of vdd) | slope (ppm/K) | required | equivalent | region | left of the window's end |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 4 | 0.7585 | 2.5030 | 10.83 | 10.83 (0.7585) | +1.37 | -632.7 | -637.8 | negative | 22% |
+| slow_hot | 7 | 0.8320 | 2.4960 | 6.41 | 6.41 (0.8320) | +1.00 | -628.1 | -631.8 | negative | 5% |
+| fast_cold | 1 | 0.7040 | 2.5344 | 12.95 | 12.95 (0.7040) | +1.30 | -622.8 | -627.6 | negative | 35% |
+| sf_low | 7 | 0.8320 | 2.4960 | 11.50 | 11.13 (0.8315) | +0.59 | -651.7 | -653.7 | negative | 23% |
+| fs_high | 0 | 0.6980 | 2.5128 | 6.81 | 6.81 (0.6980) | +0.85 | -608.7 | -611.9 | negative | 20% |
+
+## 8 Run
+
+The sizing ran 263 operating-point decks and 95 transients.
