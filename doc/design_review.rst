@@ -28,8 +28,12 @@ pair, the tail, RS and the tank from the spec and the tables, and the top
 schematic ``cells/lcosc.spice`` adds the spiral model to the core. The TC
 study (``dayvar tc-study``) sweeps the frequency slope of that schematic
 against vbias at every corner and takes the TC budget at tt with device
-groups frozen. No bench, divider, tap selector, top layout or digital part
-exists yet.
+groups frozen. The sizing's Taylor step picks each corner's bias and
+places the eight taps of the divider (``design/taps.csv``), ``dayvar
+check`` tests the committed picks against the tables, and ``dayvar
+tc-reference`` runs the direct reference that ``dayvar check-taylor``
+compares with the Taylor step. No bench, drawn divider, tap selector, top
+layout or digital part exists yet.
 
 Fifteen findings (DR-1 to DR-15) were raised on revision 1 of the
 architecture and answered in revision 2. No limit was eased. A finding is
@@ -49,7 +53,7 @@ are listed in the following table.
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
 | Id    | Failing case                       | Severity | Fix in the design              | Test or run                | Status                       |
 +=======+====================================+==========+================================+============================+==============================+
-| DR-1  | With the divider on ``top``, Vgb   | serious  | The divider is fed from        | ``tables/window.csv`` at 5 | Partly in place.             |
+| DR-1  | With the divider on ``top``, Vgb   | serious  | The divider is fed from        | ``tables/window.csv`` at 5 | In place.                    |
 |       | stays between about -0.75 V and    |          | ``vdd``, so vbias reaches both | corners. Test that         | ``tables/window.csv`` gives  |
 |       | +0.8 V, where the varactor TC is   |          | the positive window and the    | ``dayvar size`` refuses a  | the reachable Vgb window and |
 |       | +235 to +2130 ppm/K at every       |          | inversion region. The          | requirement outside the    | the signed intrinsic and     |
@@ -58,14 +62,24 @@ are listed in the following table.
 |       | about -1.0 V or above +1.3 V.      |          | every corner, and the tool     |                            | dayvar characterise``). At   |
 |       | Whenever the rest-of-tank TC is    |          | fails outside it.              |                            | tt the window of the core    |
 |       | negative, every tap has the wrong  |          |                                |                            | with RS is -1.81 V to +1.49  |
-|       | sign and ``dayvar size`` refuses   |          |                                |                            | V. It holds the inversion    |
-|       | them all.                          |          |                                |                            | and the positive region and  |
-|       |                                    |          |                                |                            | reaches into accumulation    |
-|       |                                    |          |                                |                            | (doc/varactor_study.rst,     |
-|       |                                    |          |                                |                            | section 3.5). The divider is |
-|       |                                    |          |                                |                            | not built, and the refusal   |
-|       |                                    |          |                                |                            | by ``dayvar size`` is        |
-|       |                                    |          |                                |                            | pending with sizing.         |
+|       | sign and ``dayvar size`` refuses   |          |                                |                            | V. ``dayvar size`` refuses a |
+|       | them all.                          |          |                                |                            | pick whose required varactor |
+|       |                                    |          |                                |                            | TC lies outside the window's |
+|       |                                    |          |                                |                            | equivalent TC at the root's  |
+|       |                                    |          |                                |                            | amplitude, and ``dayvar      |
+|       |                                    |          |                                |                            | check`` tests the committed  |
+|       |                                    |          |                                |                            | picks the same way.          |
+|       |                                    |          |                                |                            | tests/test_size.py puts a    |
+|       |                                    |          |                                |                            | requirement of about -400    |
+|       |                                    |          |                                |                            | ppm/K against window ends of |
+|       |                                    |          |                                |                            | -410 ppm/K (kept) and -390   |
+|       |                                    |          |                                |                            | ppm/K (refused). The picks   |
+|       |                                    |          |                                |                            | of the sized design need     |
+|       |                                    |          |                                |                            | -609 to -652 ppm/K, 5 to 35  |
+|       |                                    |          |                                |                            | % inside the window's end    |
+|       |                                    |          |                                |                            | (design/predicted.md,        |
+|       |                                    |          |                                |                            | section 7). The divider is   |
+|       |                                    |          |                                |                            | not drawn yet.               |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
 | DR-2  | A tail mirrored from a resistor to | serious  | Constant-gm tail reference,    | swing_min_vpp and          | Partly in place. The         |
 |       | ground gives 1.13 mA at slow_hot   |          | independent of vdd, whose      | idd_max_ma of the tc bench | reference and its start-up   |
@@ -79,16 +93,32 @@ are listed in the following table.
 |       |                                    |          |                                |                            | sizing and its tests with    |
 |       |                                    |          |                                |                            | the benches.                 |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
-| DR-3  | Uncompensated f(T) at tt has a     | serious  | I * Rp held flat over          | tc_curv_ppm of the tc      | Pending with sizing, the     |
-|       | second-order term of -1.4 to       |          | temperature. Second-order      | bench. Tap picker test     | spiral and the benches.      |
-|       | -1.5 ppm/K², from a 29 % fall in   |          | Taylor step along Vcm(T) -     | with unequal predicted box |                              |
-|       | swing between -20 C and 120 C.     |          | Vbias(T) with A(T).            | TCs in both orders.        |                              |
-|       | After an exact first-order         |          | Neighbouring taps at most      | Invariant of predicted     |                              |
-|       | cancellation the box TC is still   |          | 10 ppm/K of predicted box TC   | against simulated box TC.  |                              |
-|       | 47 to 52 ppm/K, and taps spaced at |          | apart, and the pick by least   |                            |                              |
-|       | 30 % of the requirement add up to  |          | predicted box TC. A higher-Q   |                            |                              |
-|       | 15 % of a_osc as slope. Both TC    |          | spiral cuts the pair's share   |                            |                              |
-|       | rows fail.                         |          | of C.                          |                            |                              |
+| DR-3  | Uncompensated f(T) at tt has a     | serious  | I * Rp held flat over          | tc_curv_ppm of the tc      | Partly in place. The Taylor  |
+|       | second-order term of -1.4 to       |          | temperature. Second-order      | bench. Tap picker test     | step is taken to second      |
+|       | -1.5 ppm/K², from a 29 % fall in   |          | Taylor step along Vcm(T) -     | with unequal predicted box | order along Vgb = Vcm(T) -   |
+|       | swing between -20 C and 120 C.     |          | Vbias(T) with A(T).            | TCs in both orders.        | vbias with A(T)              |
+|       | After an exact first-order         |          | Neighbouring taps at most      | Invariant of predicted     | (dayvar/taylor.py). Each     |
+|       | cancellation the box TC is still   |          | 10 ppm/K of predicted box TC   | against simulated box TC.  | corner picks the tap of      |
+|       | 47 to 52 ppm/K, and taps spaced at |          | apart, and the pick by least   |                            | least predicted box TC, and  |
+|       | 30 % of the requirement add up to  |          | predicted box TC. A higher-Q   |                            | tt's neighbour taps are      |
+|       | 15 % of a_osc as slope. Both TC    |          | spiral cuts the pair's share   |                            | placed 8 ppm/K up its        |
+|       | rows fail.                         |          | of C.                          |                            | predicted box TC curve       |
+|       |                                    |          |                                |                            | (design/taps.csv;            |
+|       |                                    |          |                                |                            | doc/sizing.rst, section      |
+|       |                                    |          |                                |                            | 4.13). tests/test_taps.py    |
+|       |                                    |          |                                |                            | picks between unequal box    |
+|       |                                    |          |                                |                            | TCs in both orders. The      |
+|       |                                    |          |                                |                            | predicted box TC at the      |
+|       |                                    |          |                                |                            | picks is 6.41 to 12.95       |
+|       |                                    |          |                                |                            | ppm/K, and ``python3 -m      |
+|       |                                    |          |                                |                            | dayvar check-taylor`` holds  |
+|       |                                    |          |                                |                            | it at tt's default tap to    |
+|       |                                    |          |                                |                            | the direct reference within  |
+|       |                                    |          |                                |                            | 5 ppm/K: 10.85 against 10.80 |
+|       |                                    |          |                                |                            | ppm/K                        |
+|       |                                    |          |                                |                            | (doc/runs/reference.csv).    |
+|       |                                    |          |                                |                            | tc_curv_ppm of the tc bench  |
+|       |                                    |          |                                |                            | is pending with the benches. |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
 | DR-4  | From a 1 ns supply ramp, a run     | serious  | Start from the DC operating    | Settle test of the tc      | Pending with the benches and |
 |       | judged settled on amplitude still  |          | point at full supply. Settle   | bench, with a slow bias    | the divider.                 |
@@ -149,15 +179,34 @@ are listed in the following table.
 |       | so a drain-based rule misses       |          |                                |                            |                              |
 |       | fingers.                           |          |                                |                            |                              |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
-| DR-9  | The invariant compared the Taylor  | serious  | A direct reference without the | Invariant test of the      | Pending with sizing and the  |
-|       | requirement with the varactor TC   |          | Taylor step. f(T) is simulated | Taylor step against the    | benches.                     |
-|       | at the tap the Taylor step had     |          | at two or three taps, the      | direct reference.          |                              |
-|       | picked, so a flipped sign still    |          | zero-slope bias is             | ``[[fault]]`` with the     |                              |
-|       | passed. The fault build rendered   |          | interpolated, and the varactor | sign patch and that test   |                              |
-|       | the committed design files, so     |          | TC there is the reference. The | as its command.            |                              |
-|       | spec:tc_typical did not move, and  |          | sign fault is caught by that   |                            |                              |
-|       | a refusing tool crashed the build  |          | test.                          |                            |                              |
-|       | instead of failing a check.        |          |                                |                            |                              |
+| DR-9  | The invariant compared the Taylor  | serious  | A direct reference without the | Invariant test of the      | In place. ``python3 -m       |
+|       | requirement with the varactor TC   |          | Taylor step. f(T) is simulated | Taylor step against the    | dayvar tc-reference`` runs   |
+|       | at the tap the Taylor step had     |          | at two or three taps, the      | direct reference.          | f(T) at each corner's pick   |
+|       | picked, so a flipped sign still    |          | zero-slope bias is             | ``[[fault]]`` with the     | and the taps beside it       |
+|       | passed. The fault build rendered   |          | interpolated, and the varactor | sign patch and that test   | without the Taylor step      |
+|       | the committed design files, so     |          | TC there is the reference. The | as its command.            | (doc/runs/reference.csv),    |
+|       | spec:tc_typical did not move, and  |          | sign fault is caught by that   |                            | and ``dayvar check-taylor``  |
+|       | a refusing tool crashed the build  |          | test.                          |                            | interpolates the direct      |
+|       | instead of failing a check.        |          |                                |                            | zero-slope bias and compares |
+|       |                                    |          |                                |                            | the equivalent TC there with |
+|       |                                    |          |                                |                            | the Taylor requirement: same |
+|       |                                    |          |                                |                            | sign and within 20 %. On the |
+|       |                                    |          |                                |                            | committed design the two     |
+|       |                                    |          |                                |                            | agree within 1.2 % at every  |
+|       |                                    |          |                                |                            | corner (doc/sizing.rst,      |
+|       |                                    |          |                                |                            | section 4.13), and           |
+|       |                                    |          |                                |                            | tests/test_reference.py runs |
+|       |                                    |          |                                |                            | the check. The ``[[fault]]`` |
+|       |                                    |          |                                |                            | tc_sign flips the sign of    |
+|       |                                    |          |                                |                            | the step's first-order       |
+|       |                                    |          |                                |                            | sensitivity of ln f to the   |
+|       |                                    |          |                                |                            | varactors' C and has         |
+|       |                                    |          |                                |                            | ``dayvar check-taylor`` as   |
+|       |                                    |          |                                |                            | its command;                 |
+|       |                                    |          |                                |                            | tests/test_reference.py      |
+|       |                                    |          |                                |                            | applies it to a copy, which  |
+|       |                                    |          |                                |                            | the check fails with         |
+|       |                                    |          |                                |                            | "differs in sign".           |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
 | DR-10 | At vdd = 3.6 V the selector's      | moderate | The selector is powered and    | Gate-oxide voltage check   | Pending with the divider and |
 |       | inverters and transmission gates   |          | driven so that no gate oxide   | of every device at 3.6 V,  | selector. The check takes in |
@@ -205,12 +254,29 @@ are listed in the following table.
 |       | DRC, LVS and extraction, against a |          |                                |                            |                              |
 |       | 60-minute CI.                      |          |                                |                            |                              |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
-| DR-15 | Only ``dayvar size`` refused a     | moderate | ``dayvar check`` tests the     | ``[[fault]]`` divider      | Pending with sizing and the  |
-|       | wrong region. Nothing read the     |          | committed design against the   | ratio with                 | divider.                     |
-|       | divider back, so a patched divider |          | tables, and ``dayvar netlist`` | ``dayvar check`` as its    |                              |
-|       | in ``design/sizes.toml`` went      |          | runs it first.                 | command.                   |                              |
-|       | through netlist, layout and sheet  |          |                                |                            |                              |
-|       | unrefused.                         |          |                                |                            |                              |
+| DR-15 | Only ``dayvar size`` refused a     | moderate | ``dayvar check`` tests the     | ``[[fault]]`` divider      | In place for ``dayvar        |
+|       | wrong region. Nothing read the     |          | committed design against the   | ratio with                 | check``. It reads            |
+|       | divider back, so a patched divider |          | tables, and ``dayvar netlist`` | ``dayvar check`` as its    | design/sizes.toml,           |
+|       | in ``design/sizes.toml`` went      |          | runs it first.                 | command.                   | design/taps.csv and          |
+|       | through netlist, layout and sheet  |          |                                |                            | design/taylor.csv against    |
+|       | unrefused.                         |          |                                |                            | the tables and exits with    |
+|       |                                    |          |                                |                            | status 2 when a corner's     |
+|       |                                    |          |                                |                            | picked tap lies outside the  |
+|       |                                    |          |                                |                            | reach, in the wrong TC       |
+|       |                                    |          |                                |                            | region or outside the        |
+|       |                                    |          |                                |                            | window. ``dayvar netlist``   |
+|       |                                    |          |                                |                            | runs it first. The           |
+|       |                                    |          |                                |                            | ``[[fault]]`` divider_region |
+|       |                                    |          |                                |                            | moves taps 0 to 4 to 0.22 to |
+|       |                                    |          |                                |                            | 0.30 of vdd, and             |
+|       |                                    |          |                                |                            | tests/test_check.py applies  |
+|       |                                    |          |                                |                            | it to a copy, which ``dayvar |
+|       |                                    |          |                                |                            | check`` refuses. The fault's |
+|       |                                    |          |                                |                            | second command,              |
+|       |                                    |          |                                |                            | spec:tc_typical, waits for   |
+|       |                                    |          |                                |                            | the tc bench and is listed   |
+|       |                                    |          |                                |                            | on ``signoff/pending``. The  |
+|       |                                    |          |                                |                            | divider is not drawn yet.    |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
 
 1.2  Findings of revision 3
@@ -270,32 +336,48 @@ the following table.
 |       |                                    |          |                                |                            | crosses zero at every corner |
 |       |                                    |          |                                |                            | at that gain (section 4.10). |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
-| DR-19 | The varactor's own TC in inversion | serious  | The lever is stated: the tank  | Sizing report split of     | Partly in place.             |
-|       | is only -26 to -92 ppm/K, so at a  |          | common mode drifts and moves   | a_VAR_Eq, the zero-slope   | tables/window.csv gives the  |
-|       | 50 % share it cannot cancel a rest |          | Vgb along the steep flank of   | sweep, the Taylor against  | intrinsic and the equivalent |
-|       | of tank near -92 ppm/K.            |          | C(V). a_VAR_Eq is split into   | direct invariant.          | TC. With RS the oscillating  |
-|       |                                    |          | an intrinsic and a drift part. |                            | tank's mean drifts by 2.3 to |
-|       |                                    |          |                                |                            | 2.6 mV/K over the corners    |
-|       |                                    |          |                                |                            | (design/predicted.md,        |
-|       |                                    |          |                                |                            | section 5). The budget of    |
-|       |                                    |          |                                |                            | the design with RS is in     |
-|       |                                    |          |                                |                            | doc/sizing.rst, section 4.9, |
-|       |                                    |          |                                |                            | and the first design's split |
-|       |                                    |          |                                |                            | in section 4.11. The Taylor  |
-|       |                                    |          |                                |                            | invariant is pending.        |
+| DR-19 | The varactor's own TC in inversion | serious  | The lever is stated: the tank  | Sizing report split of     | In place.                    |
+|       | is only -26 to -92 ppm/K, so at a  |          | common mode drifts and moves   | a_VAR_Eq, the zero-slope   | design/predicted.md, section |
+|       | 50 % share it cannot cancel a rest |          | Vgb along the steep flank of   | sweep, the Taylor against  | 6, splits the equivalent TC  |
+|       | of tank near -92 ppm/K.            |          | C(V). a_VAR_Eq is split into   | direct invariant.          | at every root into an        |
+|       |                                    |          | an intrinsic and a drift part. |                            | intrinsic part (Vgb and      |
+|       |                                    |          |                                |                            | swing held at 27 C) and a    |
+|       |                                    |          |                                |                            | drift part. At the picks'    |
+|       |                                    |          |                                |                            | roots the intrinsic part is  |
+|       |                                    |          |                                |                            | -22 to +57 ppm/K and the     |
+|       |                                    |          |                                |                            | drift part -600 to -685      |
+|       |                                    |          |                                |                            | ppm/K, against a requirement |
+|       |                                    |          |                                |                            | of -608 to -652 ppm/K. With  |
+|       |                                    |          |                                |                            | RS the oscillating tank's    |
+|       |                                    |          |                                |                            | mean drifts by 2.3 to 2.6    |
+|       |                                    |          |                                |                            | mV/K (design/predicted.md,   |
+|       |                                    |          |                                |                            | section 5). The slope sweep  |
+|       |                                    |          |                                |                            | is in doc/sizing.rst,        |
+|       |                                    |          |                                |                            | section 4.10, and the Taylor |
+|       |                                    |          |                                |                            | against direct invariant     |
+|       |                                    |          |                                |                            | passes within 1.2 % (section |
+|       |                                    |          |                                |                            | 4.13).                       |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
-| DR-20 | A varactor frozen with trise still | serious  | a_osc from a tank with each    | Invariant test of the      | Partly in place. a_osc is    |
-|       | follows Vcm(T), so a_osc would     |          | varactor replaced by a linear  | Taylor step against the    | taken with each varactor     |
-|       | hold the drift and rule 6 would    |          | capacitor of its effective C   | direct reference.          | replaced by a linear         |
-|       | add it again.                      |          | at 27 C.                       |                            | capacitor of its             |
-|       |                                    |          |                                |                            | first-harmonic C at 27 C.    |
-|       |                                    |          |                                |                            | The budget of the design     |
-|       |                                    |          |                                |                            | with RS is in                |
-|       |                                    |          |                                |                            | doc/sizing.rst, section 4.9, |
-|       |                                    |          |                                |                            | and the first design's       |
-|       |                                    |          |                                |                            | figure in section 4.11. The  |
-|       |                                    |          |                                |                            | Taylor against direct        |
-|       |                                    |          |                                |                            | invariant is pending.        |
+| DR-20 | A varactor frozen with trise still | serious  | a_osc from a tank with each    | Invariant test of the      | In place, with a departure   |
+|       | follows Vcm(T), so a_osc would     |          | varactor replaced by a linear  | Taylor step against the    | from rule 4 (case C of       |
+|       | hold the drift and rule 6 would    |          | capacitor of its effective C   | direct reference.          | section 1.4). The Taylor     |
+|       | add it again.                      |          | at 27 C.                       |                            | step holds the varactors at  |
+|       |                                    |          |                                |                            | their first-harmonic C of 27 |
+|       |                                    |          |                                |                            | C from                       |
+|       |                                    |          |                                |                            | tables/varactor_cv.csv, so   |
+|       |                                    |          |                                |                            | the drift is not in a_osc,   |
+|       |                                    |          |                                |                            | and the rest of the tank     |
+|       |                                    |          |                                |                            | comes from the oscillating   |
+|       |                                    |          |                                |                            | run less that C, not from a  |
+|       |                                    |          |                                |                            | netlist with linear          |
+|       |                                    |          |                                |                            | capacitors. The linear       |
+|       |                                    |          |                                |                            | netlist's slope at tt is in  |
+|       |                                    |          |                                |                            | doc/sizing.rst, section 4.9. |
+|       |                                    |          |                                |                            | The Taylor against direct    |
+|       |                                    |          |                                |                            | invariant (``dayvar          |
+|       |                                    |          |                                |                            | check-taylor``) agrees       |
+|       |                                    |          |                                |                            | within 1.2 % at every corner |
+|       |                                    |          |                                |                            | (section 4.13).              |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
 | DR-21 | A tail that tracks Rp rises 1.35   | serious  | Current budgeted at the        | tc bench idd_max_ma at     | Partly in place. ``dayvar    |
 |       | times from 27 C to 120 C, and the  |          | hottest point of every corner, | every corner. Predicted    | size`` budgets the current   |
@@ -339,15 +421,22 @@ DR-22 to DR-26, which are listed in the following table.
 |       | so every tc run fails its settle   |          | then release it. Rule 8 stays  | ideal-source run.          |                              |
 |       | limit.                             |          | for the chip.                  |                            |                              |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
-| DR-24 | The corners' zero-slope biases     | serious  | Taps placed by the corner      | taps.csv with each         | Partly in place. The reach   |
-|       | spread from 0.444 to 0.588 of vdd, |          | picks, unequal divider         | corner's pick and          | is stated as 0.1 to 0.9 of   |
-|       | which eight taps at a 10 ppm/K     |          | segments allowed, rule 9's     | predicted box TC; the tc   | vdd, and every zero of the   |
-|       | pitch cannot span.                 |          | reach stated as a fraction of  | bench at every corner with | sweep is given as a fraction |
-|       |                                    |          | vdd.                           | its own tap.               | of vdd, from 0.513 to 0.838  |
-|       |                                    |          |                                |                            | (doc/sizing.rst, section     |
-|       |                                    |          |                                |                            | 4.10). The tap placement is  |
-|       |                                    |          |                                |                            | pending with                 |
-|       |                                    |          |                                |                            | design/taps.csv.             |
+| DR-24 | The corners' zero-slope biases     | serious  | Taps placed by the corner      | taps.csv with each         | Partly in place.             |
+|       | spread from 0.444 to 0.588 of vdd, |          | picks, unequal divider         | corner's pick and          | design/taps.csv holds eight  |
+|       | which eight taps at a 10 ppm/K     |          | segments allowed, rule 9's     | predicted box TC; the tc   | taps from 0.698 to 0.832 of  |
+|       | pitch cannot span.                 |          | reach stated as a fraction of  | bench at every corner with | vdd, placed by the five      |
+|       |                                    |          | vdd.                           | its own tap.               | corner picks, with unequal   |
+|       |                                    |          |                                |                            | segments (``python3 -m       |
+|       |                                    |          |                                |                            | dayvar size``,               |
+|       |                                    |          |                                |                            | doc/sizing.rst, section      |
+|       |                                    |          |                                |                            | 4.13). Each corner picks its |
+|       |                                    |          |                                |                            | own tap by least predicted   |
+|       |                                    |          |                                |                            | box TC, from 6.41 ppm/K      |
+|       |                                    |          |                                |                            | (slow_hot) to 12.95 ppm/K    |
+|       |                                    |          |                                |                            | (fast_cold). The tc bench at |
+|       |                                    |          |                                |                            | every corner with its own    |
+|       |                                    |          |                                |                            | tap is pending with the      |
+|       |                                    |          |                                |                            | benches.                     |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
 | DR-25 | I * RS of an rsil RS scales as     | serious  | RS is rppd like the reference  | The rule-9 sweep of the    | In place. RS is rppd like    |
 |       | R_rsil / R_rppd squared, and the   |          | resistor, so that I * RS       | sized design; the split    | the reference resistor, so   |
@@ -367,9 +456,10 @@ DR-22 to DR-26, which are listed in the following table.
 1.4  Further cases
 ------------------
 
-Two more cases came from a second reading of the architecture and are
-listed in the following table. Case A was simulated on the core, and case B
-waits for the digital part.
+Two more cases came from a second reading of the architecture, and a
+third (case C) from the Taylor step of the sizing. They are listed in the
+following table. Case A was simulated on the core, case B waits for the
+digital part, and case C is a departure from rule 4 of the plan.
 
 +----+----------------------------------+------------------------------+--------------------------------+------------------------------+
 | Id | Failing case                     | Fix in the design            | Test or run                    | Status                       |
@@ -387,4 +477,26 @@ waits for the digital part.
 | B  | The reset code of the tap        | The reset value is generated | Test that the register output  | Pending with the digital     |
 |    | register is not tied to the      | from ``design/taps.csv``.    | after reset equals the tt pick | part.                        |
 |    | default tap that sign-off tests. |                              | in ``design/taps.csv``.        |                              |
++----+----------------------------------+------------------------------+--------------------------------+------------------------------+
+| C  | Rule 4 takes a_osc from a        | The Taylor step takes the    | ``dayvar check-taylor``        | In place. ``python3 -m       |
+|    | netlist with the varactors       | rest of the tank from the    | against the direct reference   | dayvar check-taylor`` on the |
+|    | replaced by linear capacitors of | oscillating run itself: the  | of ``dayvar tc-reference`` at  | committed design: the        |
+|    | their 27 C C. Without the        | run's total C less the       | every corner's pick            | requirement from the         |
+|    | varactors' loss that netlist     | varactors' first-harmonic C  | (doc/sizing.rst, section       | oscillating runs agrees with |
+|    | oscillates with another swing:   | from tables/varactor_cv.csv  | 4.13).                         | the direct reference within  |
+|    | at tt and vbias = 2.475 V it     | at the run's own Vcm and     |                                | 1.2 % at every corner, and   |
+|    | swung 2.583 Vpp against 2.374    | swing, with a_osc the slope  |                                | the predicted box TC at tt's |
+|    | Vpp at 27 C, its swing fell by   | with that C held at 27 C.    |                                | default tap is 10.85 against |
+|    | 2.1 % from -20 C to 120 C where  |                              |                                | 10.80 ppm/K direct           |
+|    | the design's rose by 3.3 %, and  |                              |                                | (doc/runs/reference.csv).    |
+|    | its slope was -120.51 ppm/K      |                              |                                |                              |
+|    | (doc/runs/sized_budget.csv). The |                              |                                |                              |
+|    | rest of the tank of the          |                              |                                |                              |
+|    | oscillating design gives -156.2  |                              |                                |                              |
+|    | ppm/K at the tt source of 2.470  |                              |                                |                              |
+|    | V (design/predicted.md, section  |                              |                                |                              |
+|    | 6). The requirement is about 3.9 |                              |                                |                              |
+|    | times a_osc there, so the linear |                              |                                |                              |
+|    | netlist would leave it about 140 |                              |                                |                              |
+|    | ppm/K short.                     |                              |                                |                              |
 +----+----------------------------------+------------------------------+--------------------------------+------------------------------+

@@ -72,6 +72,23 @@ rule 9, which ``dayvar/authority.py`` holds for the sizing and for
 |                                 | 3 nH to 6 nH and an outer diameter of at     |
 |                                 | most 330 um                                  |
 +---------------------------------+----------------------------------------------+
+| bias pick (rules 5 and 6)       | each corner picks the tap of least predicted |
+|                                 | box TC over -20, 0, 27, 60, 90 and 120 C.    |
+|                                 | The pick's required varactor TC must have    |
+|                                 | the sign of the table's equivalent TC there  |
+|                                 | and lie inside the window of                 |
+|                                 | ``tables/window.csv``; rule 5's 30 % margin  |
+|                                 | inside the window's end is reported, not     |
+|                                 | met (section 4.13)                           |
++---------------------------------+----------------------------------------------+
+| taps (rule 7)                   | eight taps between 0.1 and 0.9 of vdd, one   |
+|                                 | at each corner's least predicted box TC (two |
+|                                 | corners share one within 0.002 of vdd where  |
+|                                 | both stay within 5 ppm/K of their least),    |
+|                                 | the taps next to the tt pick 8 ppm/K up its  |
+|                                 | predicted box TC curve (limit 10 ppm/K), the |
+|                                 | rest in the widest gaps                      |
++---------------------------------+----------------------------------------------+
 
 The reference and start-up of the first core, the bias capacitor and the
 finger widths and lengths are kept, except for the reference's PMOS
@@ -350,7 +367,9 @@ fingers apart took about 2.1 minutes. The 31 transients took the other
 2.6 minutes: 15 runs at 0.65 of each corner's vdd and 15 at the predicted
 tops, each a merged-finger oscillator of 256 periods, and one run that
 went on to 512 periods because it had not settled to 20 ppm. A rule-9
-refusal costs about twice that, because it tries a second drop.
+refusal costs about twice that, because it tries a second drop. These
+figures are of the sizing before the Taylor step. With its two stages of
+runs the sizing takes 603 s and 44.3 CPU-minutes (section 4.13).
 
 ``.ci/run`` on a fresh clone with an empty HOME took 1636 s on this
 8-core machine, and 1694 s on the next commit. Of the first run, pytest
@@ -529,8 +548,8 @@ holds at all five corners. Every zero lies between 0.513 (fast_cold) and
 peak is +39.83 ppm/K at slow_hot. The nearest sweep bias lies 3 mV
 (fs_high, 2.52 V) to 113 mV (sf_low, 2.40 V) from its zero, so each box TC
 above holds the residual slope at that bias and is not the box TC at the
-zero. The tap table (``design/taps.csv``, not built yet) is to pick each
-corner's bias by its predicted box TC, as rule 7 of the plan asks.
+zero. Each corner's bias is picked from the taps of ``design/taps.csv`` by
+its predicted box TC (section 4.13).
 
 .. figure:: plots/slope_corners.png
 
@@ -736,3 +755,200 @@ fingers with the kit's m= brings the run to about 0.35 minutes, a saving of
 about 95 %. The AC check of section 4.8 showed the merged core equal to the
 drawn one at f0, but the check against the extracted pair of plan section
 6.3 does not exist yet.
+
+4.13  Taylor step, picks and taps
+---------------------------------
+
+The sizing ends with the Taylor step of rules 4 to 7. It runs two more
+stages of oscillator transients (merged fingers, the spiral model, an
+ideal vbias). The first runs each corner at both predicted zeros of
+section 4.10 at -20, 27 and 120 C. The Taylor step on those runs gives a
+root at each zero and a predicted box TC curve around it, and the second
+stage runs each corner once more at its root of least predicted box TC,
+over -20, 0, 27, 60, 90 and 120 C. These runs are the sources of the step
+and are written to ``design/taylor.csv``. Both stages take 200 points a
+period, half the bench's step, and settle to 20 ppm like the predictions
+of section 4.10.
+
+The step itself follows the letter's equations (1) to (3) and the plan's
+rules 4 to 6. For each run the rest of the tank is the run's total C,
+from f and the spiral's L and R, less the varactors' first-harmonic C from
+``tables/varactor_cv.csv`` at the run's own Vcm and swing. Between the
+run temperatures it lies on the parabola through -20, 27 and 120 C. a_osc
+is the least-squares slope of f over -20, 27 and 120 C with the
+varactors held at their C of 27 C, and c_osc is the second-order term. The
+required equivalent varactor TC comes from equation (1) expanded to second
+order in the varactors' change, with the R² C / L term of the spiral's
+series resistance. The equivalent TC of the varactors is taken from the
+table along Vgb = Vcm(T) - vbias with the swing A(T) of the source run,
+and it is split into an intrinsic part (Vgb and A held at 27 C) and a
+drift part (the rest). The root is the bias within 0.15 V of the source
+where the equivalent TC meets the requirement.
+
+Rule 4 asks a_osc from a netlist with the varactors replaced by linear
+capacitors. That netlist was not used for the step, because it does not
+oscillate like the design. With the varactors linear at their 27 C C of
+1656.97 fF per side, the tt swing at 2.475 V rose from 2.374 to 2.583 Vpp
+at 27 C (+8.8 %, no varactor loss), and it fell by 2.1 % from -20 C to
+120 C where the design's rose by 3.3 % (``doc/runs/sized_budget.csv``).
+That run's slope, -120.51 ppm/K (section 4.9), is therefore not the rest
+of the tank of the oscillating design. The step subtracts the table's C
+from the oscillating run instead, which gives -156.2 ppm/K at the tt
+source of 2.470 V. The departure is listed as case C in
+``doc/design_review.rst``, section 1.4.
+
+The Taylor step at each corner's second-stage source (the root of least
+predicted box TC) is listed in the following table (``design/predicted.md``,
+section 6). TCs are in ppm/K.
+
++-----------+------------+--------+-------+----------+----------+-----------+---------+-----------+
+| Corner    | Root (V,   | a_osc  | Share | Required | Required | Intrinsic | Drift   | Window    |
+|           | of vdd)    |        |       | (first   |          |           |         | end (left |
+|           |            |        |       | order)   |          |           |         | of it)    |
++===========+============+========+=======+==========+==========+===========+=========+===========+
+| tt        | 2.5063     | -162.6 | 0.515 | -627.9   | -632.3   | +19.1     | -651.4  | -814      |
+|           | (0.7595)   |        |       |          |          |           |         | (22 %)    |
++-----------+------------+--------+-------+----------+----------+-----------+---------+-----------+
+| slow_hot  | 2.4982     | -162.7 | 0.519 | -623.3   | -627.8   | +57.2     | -685.0  | -664      |
+|           | (0.8327)   |        |       |          |          |           |         | (5 %)     |
++-----------+------------+--------+-------+----------+----------+-----------+---------+-----------+
+| fast_cold | 2.5374     | -158.2 | 0.508 | -618.5   | -622.4   | -22.4     | -600.0  | -955      |
+|           | (0.7048)   |        |       |          |          |           |         | (35 %)    |
++-----------+------------+--------+-------+----------+----------+-----------+---------+-----------+
+| sf_low    | 2.4970     | -168.5 | 0.518 | -647.0   | -651.6   | +10.2     | -661.8  | -848      |
+|           | (0.8323)   |        |       |          |          |           |         | (23 %)    |
++-----------+------------+--------+-------+----------+----------+-----------+---------+-----------+
+| fs_high   | 2.5148     | -155.4 | 0.511 | -604.5   | -608.5   | +28.4     | -636.9  | -761      |
+|           | (0.6986)   |        |       |          |          |           |         | (20 %)    |
++-----------+------------+--------+-------+----------+----------+-----------+---------+-----------+
+
+The second-order terms add only 4 to 5 ppm/K to the first-order
+requirement, and the R² C / L term is 0.005 to 0.006 of it. The drift
+part carries the whole requirement, and the varactors' intrinsic TC at a
+fixed Vgb lies between -22 and +57 ppm/K, as finding DR-19 expected. The
+roots at the lower zeros of section 4.10 (1.84 to 1.99 V) ask -908 to
+-1027 ppm/K, which lies beyond the window's end at every corner, so no tap
+is placed there.
+
+Rule 5 asks the requirement to lie at least 30 % inside the window's end.
+It does not at any corner: the margin is 5 % at slow_hot and 20 to 35 %
+elsewhere, and ``dayvar:rule:5_margin`` stays on ``signoff/pending``. The
+window of ``tables/window.csv`` is built from the core's DC operating
+point, whose tank common mode at tt is 1.489 V at 27 C and drifts by
+2.14 mV/K, while the oscillating tank's mean is 1.270 V and drifts by
+2.43 mV/K (``doc/runs/sized_budget.csv``). The window therefore places the
+reach at other biases than the design sees, and the margin is read against
+it as it stands. The sizing refuses a pick whose requirement lies outside
+the window (finding DR-1), and it reports, but does not refuse, a margin
+under 30 %.
+
+Rule 7 places the eight taps (``design/taps.csv``, ``[divider]`` of
+``design/sizes.toml``). Each corner's predicted box TC over the six bench
+temperatures is searched on a grid of 0.0005 of vdd within 0.1 V of its
+roots, from the tank whose source lies nearest. Each corner's least gets a
+tap, and corners whose leasts lie within 0.002 of vdd share one if each
+stays within 5 ppm/K of its own least. The taps next to the tt pick are
+placed where tt's predicted box TC is 8 ppm/K over the pick's, under the
+10 ppm/K of rule 7 by a margin for the grid, and the remaining taps halve
+the widest gaps. The default tap is the tt pick. The taps and picks are
+listed in the following table (``design/predicted.md``, section 7).
+
++-----------+------+--------+-----------+------------+---------------+----------+------------+-----------+
+| Corner    | Code | Ratio  | vbias (V) | Box TC     | Least box TC  | Slope    | Required,  | Left of   |
+|           |      | of vdd |           | at the     | (ppm/K, of    | (ppm/K)  | equivalent | the       |
+|           |      |        |           | pick       | vdd)          |          | (ppm/K)    | window's  |
+|           |      |        |           | (ppm/K)    |               |          |            | end       |
++===========+======+========+===========+============+===============+==========+============+===========+
+| tt        | 4    | 0.7585 | 2.5030    | 10.83      | 10.83         | +1.37    | -632.7,    | 22 %      |
+|           |      |        |           |            | (0.7585)      |          | -637.8     |           |
++-----------+------+--------+-----------+------------+---------------+----------+------------+-----------+
+| slow_hot  | 7    | 0.8320 | 2.4960    | 6.41       | 6.41 (0.8320) | +1.00    | -628.1,    | 5 %       |
+|           |      |        |           |            |               |          | -631.8     |           |
++-----------+------+--------+-----------+------------+---------------+----------+------------+-----------+
+| fast_cold | 1    | 0.7040 | 2.5344    | 12.95      | 12.95         | +1.30    | -622.8,    | 35 %      |
+|           |      |        |           |            | (0.7040)      |          | -627.6     |           |
++-----------+------+--------+-----------+------------+---------------+----------+------------+-----------+
+| sf_low    | 7    | 0.8320 | 2.4960    | 11.50      | 11.13         | +0.59    | -651.7,    | 23 %      |
+|           |      |        |           |            | (0.8315)      |          | -653.7     |           |
++-----------+------+--------+-----------+------------+---------------+----------+------------+-----------+
+| fs_high   | 0    | 0.6980 | 2.5128    | 6.81       | 6.81 (0.6980) | +0.85    | -608.7,    | 20 %      |
+|           |      |        |           |            |               |          | -611.9     |           |
++-----------+------+--------+-----------+------------+---------------+----------+------------+-----------+
+
+The taps are 0.698, 0.704, 0.727, 0.750, 0.7585, 0.7695, 0.801 and 0.832
+of vdd. slow_hot and sf_low share tap 7, sf_low 0.37 ppm/K over its own
+least. tt's neighbours, taps 3 and 5, give 18.73 and 18.74 ppm/K at tt
+against 10.83 ppm/K at the pick. Every pick's equivalent TC has the
+sign of its requirement, in the negative region of the window. The
+falling zeros lie near 2.5 V at every corner, so the picks need only
+0.698 to 0.832 of vdd, and the span between the corners is that of vdd
+(3.0 to 3.6 V), not of the zeros.
+
+``python3 -m dayvar check`` repeats the refusals of the sizing on the
+committed ``design/sizes.toml``, ``design/taps.csv`` and
+``design/taylor.csv``: a picked tap outside the reach, a pick whose
+equivalent TC lies in another region than its requirement, or a
+requirement outside the window exits with status 2 (finding DR-15).
+``dayvar netlist`` runs it first.
+
+``python3 -m dayvar tc-reference --jobs 8`` runs the direct reference
+without the Taylor step (finding DR-9). At every corner it runs the top
+schematic (merged fingers, the spiral model, an ideal vbias) at the pick
+and the taps on both sides of it, where they exist, at -20, 27 and 120 C,
+and the pick over all six bench temperatures, and writes
+``doc/runs/reference.csv``. The run on the committed taps took 95
+transients, 577 s of wall time and 53.2 CPU-minutes on 8 cores, as the
+command prints, at the bench's 400 points a period and 2 ppm.
+``python3 -m dayvar check-taylor`` interpolates the direct zero-slope bias
+through the taps' slopes, takes the table's equivalent TC along the
+direct runs' own Vcm and swing at that zero, and compares it with the
+Taylor requirement from ``design/taylor.csv``. It asks the same sign and
+20 %, and a predicted box TC at tt's default tap within 5 ppm/K of the
+direct one. Its output is listed in the following table.
+
++-----------+-----+------------+------------+-----------+--------+------------+-----------+
+| Corner    | Tap | Direct     | Direct     | Taylor    | Error  | Box TC,    | Box TC,   |
+|           |     | zero (V)   | equivalent | required  |        | direct     | predicted |
+|           |     |            | TC (ppm/K) | (ppm/K)   |        | (ppm/K)    | (ppm/K)   |
++===========+=====+============+============+===========+========+============+===========+
+| tt        | 4   | 2.5111     | -624.7     | -631.6    | -1.1 % | 10.80      | 10.85     |
++-----------+-----+------------+------------+-----------+--------+------------+-----------+
+| slow_hot  | 7   | 2.4998     | -625.5     | -627.5    | -0.3 % | 5.96       | 6.41      |
++-----------+-----+------------+------------+-----------+--------+------------+-----------+
+| fast_cold | 1   | 2.5389     | -620.5     | -622.3    | -0.3 % | 13.23      | 12.95     |
++-----------+-----+------------+------------+-----------+--------+------------+-----------+
+| sf_low    | 7   | 2.5021     | -643.2     | -651.0    | -1.2 % | 12.03      | 11.50     |
++-----------+-----+------------+------------+-----------+--------+------------+-----------+
+| fs_high   | 0   | 2.5185     | -603.3     | -608.1    | -0.8 % | 7.97       | 6.81      |
++-----------+-----+------------+------------+-----------+--------+------------+-----------+
+
+The requirement agrees with the direct reference within 1.2 % at every
+corner, and the predicted box TC at the picks lies within 1.2 ppm/K of
+the direct one (0.05 ppm/K at tt). The Taylor roots lie 1.5 to 5.1 mV
+below the direct zeros. The second stage of runs made this agreement. A
+first reference, run on an earlier tap set whose sources were the runs at
+the predicted zeros alone, put the requirement within 1.0 to 2.8 % but the
+predicted box TC at tt's default tap at 6.31 ppm/K against 13.04 ppm/K
+direct, because that source lay 50 mV from the tap and the root was
+misplaced by 13 mV. That reference is not kept; its figures are those the
+command printed then.
+
+The direct slopes at tt's neighbour taps, over -20, 27 and 120 C, are
++19.26 ppm/K at tap 3 (2.475 V) and -15.55 ppm/K at tap 5 (2.539 V), with
+a box TC over those three temperatures of 18.40 and 16.47 ppm/K against
+10.80 ppm/K over the six at the pick. The reference does not run the
+neighbours at 0, 60 and 90 C, so rule 7's 10 ppm/K between neighbours is
+read here on three temperatures only; the box TC over five temperatures
+at 2.475 V in the sweep of section 4.10 is also 18.40 ppm/K.
+
+The Taylor runs take 200 points a period against the bench's 400.
+``python3 doc/runs/taylor_step_check.py`` ran the tt default tap at 200
+points and 20 ppm over the six temperatures (6 runs, 16 s of wall time).
+It gave a box TC of 10.842 ppm/K and a slope of +4.496 ppm/K against
+10.796 and +4.392 ppm/K in ``doc/runs/reference.csv``
+(``doc/runs/taylor_step_check.txt``).
+
+With the two stages of Taylor runs ``python3 -m dayvar size
+specs/lcosc.toml --jobs 8`` ran 263 operating-point decks and 95
+transients in 603 s of wall time and 44.3 CPU-minutes on 8 cores, as the
+command printed, against 283 s and 21.0 CPU-minutes before (section 4.7).

@@ -50,7 +50,7 @@ on the list of open items, `signoff/pending`, which `make test` prints.
 | `dayvar regions [--process P] [--amplitude A]` | tables/varactor_cv.csv | the varactor's TC regions by bias |
 | `dayvar tc-study [SPEC] [--sizes FILE] [--label NAME] [--corners LIST]` | sizes, models/, tables/, signoff corners | doc/runs/NAME_sweep.csv (tt) and NAME_CORNER_sweep.csv: the slope sweep of every corner; NAME_budget.csv: the TC budget at tt; NAME_sizes.toml: the sizes run (tens of minutes) |
 | `dayvar check-sweeps [--runs DIR] [--label NAME]` | doc/runs/NAME*_sweep.csv, signoff corners | rule 9 at every corner: a zero-slope bias inside the divider's reach and a peak slope of at least +20 ppm/K, or exit status 2 |
-| `dayvar tc-reference [SPEC] [--sizes FILE] [--out FILE]` | design/, models/, signoff corners | doc/runs/reference.csv: transients at the taps around every corner's pick (tens of minutes) |
+| `dayvar tc-reference [SPEC] [--sizes FILE] [--out FILE]` | design/, models/, signoff corners | doc/runs/reference.csv: transients at the taps around every corner's pick (about 10 minutes on 8 cores) |
 | `dayvar check-taylor [SPEC] [--reference FILE]` | design/, tables/, doc/runs/reference.csv | the Taylor requirement against the direct reference at every corner (same sign, within 20 %) and the box TC at tt's default tap (within 5 ppm/K), or exit status 2 |
 | `dayvar check-predictions [SPEC]` | design/, cells/, models/ | predicted f0 and gain against a transient and an open-loop AC run (minutes) |
 
@@ -71,5 +71,5 @@ a kit other than ihp-sg13g2) ends with a message and exit status 2.
 | `benches/` | ngspice decks run by signoff |
 | `signoff/` | sign-off configuration, the locked limits copy and the open items |
 | `doc/` | design documents; `doc/plot_varactor_study.py` and `doc/plot_sizing.py` draw their plots (need the `plot` extra) |
-| `doc/runs/` | recorded runs of `dayvar tc-study` and `dayvar tc-reference`, and the sizes they ran |
+| `doc/runs/` | recorded runs of `dayvar tc-study` and `dayvar tc-reference`, the sizes they ran, and taylor_step_check.py with its output |
 | `tests/` | pytest, with `cases/` (own inputs) and `faults/` (planted faults) |
