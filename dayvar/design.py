@@ -28,10 +28,13 @@ SCHEMA = {
     "spiral":    {"w": (float, 2.0), "s": (float, 2.1), "d": (float, 15.48), "turns": (int, 1)},
 }
 
-# Tap ratios of the bias divider, written once the taps are placed; a sizes
-# file from before the tap pick has none
+# Tap ratios of the bias divider, written once the taps are placed, and the
+# tail-gate filter; sizes files of the earlier designs have neither
 OPTIONAL = {
-    "divider": {**{f"tap{code}": (float, 0.0) for code in range(8)}, "default": (int, 0)},
+    "tail_filter": {"rf_w": (float, 0.5), "rf_l": (float, 0.5), "rf_b": (int, 0),
+                    "cf_w": (float, 1.14), "cf_l": (float, 1.14)},
+    "divider": {**{f"tap{code}": (float, 0.0) for code in range(8)}, "default": (int, 0),
+                "w": (float, 0.5), "r_total": (float, 1000.0)},
 }
 
 # Finger counts that the common-centroid rows need in pairs

@@ -31,7 +31,15 @@ xrsrc nsrc vss vss rppd w={{ source_resistor.w }}u l={{ source_resistor.l }}u b=
 * ==============================================================================
 * Tail and constant-gm reference
 * ==============================================================================
+{%- if tail_filter is defined %}
+{{- fingers("mt", tail.fingers, "top", "pbiasf", "vdd", "vdd", "sg13_hv_pmos", tail.finger_w, tail.l) }}
+
+* Tail-gate filter: the reference's noise reaches nsrc through the tail
+xrf pbias pbiasf vss rppd w={{ tail_filter.rf_w }}u l={{ tail_filter.rf_l }}u b={{ tail_filter.rf_b }}{{ study.get("trise", {}).get("rf", "") }}
+xcf pbiasf vdd cap_cmim w={{ tail_filter.cf_w }}u l={{ tail_filter.cf_l }}u
+{%- else %}
 {{- fingers("mt", tail.fingers, "top", "pbias", "vdd", "vdd", "sg13_hv_pmos", tail.finger_w, tail.l) }}
+{%- endif %}
 {{- fingers("mr3", reference.mirror_fingers, "nbias", "pbias", "vdd", "vdd", "sg13_hv_pmos", reference.finger_w, reference.l) }}
 {{- fingers("mr4", reference.mirror_fingers, "pbias", "pbias", "vdd", "vdd", "sg13_hv_pmos", reference.finger_w, reference.l) }}
 {{- fingers("mr1", reference.diode_fingers, "nbias", "nbias", "vss", "vss", "sg13_hv_nmos", reference.finger_w, reference.l) }}
