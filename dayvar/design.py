@@ -33,6 +33,9 @@ SCHEMA = {
 OPTIONAL = {
     "tail_filter": {"rf_w": (float, 0.5), "rf_l": (float, 0.5), "rf_b": (int, 0),
                     "cf_w": (float, 1.14), "cf_l": (float, 1.14)},
+    "selector":  {"pass_w": (float, 0.3), "pass_l": (float, 0.5), "pass_fingers": (int, 1),
+                  "inverter_nmos_w": (float, 0.3), "inverter_nmos_l": (float, 0.6),
+                  "inverter_pmos_w": (float, 0.3), "inverter_pmos_l": (float, 0.5)},
     "divider": {**{f"tap{code}": (float, 0.0) for code in range(8)}, "default": (int, 0),
                 "w": (float, 0.5), "r_total": (float, 1000.0)},
 }

@@ -91,6 +91,8 @@ FIXED = {
                   "finger_w": 5.0, "l": 1.0},
     "bias_cap":  {"w": 36.5, "l": 36.5},
     "tail_filter": {"rf_w": 0.5, "rf_l": 194.34, "rf_b": 0, "cf_w": 81.6, "cf_l": 81.6},
+    "selector":  {"pass_w": 5.0, "pass_l": 0.5, "pass_fingers": 4, "inverter_nmos_w": 1.0,
+                  "inverter_nmos_l": 0.6, "inverter_pmos_w": 2.0, "inverter_pmos_l": 0.5},
 }
 PAIR_NMOS = {"finger_w": 5.0, "l": 0.6}
 PAIR_PMOS = {"finger_w": 5.0, "l": 0.5}
@@ -882,6 +884,7 @@ SECTION_NOTES = {
     "tank_cap":  "each of the two cross-wired MIM halves, trims f0",
     "bias_cap":  "vbias decoupling",
     "tail_filter": "tail-gate filter, RF of rppd from pbias to pbiasf and CF of MIM to vdd, um",
+    "selector":  "tap selector, PMOS pass gates per switch and the tap-bit inverters, um",
     "spiral":    "inductor2, um and turns",
     "divider":   "bias divider taps as fractions of vdd, code 0 lowest; default is the tt pick",
 }
