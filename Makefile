@@ -8,7 +8,7 @@ DAYVAR  = $(PYTHON) -m dayvar
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all install size netlist tables layout build test pytest tables-check signoff
+.PHONY: all install size netlist tables layout build test pytest tables-check oxide signoff
 
 all: install size netlist tables layout
 
@@ -47,9 +47,13 @@ tables-check: install
 	$(DAYVAR) characterise $(SPEC) --out build/tables --scratch build/characterise
 	$(DAYVAR) compare-tables tables build/tables
 
+# Gate-oxide voltages of the rebuilt top schematic at the highest supply
+oxide: build
+	$(DAYVAR) oxide $(SPEC) --netlist build/cells/lcosc.spice --library build/cells,build/models --scratch build/oxide
+
 signoff: build
 	signoff run signoff/lcosc.toml
 
-test: pytest tables-check signoff
+test: pytest tables-check oxide signoff
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^ *$$'

@@ -12,12 +12,15 @@ from pathlib import Path
 from dayvar import ROOT, DayvarError
 from dayvar.design import load_sizes
 from dayvar.netlist import render_core, render_top
+from dayvar.noise import add_command as add_pn_study
+from dayvar.oxide import add_command as add_oxide
 from dayvar.spec import load_spec
 
 DEFAULT_LIMITS = "signoff/lcosc.limits.toml"
 DEFAULT_CORE = "cells/lcosc_core.spice"
 
 DEFAULT_SPEC = "specs/lcosc.toml"
+LAYOUT_CELLS = {"lcosc_core": None, "divider": "divider", "selector": "selector"}  # cell: sizes section
 
 # Cores this process may use, which taskset or a cpuset can narrow
 CORES = len(os.sched_getaffinity(0))
@@ -46,12 +49,16 @@ def command_check(args):
 
 def command_netlist(args):
     from dayvar.check import check_design
+    from dayvar.divider import render_divider
+    from dayvar.selector import render_selector
     from dayvar.spiral import render_model
 
     spec = load_spec(args.spec)
     sizes = load_sizes(args.sizes)
     check_design(args.sizes, args.tables, args.limits, spec.f_target_ghz * 1e9)
     texts = {Path(args.out) / "lcosc_core.spice": render_core(sizes),
+             Path(args.out) / "divider.spice": render_divider(sizes),
+             Path(args.out) / "selector.spice": render_selector(sizes),
              Path(args.out) / "lcosc.spice": render_top(sizes),
              Path(args.models) / "inductor2.spice": render_model(spec.f_target_ghz * 1e9)}
     for target, text in texts.items():
@@ -95,7 +102,7 @@ def command_size(args):
 
 def command_layout(args):
     load_spec(args.spec)
-    load_sizes(args.sizes)
+    sizes = load_sizes(args.sizes)
     klayout = shutil.which("klayout")
     if klayout is None:
         raise DayvarError("klayout is not on PATH")
@@ -105,18 +112,22 @@ def command_layout(args):
         raise DayvarError(f"{technology}: the kit's klayout folder is missing")
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    target = out / "lcosc_core.gds"
-    target.unlink(missing_ok=True)
     environment = dict(os.environ, KLAYOUT_PATH=str(technology))
-    result = subprocess.run(
-        [klayout, "-zz", "-r", str(ROOT / "dayvar" / "layout" / "draw.py"),
-         "-rd", f"sizes={Path(args.sizes).resolve()}", "-rd", f"out={target.resolve()}"],
-        env=environment, capture_output=True, text=True)
-    sys.stderr.write(result.stdout + result.stderr)
-    # klayout can exit 0 after a script error, so the file is the proof
-    if result.returncode != 0 or "ERROR" in result.stdout + result.stderr or not target.is_file():
-        raise DayvarError(f"klayout did not write {target}")
-    print(f"wrote {target}")
+    for cell, section in LAYOUT_CELLS.items():
+        if section and section not in sizes:
+            print(f"no {cell} drawn: {args.sizes} has no [{section}] section")
+            continue
+        target = out / f"{cell}.gds"
+        target.unlink(missing_ok=True)
+        result = subprocess.run(
+            [klayout, "-zz", "-r", str(ROOT / "dayvar" / "layout" / "draw.py"), "-rd", f"cell={cell}",
+             "-rd", f"sizes={Path(args.sizes).resolve()}", "-rd", f"out={target.resolve()}"],
+            env=environment, capture_output=True, text=True)
+        sys.stderr.write(result.stdout + result.stderr)
+        # klayout can exit 0 after a script error, so the file is the proof
+        if result.returncode != 0 or "ERROR" in result.stdout + result.stderr or not target.is_file():
+            raise DayvarError(f"klayout did not write {target}")
+        print(f"wrote {target}")
 
 
 def command_characterise(args):
@@ -278,7 +289,7 @@ def main(argv=None):
     spec.set_defaults(run=command_spec)
 
     for name, run, out, text in (("netlist", command_netlist, "cells", "render the schematic netlists"),
-                                 ("layout", command_layout, "build/gds", "draw the core layout")):
+                                 ("layout", command_layout, "build/gds", "draw the layouts of the core, divider and selector")):
         sub = commands.add_parser(name, help=text)
         sub.add_argument("spec", nargs="?", default=DEFAULT_SPEC)
         sub.add_argument("--sizes", default=DEFAULT_SIZES)
@@ -367,6 +378,9 @@ def main(argv=None):
     regions.add_argument("--process", default="tt")
     regions.add_argument("--amplitude", type=float, default=0.0)
     regions.set_defaults(run=command_regions)
+
+    add_oxide(commands)
+    add_pn_study(commands)
 
     args = parser.parse_args(argv)
     try:

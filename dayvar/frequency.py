@@ -14,6 +14,7 @@ SETTLE_BIAS_V    = 1e-4
 STEPS_PER_PERIOD = 400
 STOP_PERIODS     = 256
 RETRY_PERIODS    = 512     # stop count for a run that had not settled at 256
+LAST_PERIODS     = 1024    # and at 512; CF of the tail-gate filter slows the hot corners
 LOAD_FF          = 20
 VECTORS          = ("vd", "vcm", "vb", "idd")
 
@@ -172,7 +173,80 @@ def transient_deck(core, corner, temperature, vbias, spiral, f_hz, spiral_dtemp=
     return "\n".join(lines) + "\n"
 
 
-def run_settled(cases, workers, window=WINDOW_PERIODS, stops=(STOP_PERIODS, RETRY_PERIODS),
+HOLD_NS    = 40.0     # vbias held through the bench switch from t = 0
+HOLD_OHM   = 100.0
+PIN_HIGH_V = 3.3      # highest level of the tap pins
+
+
+def top_body(text) -> list[str]:
+    """The lines inside the top subcircuit lcosc, for a bench that must reach
+    its inner nets. The ports keep their names, and vss is tied to ground."""
+    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("*")]
+    starts = [index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", "lcosc"]]
+    if len(starts) != 1:
+        raise DayvarError("the top netlist holds no single .subckt lcosc")
+    start = starts[0]
+    ends = [index for index in range(start, len(lines)) if lines[index].split()[0] == ".ends"]
+    if not ends:
+        raise DayvarError("the top netlist's .subckt lcosc has no .ends")
+    ports = lines[start].split()[2:]
+    if ports != ["vdd", "vss", "outp", "outn", "tap0", "tap1", "tap2"]:
+        raise DayvarError(f"the top subcircuit has ports {' '.join(ports)}, not vdd vss outp outn tap0 tap1 tap2")
+    return ["vvss vss 0 0", *lines[start + 1:ends[0]]]
+
+
+def pin_source(bit, code, high, change=None) -> str:
+    level = high if code >> bit & 1 else 0.0
+    if change is None:
+        return f"vtap{bit} tap{bit} 0 {level:g}"
+    time_ns, next_code = change
+    after = high if next_code >> bit & 1 else 0.0
+    return f"vtap{bit} tap{bit} 0 pwl(0 {level:g} {time_ns:g}n {level:g} {time_ns + 0.1:g}n {after:g})"
+
+
+def top_deck(includes, top_text, corner, temperature, code, f_hz, hold_v=None,
+             periods=STOP_PERIODS, steps=STEPS_PER_PERIOD, operating_point=False, change=None) -> str:
+    """The top schematic with its divider and selector at a tap code. With
+    hold_v the bench switch holds vbias at hold_v for HOLD_NS, then opens.
+    operating_point: print v(vbias) of the operating point instead.
+    change: (time in ns, code) of a tap change during the transient."""
+    for value in [code] + ([change[1]] if change else []):
+        if not 0 <= value <= 7:
+            raise DayvarError(f"tap code {value} is not one of 0 to 7")
+    high = min(corner.vdd, PIN_HIGH_V)
+    step = 1 / f_hz / steps
+    lines = [f"* lcosc with its divider at {corner.name}, {temperature:g} C, tap {code}",
+             *ngspice.model_lines(Corner(corner.process, corner.res, corner.cap)),
+             f".temp {temperature:g}",
+             *[f".include {path}" for path in includes],
+             f"vdd vdd 0 {corner.vdd:g}",
+             *[pin_source(bit, code, high, change) for bit in range(3)],
+             f"cloadp outp 0 {LOAD_FF}f",
+             f"cloadn outn 0 {LOAD_FF}f",
+             "ikick 0 outp pulse(0 50u 0.1n 1p 1p 100p 1)",
+             *top_body(top_text)]
+    if hold_v is not None:
+        lines += [f"vhold hold 0 {hold_v:.9g}",
+                  f"vrelease release 0 pwl(0 1 {HOLD_NS:g}n 1 {HOLD_NS + 0.01:g}n 0)",
+                  "shold vbias hold release 0 hold_switch",
+                  f".model hold_switch sw vt=0.5 vh=0.1 ron={HOLD_OHM:g} roff=1e12"]
+    # The divider's series rppd pieces leave the first Newton step singular,
+    # so the operating point starts with gmin stepping
+    lines += [".options reltol=1e-4 noopiter", ".control", "set numdgt=10"]
+    if operating_point:
+        lines += ["op", "print v(vbias)"]
+    else:
+        lines += [f"tran {step:.6g} {periods / f_hz:.6g} 0 {step:.6g}",
+                  "let vd = v(outp) - v(outn)",
+                  "let vcm = (v(outp) + v(outn))/2",
+                  "let vb = v(vbias)",
+                  "let idd = -i(vdd)",
+                  "wrdata wave.txt vd vcm vb idd"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_settled(cases, workers, window=WINDOW_PERIODS, stops=(STOP_PERIODS, RETRY_PERIODS, LAST_PERIODS),
                 settle_ppm=SETTLE_PPM) -> tuple[list, int]:
     """cases: (folder, deck of a stop count, temperature). A run that has not
     settled is run again at the next stop count. Returns a Measurement or the

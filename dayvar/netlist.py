@@ -2,14 +2,16 @@
 # netlist.py : schematic netlists rendered from the design files
 # ------------------------------------------------------------------------------
 
-import jinja2
-
 from dayvar import ROOT
 
 TEMPLATES = ROOT / "templates"
 
 
 def render(template, header, **values):
+    # Imported here, because klayout's own Python has no Jinja2 and the
+    # layout code reaches this module
+    import jinja2
+
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(TEMPLATES),
         undefined=jinja2.StrictUndefined,

@@ -38,7 +38,7 @@ def run_reference(spec, sizes_path, limits, scratch, workers, out, command) -> d
     corners = load_corners(limits)
     rows = read_taps(Path(sizes_path).parent / "taps.csv", [corner.name for corner in corners])
     study = Study(spec, sizes, limits, scratch, workers)
-    core = study.core("reference", {"merge": True})
+    core = study.core("reference", {"merge": True, "filter_bypass": True})
     cases = []
     for corner in corners:
         pick = picked(rows, corner.name).code

@@ -29,7 +29,7 @@ SWING_MIN_VPP     = 1.32    # swing row of 1.2 Vpp with 10 % margin
 CURRENT_MARGIN    = 0.9     # of the spec's current budget, before layout
 GMID_MAX          = 10.0    # S/A at tt, so that gm follows W
 PAIR_SHARE        = 0.25
-DIVIDER_MA        = 0.03    # allowance for the bias divider until it is drawn
+DIVIDER_MA        = 0.03    # divider allowance of the search; the final check runs its rppd
 DIVIDER_W_UM      = 2.0
 DIVIDER_OHM       = 80000.0
 
@@ -81,18 +81,21 @@ RS_L_GRID_UM      = 0.01
 RS_L_MIN_UM       = 0.5
 
 # Parts that the sizing step does not change: the reference and start-up of
-# the first core, its bias capacitor and the finger widths. The reference's
-# PMOS mirror has 8 fingers, not 2, so that the tail runs at a quarter of the
-# current density and stays saturated above the drop across RS.
+# the first core, the bias capacitor CB, the tail-gate filter, the tap
+# selector and the finger widths. The reference's PMOS mirror has 8 fingers,
+# not 2, so that the tail runs at a quarter of the current density and stays
+# saturated above the drop across RS. CB of 5 pF and the filter of 200 kohm
+# (one bend, two sections of 194.12 um) with 5 pF come from the phase-noise
+# sweep in doc/runs/pn_sweep.csv, 2.2 dB under -115 dBc/Hz at 1 MHz.
 FIXED = {
     "reference": {"finger_w": 5.0, "l": 1.0, "mirror_fingers": 8, "diode_fingers": 2,
                   "wide_fingers": 8, "resistor_w": 1.0, "resistor_l": 7.0},
     "startup":   {"pullup_w": 5.0, "pullup_l": 20.0, "sense_fingers": 2, "kick_fingers": 1,
                   "finger_w": 5.0, "l": 1.0},
-    "bias_cap":  {"w": 36.5, "l": 36.5},
-    "tail_filter": {"rf_w": 0.5, "rf_l": 194.34, "rf_b": 0, "cf_w": 81.6, "cf_l": 81.6},
-    "selector":  {"pass_w": 5.0, "pass_l": 0.5, "pass_fingers": 4, "inverter_nmos_w": 1.0,
-                  "inverter_nmos_l": 0.6, "inverter_pmos_w": 2.0, "inverter_pmos_l": 0.5},
+    "bias_cap":  {"w": 57.69, "l": 57.69},
+    "tail_filter": {"rf_w": 0.5, "rf_l": 194.12, "rf_b": 1, "cf_w": 57.69, "cf_l": 57.69},
+    "selector":  {"pass_w": 7.5, "pass_l": 0.5, "pass_fingers": 2, "inverter_nmos_w": 2.5,
+                  "inverter_nmos_l": 0.6, "inverter_pmos_w": 2.5, "inverter_pmos_l": 2.0},
 }
 PAIR_NMOS = {"finger_w": 5.0, "l": 0.6}
 PAIR_PMOS = {"finger_w": 5.0, "l": 0.5}
@@ -121,7 +124,13 @@ class Point:
 PROBES = ("vcm", "idd_ma", "tail_ma", "g_ms", "c_ff", "gm_id_n", "gm_id_p", "drop_v", "tail_spare")
 
 
-def core_deck(netlist_path, corner, temperature, vbias, f_hz, probes=True, merged=False) -> str:
+def divider_length() -> float:
+    """Length of one rppd of the divider's width and total resistance."""
+    body = DIVIDER_OHM - 2 * RPPD_HEAD_OHM_UM / DIVIDER_W_UM
+    return round(body * (DIVIDER_W_UM + RPPD_DELTA_W_UM) / RPPD_SHEET_OHM, 2)
+
+
+def core_deck(netlist_path, corner, temperature, vbias, f_hz, probes=True, merged=False, divider=False) -> str:
     """Operating point and the differential admittance at f0 of the core.
     The probes read finger 0 of each group, or the merged instance, whose
     currents count every finger."""
@@ -139,6 +148,9 @@ def core_deck(netlist_path, corner, temperature, vbias, f_hz, probes=True, merge
              "ldc outp outn 1",
              "iin outn outp dc 0 ac 1",
              "xdut vdd 0 outp outn vbias lcosc_core",
+             # The divider's current, one rppd of its total resistance, so that
+             # the supply current follows the kit's resistor corner and temperature
+             *([f"xrdivider vdd 0 0 rppd w={DIVIDER_W_UM:g}u l={divider_length():g}u b=0"] if divider else []),
              ".control", "set numdgt=10", "op"]
     if probes:
         lines += ["let vcm = (v(outp) + v(outn))/2",
@@ -170,9 +182,10 @@ class Simulator:
         self.seconds = 0.0
         self.cpu = 0.0
 
-    def points(self, batches, merged=False) -> list[list[Point]]:
+    def points(self, batches, merged=False, divider=False) -> list[list[Point]]:
         """batches: (sizes, [(corner, temperature, vbias), ...]) pairs, run together,
-        with the fingers of each group on one kit instance where merged."""
+        with the fingers of each group on one kit instance where merged, and the
+        divider's rppd across the supply where divider."""
         jobs, keys = [], []
         for sizes, requests in batches:
             self.sets += 1
@@ -183,7 +196,7 @@ class Simulator:
             for index, (corner, temperature, vbias) in enumerate(requests):
                 jobs.append(Run(folder / f"{corner.name}_{temperature:g}_{index}",
                                 core_deck(netlist.resolve(), corner, temperature, vbias, self.f_hz,
-                                          merged=merged),
+                                          merged=merged, divider=divider),
                                 temperature))
                 keys.append((len(keys), sizes, corner, temperature))
         start, cpu = time.monotonic(), ngspice.children_cpu()
@@ -288,7 +301,8 @@ def base_sizes(pair, tail, varactor, mim, source) -> dict:
     sizes["varactor"] = dict(VARACTOR, fingers=varactor)
     sizes["tank_cap"] = {"w": mim, "l": mim}
     return {key: sizes[key] for key in ("pair_nmos", "pair_pmos", "tail", "reference", "startup",
-                                        "source_resistor", "varactor", "tank_cap", "bias_cap")}
+                                        "source_resistor", "varactor", "tank_cap", "bias_cap",
+                                        "tail_filter", "selector")}
 
 
 def even_up(value, step=2) -> int:
@@ -381,7 +395,7 @@ class Predictor:
         folder = self.scratch / f"set{self.sets:03d}"
         folder.mkdir(parents=True, exist_ok=True)
         core = folder / "lcosc_core.spice"
-        core.write_text(render_core(sizes, {"merge": True}))
+        core.write_text(render_core(sizes, {"merge": True, "filter_bypass": True}))
         models = folder / "inductor2.spice"
         models.write_text(spiral.render_model(self.f_hz))
         part = {"w": self.geometry.w, "s": self.geometry.s, "d": self.geometry.d,
@@ -831,7 +845,7 @@ def evaluate(sizing, simulator, corners, varactors, sweep, f_hz, inductance, ser
     sizes = sizing.sizes
     fingers = sizes["varactor"]["fingers"]
     requests = [(corner, temperature, corner.vdd / 2) for corner in corners for temperature in sweep]
-    points, = simulator.points([(sizes, requests)])
+    points, = simulator.points([(sizes, requests)], divider=True)
     rows = []
     for corner in corners:
         mine = [point for point in points if point.corner == corner.name]
@@ -848,7 +862,7 @@ def evaluate(sizing, simulator, corners, varactors, sweep, f_hz, inductance, ser
             "f0_ghz":    math.sqrt(omega_sq) / (2 * math.pi) / 1e9,
             "gain_db":   min(gain_db(point.g_ms, parallel_r(point.temperature)) for point in mine),
             "swing_vpp": min(swing_vpp(point.tail_ma, parallel_r(point.temperature)) for point in mine),
-            "idd_ma":    max(point.idd_ma for point in mine) + DIVIDER_MA,
+            "idd_ma":    max(point.idd_ma for point in mine),
             "tail_ma":   max(point.tail_ma for point in mine),
             "vcm_v":     at27.vcm,
             "gm_id_n":   at27.gm_id_n,
@@ -969,7 +983,9 @@ def predicted_text(sizing, spec, command) -> str:
     lines += ["## 4 Corners", "",
               f"Every corner is run at {', '.join(f'{t:g}' for t in sizing.sweep)} C with vbias at half its vdd. "
               "f0 is at 27 C; gain and swing are the least and current the largest over the temperatures. "
-              f"The current counts {DIVIDER_MA:g} mA for the divider. The swing assumes a current-limited "
+              f"The search plans with {DIVIDER_MA:g} mA for the divider, and these figures count it as one rppd "
+              f"of {DIVIDER_OHM / 1e3:g} kohm from vdd to vss. "
+              "The swing assumes a current-limited "
               "pair and leaves out the varactor loss.", "",
               "| Corner | f0 (GHz) | gain (dB) | swing (Vpp) | current (mA) | tail (mA) | Vcm at 27 C (V) "
               "| gm/ID n, p at 27 C (S/A) |",

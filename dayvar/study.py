@@ -141,7 +141,7 @@ class Study:
     # ==========================================================================
 
     def budget(self, vbias) -> dict:
-        merged = {"merge": True}
+        merged = {"merge": True, "filter_bypass": True}
         cases = []
         for name, groups in FROZEN.items():
             for temperature in TEMPERATURES:
@@ -161,7 +161,7 @@ class Study:
         rows = read_table(ROOT / "tables" / "varactor_cv.csv", "varactor_cv")
         unit = Varactor(rows, "tt").capacitance(reference.vcm - vbias, reference.swing_vpp / 4)
         per_side = unit * self.sizes["varactor"]["fingers"]
-        core = self.core("linear", {"merge": True, "varactor_ff": f"{per_side:.6g}"})
+        core = self.core("linear", {"merge": True, "filter_bypass": True, "varactor_ff": f"{per_side:.6g}"})
         cases = [(f"linear_{temperature}", core, temperature, vbias, 0) for temperature in TEMPERATURES]
         return per_side, self.transients(cases)
 
@@ -171,7 +171,7 @@ class Study:
 
     def step_check(self, vbias, temperatures=SWEEP_TEMPS) -> dict:
         """Box TC at the bench's step and window against half the step and twice the window."""
-        core = self.core("step", {"merge": True})
+        core = self.core("step", {"merge": True, "filter_bypass": True})
         found = {}
         for name, periods, steps, window in (("normal", STOP_PERIODS, STEPS_PER_PERIOD, WINDOW_PERIODS),
                                              ("fine", 2 * STOP_PERIODS, 2 * STEPS_PER_PERIOD, 2 * WINDOW_PERIODS)):
@@ -319,7 +319,7 @@ def run_study(spec, sizes, limits, scratch, workers, out, label, command, names=
         raise DayvarError(f"unknown corner among {', '.join(names)}")
 
     # Sweeps of every corner, written as they are
-    core = study.core("sweep", {"merge": True})
+    core = study.core("sweep", {"merge": True, "filter_bypass": True})
     found = sweep_corners(study, corners, core)
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)

@@ -18,8 +18,8 @@ and a second MIM capacitor decouples ``vbias``. The sizes are those of
 2.1  Ports
 ----------
 
-The core has the following ports. ``vbias`` is a port only until the divider
-and the tap selector are built.
+The core has the following ports. In the top cell ``lcosc`` the divider and
+the tap selector drive ``vbias`` (section 6).
 
 +-----------+-----------+---------------------------------------------------+
 | Port      | Direction | Description                                       |
@@ -42,37 +42,46 @@ The devices are listed in the following table. Every transistor finger is
 its own kit instance in ``cells/lcosc_core.spice``, because the kit's hv
 models put a fixed gate resistance in each instance.
 
-+-----------+--------------+-------------------------------+----------------+
-| Device    | Kind         | Nets (d g s b, or plus minus) | Fingers, size  |
-+===========+==============+===============================+================+
-| MP1, MP2  | sg13_hv_pmos | outp/outn outn/outp top top   | 48 x 5 / 0.5   |
-+-----------+--------------+-------------------------------+----------------+
-| MN1, MN2  | sg13_hv_nmos | outp/outn outn/outp vss vss   | 24 x 5 / 0.6   |
-+-----------+--------------+-------------------------------+----------------+
-| MT        | sg13_hv_pmos | top pbias vdd vdd             | 32 x 5 / 1     |
-+-----------+--------------+-------------------------------+----------------+
-| MR3, MR4  | sg13_hv_pmos | nbias/pbias pbias vdd vdd     | 2 x 5 / 1 each |
-+-----------+--------------+-------------------------------+----------------+
-| MR1       | sg13_hv_nmos | nbias nbias vss vss           | 2 x 5 / 1      |
-+-----------+--------------+-------------------------------+----------------+
-| MR2       | sg13_hv_nmos | pbias nbias rs vss            | 8 x 5 / 1      |
-+-----------+--------------+-------------------------------+----------------+
-| RS        | rppd         | rs vss                        | 1 / 7          |
-+-----------+--------------+-------------------------------+----------------+
-| MS1       | sg13_hv_pmos | sn nbias vdd vdd              | 1 x 5 / 20     |
-+-----------+--------------+-------------------------------+----------------+
-| MS2       | sg13_hv_nmos | sn nbias vss vss              | 2 x 5 / 1      |
-+-----------+--------------+-------------------------------+----------------+
-| MS3       | sg13_hv_nmos | pbias sn vss vss              | 1 x 5 / 1      |
-+-----------+--------------+-------------------------------+----------------+
-| MV1, MV2  | sg13_hv_pmos | vbias outp/outn vbias vbias   | 36 x 10 / 1    |
-+-----------+--------------+-------------------------------+----------------+
-| CT1, CT2  | cap_cmim     | outp/outn outn/outp           | 2.56 x 2.56    |
-+-----------+--------------+-------------------------------+----------------+
-| CB        | cap_cmim     | vbias vss                     | 36.5 x 36.5    |
-+-----------+--------------+-------------------------------+----------------+
++-----------+--------------+-------------------------------+--------------------+
+| Device    | Kind         | Nets (d g s b, or plus minus) | Fingers, size      |
++===========+==============+===============================+====================+
+| MP1, MP2  | sg13_hv_pmos | outp/outn outn/outp top top   | 72 x 5 / 0.5       |
++-----------+--------------+-------------------------------+--------------------+
+| MN1, MN2  | sg13_hv_nmos | outp/outn outn/outp nsrc vss  | 24 x 5 / 0.6       |
++-----------+--------------+-------------------------------+--------------------+
+| RS        | rppd         | nsrc vss                      | 3 / 3.68           |
++-----------+--------------+-------------------------------+--------------------+
+| MT        | sg13_hv_pmos | top pbiasf vdd vdd            | 120 x 5 / 1        |
++-----------+--------------+-------------------------------+--------------------+
+| RF        | rppd         | pbias pbiasf                  | 0.5 / 2 x 194.12   |
++-----------+--------------+-------------------------------+--------------------+
+| CF        | cap_cmim     | pbiasf vdd                    | 57.69 x 57.69      |
++-----------+--------------+-------------------------------+--------------------+
+| MR3, MR4  | sg13_hv_pmos | nbias/pbias pbias vdd vdd     | 8 x 5 / 1 each     |
++-----------+--------------+-------------------------------+--------------------+
+| MR1       | sg13_hv_nmos | nbias nbias vss vss           | 2 x 5 / 1          |
++-----------+--------------+-------------------------------+--------------------+
+| MR2       | sg13_hv_nmos | pbias nbias rs vss            | 8 x 5 / 1          |
++-----------+--------------+-------------------------------+--------------------+
+| RR        | rppd         | rs vss                        | 1 / 7              |
++-----------+--------------+-------------------------------+--------------------+
+| MS1       | sg13_hv_pmos | sn nbias vdd vdd              | 1 x 5 / 20         |
++-----------+--------------+-------------------------------+--------------------+
+| MS2       | sg13_hv_nmos | sn nbias vss vss              | 2 x 5 / 1          |
++-----------+--------------+-------------------------------+--------------------+
+| MS3       | sg13_hv_nmos | pbias sn vss vss              | 1 x 5 / 1          |
++-----------+--------------+-------------------------------+--------------------+
+| MV1, MV2  | sg13_hv_pmos | vbias outp/outn vbias vbias   | 38 x 10 / 1        |
++-----------+--------------+-------------------------------+--------------------+
+| CT1, CT2  | cap_cmim     | outp/outn outn/outp           | 3.17 x 3.17        |
++-----------+--------------+-------------------------------+--------------------+
+| CB        | cap_cmim     | vbias vss                     | 57.69 x 57.69      |
++-----------+--------------+-------------------------------+--------------------+
 
-Widths and lengths are in um. The start-up holds ``sn`` high while ``nbias``
+Widths and lengths are in um. RR is the reference's resistor. RF and CF
+form the tail-gate filter (section 5). A CF over 5625 um², the largest
+MIM of rule MIM.g, is drawn as an odd number of MIMs in parallel. The
+start-up holds ``sn`` high while ``nbias``
 is low, and MS3 then pulls ``pbias`` down until the reference conducts.
 The gate of MS1 sits on ``nbias`` and not on ``vss``, so that its oxide does
 not see the full supply while the reference runs.
@@ -93,19 +102,22 @@ are joined by Metal1 buses above or below the active, and every row has a
 full-length substrate or well tie. A channel of Metal3 trunks on the left
 joins the rows, and the capacitors reach it on Metal4. The ports are
 labelled on their Metal3 trunks. Each varactor row reaches ``vbias``
-through one Metal2 strap, and the strap fault cuts both.
+through one Metal2 strap, and the strap fault cuts both. CF lies under the tail
+row at the right edge, and RF runs along the bottom edge beside the
+reference resistor, with ``pbiasf`` on a trunk of its own next to
+``pbias``.
 
-The following figures come from ``signoff run signoff/lcosc.toml`` on the
-committed sizes.
+The following figures come from ``signoff run signoff/lcosc.toml --only
+drc,lvs,pex`` on the committed sizes.
 
 +--------------------------------------+-------------------------------------+
 | Figure                               | Value                               |
 +======================================+=====================================+
-| cell area (147.32 um x 109.50 um)    | 16132 um²                           |
+| cell area (311.31 um x 132.18 um)    | 41149 um²                           |
 +--------------------------------------+-------------------------------------+
-| extracted wiring capacitance         | 524.7 fF                            |
+| extracted wiring capacitance         | 974.9 fF                            |
 +--------------------------------------+-------------------------------------+
-| matched devices in lvs               | 270                                 |
+| matched devices in lvs               | 425                                 |
 +--------------------------------------+-------------------------------------+
 
 2.4  Start-up after a slow supply ramp

@@ -7,33 +7,35 @@
 1  Design review
 ====================
 
-The core cell ``lcosc_core`` is the only part of Dayvar built so far. It
-contains the cross-coupled pair, the PMOS tail with its constant-gm
-reference and start-up, the source resistor RS (rppd) from the joined NMOS
-sources (``nsrc``) to vss, two PMOS varactors, the tank MIM capacitor and
-the vbias decoupling MIM capacitor. Its schematic netlist
-``cells/lcosc_core.spice`` is rendered from ``design/sizes.toml`` through a
-Jinja2 template. Its klayout.db layout is judged by
-``signoff run signoff/lcosc.toml`` (drc, lvs, pex) with three planted layout
-faults (tank nodes shorted, varactor vbias strap opened, a spacing cut). On
-the design with RS, a run with ``--only drc,lvs,pex,faults`` passes drc,
-lvs and pex and catches the three layout faults. The current density of
-the tail row's tracks and of the RS heads is listed on ``signoff/pending``
-as ``dayvar:layout:em_tracks``. A
-slow-ramp start-up row of the project's own (ref_start) is simulated on the
-extracted core at every corner. The varactor study (``doc/varactor_study.rst``)
-tabulates the varactor, both hv devices and the reachable bias window at
-every corner. The sizing step (``dayvar size``) chooses the spiral, the
-pair, the tail, RS and the tank from the spec and the tables, and the top
-schematic ``cells/lcosc.spice`` adds the spiral model to the core. The TC
-study (``dayvar tc-study``) sweeps the frequency slope of that schematic
-against vbias at every corner and takes the TC budget at tt with device
-groups frozen. The sizing's Taylor step picks each corner's bias and
-places the eight taps of the divider (``design/taps.csv``), ``dayvar
-check`` tests the committed picks against the tables, and ``dayvar
-tc-reference`` runs the direct reference that ``dayvar check-taylor``
-compares with the Taylor step. No bench, drawn divider, tap selector, top
-layout or digital part exists yet.
+Three cells of Dayvar are built: the core ``lcosc_core``, the bias
+divider ``divider`` and the tap selector ``selector``. The core contains
+the cross-coupled pair, the PMOS tail with its tail-gate filter and its
+constant-gm reference and start-up, the source resistor RS (rppd) from the
+joined NMOS sources (``nsrc``) to vss, two PMOS varactors, the tank MIM
+capacitor and the vbias decoupling MIM capacitor CB. The divider is a
+string of rppd with the eight taps of ``design/taps.csv``, and the
+selector puts one tap on ``vbias`` by the code on tap2..tap0 (``doc/bias.rst``).
+Their schematic netlists are rendered from ``design/sizes.toml`` through
+Jinja2 templates, and the top schematic ``cells/lcosc.spice`` joins them
+with the spiral model. Their klayout.db layouts are judged by ``signoff
+run signoff/lcosc.toml`` (drc, lvs, pex), with three planted layout faults
+in the core (tank nodes shorted, varactor vbias strap opened, a spacing
+cut). The current density of the tail row's tracks and of the RS heads is
+listed on ``signoff/pending`` as ``dayvar:layout:em_tracks``. A slow-ramp
+start-up row of the project's own (ref_start) is simulated on the
+extracted core at every corner. The varactor study
+(``doc/varactor_study.rst``) tabulates the varactor, both hv devices and
+the reachable bias window at every corner. The sizing step (``dayvar
+size``) chooses the spiral, the pair, the tail, RS and the tank from the
+spec and the tables, and its Taylor step picks each corner's bias and
+places the taps. The TC study (``dayvar tc-study``) sweeps the frequency
+slope against vbias at every corner and takes the TC budget at tt with
+device groups frozen. ``dayvar check`` tests the committed picks against
+the tables, ``dayvar tc-reference`` runs the direct reference that
+``dayvar check-taylor`` compares with the Taylor step, ``dayvar oxide``
+checks every gate oxide at 3.6 V, and ``dayvar pn-study`` sizes CB and the
+tail-gate filter for phase noise. No bench, top layout or digital part
+exists yet.
 
 Fifteen findings (DR-1 to DR-15) were raised on revision 1 of the
 architecture and answered in revision 2. No limit was eased. A finding is
@@ -75,7 +77,7 @@ are listed in the following table.
 |       |                                    |          |                                |                            | -410 ppm/K (kept) and -390   |
 |       |                                    |          |                                |                            | ppm/K (refused). The picks   |
 |       |                                    |          |                                |                            | of the sized design need     |
-|       |                                    |          |                                |                            | -609 to -652 ppm/K, 5 to 35  |
+|       |                                    |          |                                |                            | -609 to -652 ppm/K, 6 to 35  |
 |       |                                    |          |                                |                            | % inside the window's end    |
 |       |                                    |          |                                |                            | (design/predicted.md,        |
 |       |                                    |          |                                |                            | section 7). The divider is   |
@@ -208,13 +210,30 @@ are listed in the following table.
 |       |                                    |          |                                |                            | the check fails with         |
 |       |                                    |          |                                |                            | "differs in sign".           |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
-| DR-10 | At vdd = 3.6 V the selector's      | moderate | The selector is powered and    | Gate-oxide voltage check   | Pending with the divider and |
-|       | inverters and transmission gates   |          | driven so that no gate oxide   | of every device at 3.6 V,  | selector. The check takes in |
-|       | see 3.45 to 3.6 V across the gate  |          | sees more than 3.3 V at vdd =  | -20 C and 120 C.           | the core devices as well.    |
-|       | oxide, over the 3.3 V maximum      |          | 3.6 V.                         |                            |                              |
-|       | (SG13G2 process specification,     |          |                                |                            |                              |
-|       | sections 2.4 and 2.5). signoff     |          |                                |                            |                              |
-|       | does not check device voltages.    |          |                                |                            |                              |
+| DR-10 | At vdd = 3.6 V the selector's      | moderate | The selector is powered and    | Gate-oxide voltage check   | In place for operating       |
+|       | inverters and transmission gates   |          | driven so that no gate oxide   | of every device at 3.6 V,  | points. The selector's pass  |
+|       | see 3.45 to 3.6 V across the gate  |          | sees more than 3.3 V at vdd =  | -20 C and 120 C.           | gates have their n-wells on  |
+|       | oxide, over the 3.3 V maximum      |          | 3.6 V.                         |                            | d7 and its inverters run     |
+|       | (SG13G2 process specification,     |          |                                |                            | from d7, so no oxide in it   |
+|       | sections 2.4 and 2.5). signoff     |          |                                |                            | sees more than d7 (0.832 of  |
+|       | does not check device voltages.    |          |                                |                            | vdd). ``python3 -m dayvar    |
+|       |                                    |          |                                |                            | oxide`` runs the top         |
+|       |                                    |          |                                |                            | schematic at vdd = 3.6 V,    |
+|       |                                    |          |                                |                            | -20 C and 120 C, every       |
+|       |                                    |          |                                |                            | process and tap code with    |
+|       |                                    |          |                                |                            | the pins at 0 or 3.3 V, and  |
+|       |                                    |          |                                |                            | fails above 3.3 V. The worst |
+|       |                                    |          |                                |                            | is 3.300 V on each first     |
+|       |                                    |          |                                |                            | inverter's NMOS, whose gate  |
+|       |                                    |          |                                |                            | is the pin, and every other  |
+|       |                                    |          |                                |                            | device stays at or below     |
+|       |                                    |          |                                |                            | 2.995 V (doc/runs/oxide.csv; |
+|       |                                    |          |                                |                            | doc/bias.rst, section 6.5).  |
+|       |                                    |          |                                |                            | tests/test_oxide.py holds    |
+|       |                                    |          |                                |                            | 3.301 V against 3.300 V. The |
+|       |                                    |          |                                |                            | tank swing is not in the     |
+|       |                                    |          |                                |                            | check and is listed on       |
+|       |                                    |          |                                |                            | ``signoff/pending``.         |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
 | DR-11 | Common-centroid varactors share    | moderate | The fault is planted on the    | ``[[fault]]`` varactor     | In place. In the signoff run |
 |       | one n-well. A cut in MV1's own     |          | strap that carries vbias to    | strap, which must fail     | the fault                    |
@@ -344,10 +363,10 @@ the following table.
 |       |                                    |          |                                |                            | swing held at 27 C) and a    |
 |       |                                    |          |                                |                            | drift part. At the picks'    |
 |       |                                    |          |                                |                            | roots the intrinsic part is  |
-|       |                                    |          |                                |                            | -22 to +57 ppm/K and the     |
-|       |                                    |          |                                |                            | drift part -600 to -685      |
+|       |                                    |          |                                |                            | -21 to +61 ppm/K and the     |
+|       |                                    |          |                                |                            | drift part -602 to -683      |
 |       |                                    |          |                                |                            | ppm/K, against a requirement |
-|       |                                    |          |                                |                            | of -608 to -652 ppm/K. With  |
+|       |                                    |          |                                |                            | of -609 to -652 ppm/K. With  |
 |       |                                    |          |                                |                            | RS the oscillating tank's    |
 |       |                                    |          |                                |                            | mean drifts by 2.3 to 2.6    |
 |       |                                    |          |                                |                            | mV/K (design/predicted.md,   |
@@ -383,12 +402,19 @@ the following table.
 |       | times from 27 C to 120 C, and the  |          | hottest point of every corner, | every corner. Predicted    | size`` budgets the current   |
 |       | 20 ns settling rule forced 0.1 mA  |          | counting tail, reference and   | current per corner in the  | at -20, 0, 27, 60, 90 and    |
 |       | into the divider.                  |          | divider. Divider set by        | sizing report.             | 120 C of every corner with   |
-|       |                                    |          | leakage and a 1 us tap change. |                            | the reference and a 0.03 mA  |
-|       |                                    |          |                                |                            | divider allowance. The       |
-|       |                                    |          |                                |                            | largest is 2.594 mA at       |
+|       |                                    |          | leakage and a 1 us tap change. |                            | the reference. Its search    |
+|       |                                    |          |                                |                            | plans with 0.03 mA for the   |
+|       |                                    |          |                                |                            | divider, and its final       |
+|       |                                    |          |                                |                            | figures run the divider's 80 |
+|       |                                    |          |                                |                            | kohm of rppd across the      |
+|       |                                    |          |                                |                            | supply at each corner. The   |
+|       |                                    |          |                                |                            | largest is 2.613 mA at       |
 |       |                                    |          |                                |                            | fast_cold against 2.7 mA     |
-|       |                                    |          |                                |                            | (design/predicted.md). The   |
-|       |                                    |          |                                |                            | tc bench is pending.         |
+|       |                                    |          |                                |                            | (design/predicted.md,        |
+|       |                                    |          |                                |                            | section 4). The divider is   |
+|       |                                    |          |                                |                            | drawn (doc/bias.rst, section |
+|       |                                    |          |                                |                            | 6.2). The tc bench is        |
+|       |                                    |          |                                |                            | pending.                     |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
 
 1.3  Findings of revision 4
@@ -413,13 +439,28 @@ DR-22 to DR-26, which are listed in the following table.
 |       |                                    |          |                                |                            | tests/test_authority.py      |
 |       |                                    |          |                                |                            | tests the check.             |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
-| DR-23 | When the oscillation builds up the | serious  | The tc, tc_mc and              | One recorded run with the  | Pending with the divider and |
-|       | tank common mode falls and pulls   |          | co-simulation benches hold     | divider drawn, vbias       | the tc bench. The study's    |
-|       | vbias through the varactor wells.  |          | vbias at its operating-point   | within 0.1 mV after the    | transients use an ideal      |
-|       | With a rule-8 divider vbias is     |          | value through a bench switch   | release and the frequency  | vbias.                       |
-|       | still 15.7 mV low at about 390 ns, |          | of at most 100 ohm for 40 ns,  | within 2 ppm of the        |                              |
-|       | so every tc run fails its settle   |          | then release it. Rule 8 stays  | ideal-source run.          |                              |
-|       | limit.                             |          | for the chip.                  |                            |                              |
+| DR-23 | When the oscillation builds up the | serious  | The tc, tc_mc and              | One recorded run with the  | Partly in place.             |
+|       | tank common mode falls and pulls   |          | co-simulation benches hold     | divider drawn, vbias       | ``top_deck`` in              |
+|       | vbias through the varactor wells.  |          | vbias at its operating-point   | within 0.1 mV after the    | dayvar/frequency.py holds    |
+|       | With a rule-8 divider vbias is     |          | value through a bench switch   | release and the frequency  | vbias through a 100 ohm      |
+|       | still 15.7 mV low at about 390 ns, |          | of at most 100 ohm for 40 ns,  | within 2 ppm of the        | bench switch for 40 ns       |
+|       | so every tc run fails its settle   |          | then release it. Rule 8 stays  | ideal-source run.          | (``hold_v``). ``python3      |
+|       | limit.                             |          | for the chip.                  |                            | doc/runs/hold_check.py`` ran |
+|       |                                    |          |                                |                            | the top schematic with the   |
+|       |                                    |          |                                |                            | drawn divider and selector   |
+|       |                                    |          |                                |                            | at tt and 27 C. With the     |
+|       |                                    |          |                                |                            | hold, vbias strays by at     |
+|       |                                    |          |                                |                            | most 1.4 mV after the        |
+|       |                                    |          |                                |                            | release against 98 mV        |
+|       |                                    |          |                                |                            | without it, but needs 429 ns |
+|       |                                    |          |                                |                            | to stay within 0.1 mV, and   |
+|       |                                    |          |                                |                            | the settled frequency lies   |
+|       |                                    |          |                                |                            | 13.2 ppm above an ideal      |
+|       |                                    |          |                                |                            | source at the same mean      |
+|       |                                    |          |                                |                            | bias, against 2 ppm          |
+|       |                                    |          |                                |                            | (doc/bias.rst, section 6.6). |
+|       |                                    |          |                                |                            | Both misses are listed on    |
+|       |                                    |          |                                |                            | ``signoff/pending``.         |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
 | DR-24 | The corners' zero-slope biases     | serious  | Taps placed by the corner      | taps.csv with each         | Partly in place.             |
 |       | spread from 0.444 to 0.588 of vdd, |          | picks, unequal divider         | corner's pick and          | design/taps.csv holds eight  |
@@ -431,8 +472,8 @@ DR-22 to DR-26, which are listed in the following table.
 |       |                                    |          |                                |                            | doc/sizing.rst, section      |
 |       |                                    |          |                                |                            | 4.13). Each corner picks its |
 |       |                                    |          |                                |                            | own tap by least predicted   |
-|       |                                    |          |                                |                            | box TC, from 6.41 ppm/K      |
-|       |                                    |          |                                |                            | (slow_hot) to 12.95 ppm/K    |
+|       |                                    |          |                                |                            | box TC, from 6.49 ppm/K      |
+|       |                                    |          |                                |                            | (slow_hot) to 12.91 ppm/K    |
 |       |                                    |          |                                |                            | (fast_cold). The tc bench at |
 |       |                                    |          |                                |                            | every corner with its own    |
 |       |                                    |          |                                |                            | tap is pending with the      |
@@ -444,22 +485,32 @@ DR-22 to DR-26, which are listed in the following table.
 |       | slope loses its zero at a split of |          | An RS of another layer must    | another layer.             |                              |
 |       | the two layers.                    |          | pass both split cases.         |                            |                              |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
-| DR-26 | A Leeson figure from the operating | moderate | The pn figure adds the         | pn bench terms, checked    | Pending with the pn bench.   |
-|       | point alone would read about -125  |          | frequency noise of vbias and   | once against a transient   | nsrc now exists in the core. |
-|       | dBc/Hz at 1 MHz and pass the       |          | nsrc through df/dvbias and     | with a small tone on       |                              |
-|       | stretch row falsely, because the   |          | df/dvnsrc, from .noise at      | vbias.                     |                              |
-|       | divider's and the reference's      |          | those nodes.                   |                            |                              |
-|       | noise reach the frequency through  |          |                                |                            |                              |
-|       | vbias and nsrc.                    |          |                                |                            |                              |
+| DR-26 | A Leeson figure from the operating | moderate | The pn figure adds the         | pn bench terms, checked    | Partly in place. ``python3   |
+|       | point alone would read about -125  |          | frequency noise of vbias and   | once against a transient   | -m dayvar pn-study`` adds    |
+|       | dBc/Hz at 1 MHz and pass the       |          | nsrc through df/dvbias and     | with a small tone on       | the frequency noise of       |
+|       | stretch row falsely, because the   |          | df/dvnsrc, from .noise at      | vbias.                     | vbias, the tail current and  |
+|       | divider's and the reference's      |          | those nodes.                   |                            | nsrc from .noise to a Leeson |
+|       | noise reach the frequency through  |          |                                |                            | figure, and its tone check   |
+|       | vbias and nsrc.                    |          |                                |                            | on vbias agrees with Kv      |
+|       |                                    |          |                                |                            | within 0.5 dB                |
+|       |                                    |          |                                |                            | (doc/noise.rst). CB of 5 pF  |
+|       |                                    |          |                                |                            | and the tail-gate filter of  |
+|       |                                    |          |                                |                            | 200 kohm and 5 pF in the     |
+|       |                                    |          |                                |                            | core come from its sweep, at |
+|       |                                    |          |                                |                            | about -116.4 dBc/Hz at 1 MHz |
+|       |                                    |          |                                |                            | in the latest run. The pn    |
+|       |                                    |          |                                |                            | bench on the extracted top   |
+|       |                                    |          |                                |                            | is pending with the benches. |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
 
 1.4  Further cases
 ------------------
 
-Two more cases came from a second reading of the architecture, and a
-third (case C) from the Taylor step of the sizing. They are listed in the
-following table. Case A was simulated on the core, case B waits for the
-digital part, and case C is a departure from rule 4 of the plan.
+Two more cases came from a second reading of the architecture, a third
+(case C) from the Taylor step of the sizing and a fourth (case D) from the
+tail-gate filter. They are listed in the following table. Case A was
+simulated on the core, case B waits for the digital part, case C is a
+departure from rule 4 of the plan, and case D concerns the study decks.
 
 +----+----------------------------------+------------------------------+--------------------------------+------------------------------+
 | Id | Failing case                     | Fix in the design            | Test or run                    | Status                       |
@@ -492,11 +543,24 @@ digital part, and case C is a departure from rule 4 of the plan.
 |    | its slope was -120.51 ppm/K      |                              |                                |                              |
 |    | (doc/runs/sized_budget.csv). The |                              |                                |                              |
 |    | rest of the tank of the          |                              |                                |                              |
-|    | oscillating design gives -156.2  |                              |                                |                              |
-|    | ppm/K at the tt source of 2.470  |                              |                                |                              |
+|    | oscillating design gives -155.0  |                              |                                |                              |
+|    | ppm/K at the tt source of 2.469  |                              |                                |                              |
 |    | V (design/predicted.md, section  |                              |                                |                              |
 |    | 6). The requirement is about 3.9 |                              |                                |                              |
 |    | times a_osc there, so the linear |                              |                                |                              |
-|    | netlist would leave it about 140 |                              |                                |                              |
+|    | netlist would leave it about 130 |                              |                                |                              |
 |    | ppm/K short.                     |                              |                                |                              |
++----+----------------------------------+------------------------------+--------------------------------+------------------------------+
+| D  | The tail-gate filter that        | The study decks (the         | ``python3                      | In place as a recorded run.  |
+|    | finding DR-26 adds has RF * CF = | sizing's transients,         | doc/runs/filter_bypass.py``:   | After the release the        |
+|    | 1 us. The build-up of the        | tc-study, tc-reference and   | the bypass released at 400 ns  | frequency stays 0.22 ppm     |
+|    | oscillation moves the tail's     | the recorded runs) bypass RF | against the bypass kept, and   | from the bypassed run        |
+|    | drain, and MT's gate-drain       | with 100 ohm. Operating      | the filter alone, over 1600    | (doc/runs/filter_bypass.txt; |
+|    | capacitance leaves a few         | points, the merge check and  | periods.                       | doc/bias.rst, section 6.7).  |
+|    | millivolts on CF that decay      | the noise study keep the     |                                | Run at tt and 27 C only. The |
+|    | through RF. A transient of 512   | filter. The reference's runs |                                | benches on the extracted top |
+|    | periods then still drifts by     | may go on to 1024 periods.   |                                | are pending.                 |
+|    | tens of ppm (+44 ppm after 1600  |                              |                                |                              |
+|    | periods at tt), so no study run  |                              |                                |                              |
+|    | would settle to 2 ppm.           |                              |                                |                              |
 +----+----------------------------------+------------------------------+--------------------------------+------------------------------+

@@ -39,7 +39,8 @@ rule 9, which ``dayvar/authority.py`` holds for the sizing and for
 +---------------------------------+----------------------------------------------+
 | supply current                  | at most 0.9 of the spec's budget at every    |
 |                                 | corner and at -20, 0, 27, 60, 90 and 120 C,  |
-|                                 | with 0.03 mA for the divider                 |
+|                                 | with the divider's rppd in the final check   |
+|                                 | (the search plans with 0.03 mA for it)       |
 +---------------------------------+----------------------------------------------+
 | pair gm/ID at tt, 27 C          | at most 10 S/A, from the gm/ID tables        |
 +---------------------------------+----------------------------------------------+
@@ -250,21 +251,21 @@ common mode that RS sets (section 4.10) rather than their share.
 The predicted figures per corner are listed in the following table. f0 and
 Vcm are at 27 C with vbias at half the corner's vdd. Gain and swing are the
 least, and the supply current and the tail current the largest, over -20,
-0, 27, 60, 90 and 120 C. The supply current counts 0.03 mA for the
-divider.
+0, 27, 60, 90 and 120 C. The supply current counts the divider as one
+rppd of its 80 kohm from vdd to vss at each corner and temperature.
 
 +-----------+----------+-----------+-------------+--------------+-----------+---------+
 | Corner    | f0 (GHz) | gain (dB) | swing (Vpp) | current (mA) | tail (mA) | Vcm (V) |
 +===========+==========+===========+=============+==============+===========+=========+
-| tt        | 2.1003   | 10.42     | 3.18        | 2.194        | 1.902     | 1.489   |
+| tt        | 2.1003   | 10.42     | 3.18        | 2.205        | 1.902     | 1.489   |
 +-----------+----------+-----------+-------------+--------------+-----------+---------+
-| slow_hot  | 2.1431   | 9.22      | 2.72        | 1.863        | 1.609     | 1.491   |
+| slow_hot  | 2.1431   | 9.22      | 2.72        | 1.867        | 1.609     | 1.491   |
 +-----------+----------+-----------+-------------+--------------+-----------+---------+
-| fast_cold | 2.0298   | 11.58     | 3.75        | 2.594        | 2.253     | 1.490   |
+| fast_cold | 2.0298   | 11.58     | 3.75        | 2.613        | 2.253     | 1.490   |
 +-----------+----------+-----------+-------------+--------------+-----------+---------+
-| sf_low    | 2.1059   | 10.22     | 3.15        | 2.166        | 1.876     | 1.513   |
+| sf_low    | 2.1059   | 10.22     | 3.15        | 2.173        | 1.876     | 1.513   |
 +-----------+----------+-----------+-------------+--------------+-----------+---------+
-| fs_high   | 2.0784   | 10.52     | 3.20        | 2.202        | 1.908     | 1.463   |
+| fs_high   | 2.0784   | 10.52     | 3.20        | 2.216        | 1.908     | 1.463   |
 +-----------+----------+-----------+-------------+--------------+-----------+---------+
 
 The swing assumes a current-limited pair, (8 / pi) I Rp peak to peak, and
@@ -490,24 +491,27 @@ coldest and the hottest run.
 |           |         | the top   | peak      | (mV/K) | zeros, V (of    |
 |           |         | (ppm/K)   | (ppm/K)   |        | vdd)            |
 +===========+=========+===========+===========+========+=================+
-| tt        | 2.180   | +56.82    | +56.82    | 2.429  | 1.882 (0.570),  |
-|           |         |           |           |        | 2.470 (0.748)   |
+| tt        | 2.180   | +56.80    | +56.80    | 2.429  | 1.882 (0.570),  |
+|           |         |           |           |        | 2.469 (0.748)   |
 +-----------+---------+-----------+-----------+--------+-----------------+
-| slow_hot  | 2.210   | +37.24    | +37.47    | 2.300  | 1.967 (0.656),  |
+| slow_hot  | 2.210   | +37.33    | +37.57    | 2.301  | 1.967 (0.656),  |
 |           |         |           |           |        | 2.442 (0.814)   |
 +-----------+---------+-----------+-----------+--------+-----------------+
-| fast_cold | 2.190   | +80.68    | +80.68    | 2.590  | 1.814 (0.504),  |
-|           |         |           |           |        | 2.514 (0.698)   |
+| fast_cold | 2.190   | +80.64    | +80.64    | 2.590  | 1.814 (0.504),  |
+|           |         |           |           |        | 2.513 (0.698)   |
 +-----------+---------+-----------+-----------+--------+-----------------+
-| sf_low    | 2.180   | +67.72    | +67.81    | 2.480  | 1.853 (0.618),  |
-|           |         |           |           |        | 2.464 (0.821)   |
+| sf_low    | 2.180   | +67.67    | +67.76    | 2.481  | 1.853 (0.618),  |
+|           |         |           |           |        | 2.463 (0.821)   |
 +-----------+---------+-----------+-----------+--------+-----------------+
-| fs_high   | 2.210   | +47.71    | +47.71    | 2.363  | 1.910 (0.531),  |
+| fs_high   | 2.210   | +47.67    | +47.67    | 2.363  | 1.910 (0.531),  |
 |           |         |           |           |        | 2.478 (0.688)   |
 +-----------+---------+-----------+-----------+--------+-----------------+
 
 With the 0.5 V drop (341.6 ohm) the prediction has a zero inside the
-reach at every corner, and its least peak is +37.47 ppm/K at slow_hot.
+reach at every corner, and its least peak is +37.57 ppm/K at slow_hot. These
+predictions are of the design with the tail-gate filter, which the study
+decks bypass (``doc/bias.rst``, section 6.7). The sweeps below ran on the
+design before the filter was added.
 
 ``python3 -m dayvar tc-study specs/lcosc.toml --label sized --jobs 5``
 swept every corner on the schematic with merged fingers and an ideal
@@ -566,18 +570,18 @@ following table. The comparison is recorded here and is not a CI step.
 |           | zeros (V)    | (V)          | (mV)       | peak      | peak      |
 |           |              |              |            | (ppm/K)   | (ppm/K)   |
 +===========+==============+==============+============+===========+===========+
-| tt        | 1.882, 2.470 | 1.912, 2.514 | +30, +44   | +56.82    | +60.77    |
+| tt        | 1.882, 2.469 | 1.912, 2.514 | +30, +45   | +56.80    | +60.77    |
 +-----------+--------------+--------------+------------+-----------+-----------+
-| slow_hot  | 1.967, 2.442 | 1.996, 2.486 | +29, +44   | +37.47    | +39.83    |
+| slow_hot  | 1.967, 2.442 | 1.996, 2.486 | +29, +44   | +37.57    | +39.83    |
 +-----------+--------------+--------------+------------+-----------+-----------+
-| fast_cold | 1.814, 2.514 | 1.846, 2.544 | +32, +30   | +80.68    | +80.61    |
+| fast_cold | 1.814, 2.513 | 1.846, 2.544 | +32, +31   | +80.64    | +80.61    |
 +-----------+--------------+--------------+------------+-----------+-----------+
-| sf_low    | 1.853, 2.464 | 1.883, 2.513 | +30, +49   | +67.81    | +71.06    |
+| sf_low    | 1.853, 2.463 | 1.883, 2.513 | +30, +50   | +67.76    | +71.06    |
 +-----------+--------------+--------------+------------+-----------+-----------+
-| fs_high   | 1.910, 2.478 | 1.945, 2.517 | +35, +39   | +47.71    | +49.84    |
+| fs_high   | 1.910, 2.478 | 1.945, 2.517 | +35, +39   | +47.67    | +49.84    |
 +-----------+--------------+--------------+------------+-----------+-----------+
 
-The zeros of the sweep lie 29 to 49 mV above the predicted ones at every
+The zeros of the sweep lie 29 to 50 mV above the predicted ones at every
 corner. Two effects move them, and neither was analysed further: the
 sweep interpolates linearly across 0.05 of vdd on a curved hump, and the
 prediction's transients settle to 20 ppm against the sweep's 2 ppm. The
@@ -793,8 +797,8 @@ at 27 C (+8.8 %, no varactor loss), and it fell by 2.1 % from -20 C to
 120 C where the design's rose by 3.3 % (``doc/runs/sized_budget.csv``).
 That run's slope, -120.51 ppm/K (section 4.9), is therefore not the rest
 of the tank of the oscillating design. The step subtracts the table's C
-from the oscillating run instead, which gives -156.2 ppm/K at the tt
-source of 2.470 V. The departure is listed as case C in
+from the oscillating run instead, which gives -155.0 ppm/K at the tt
+source of 2.469 V. The departure is listed as case C in
 ``doc/design_review.rst``, section 1.4.
 
 The Taylor step at each corner's second-stage source (the root of least
@@ -806,32 +810,32 @@ section 6). TCs are in ppm/K.
 |           | of vdd)    |        |       | (first   |          |           |         | end (left |
 |           |            |        |       | order)   |          |           |         | of it)    |
 +===========+============+========+=======+==========+==========+===========+=========+===========+
-| tt        | 2.5063     | -162.6 | 0.515 | -627.9   | -632.3   | +19.1     | -651.4  | -814      |
-|           | (0.7595)   |        |       |          |          |           |         | (22 %)    |
+| tt        | 2.5053     | -162.8 | 0.515 | -629.0   | -633.2   | +22.4     | -655.6  | -812      |
+|           | (0.7592)   |        |       |          |          |           |         | (22 %)    |
 +-----------+------------+--------+-------+----------+----------+-----------+---------+-----------+
-| slow_hot  | 2.4982     | -162.7 | 0.519 | -623.3   | -627.8   | +57.2     | -685.0  | -664      |
-|           | (0.8327)   |        |       |          |          |           |         | (5 %)     |
+| slow_hot  | 2.4987     | -161.3 | 0.519 | -618.5   | -622.9   | +60.5     | -683.4  | -662      |
+|           | (0.8329)   |        |       |          |          |           |         | (6 %)     |
 +-----------+------------+--------+-------+----------+----------+-----------+---------+-----------+
-| fast_cold | 2.5374     | -158.2 | 0.508 | -618.5   | -622.4   | -22.4     | -600.0  | -955      |
-|           | (0.7048)   |        |       |          |          |           |         | (35 %)    |
+| fast_cold | 2.5370     | -158.2 | 0.508 | -618.8   | -622.6   | -20.8     | -601.8  | -954      |
+|           | (0.7047)   |        |       |          |          |           |         | (35 %)    |
 +-----------+------------+--------+-------+----------+----------+-----------+---------+-----------+
-| sf_low    | 2.4970     | -168.5 | 0.518 | -647.0   | -651.6   | +10.2     | -661.8  | -848      |
-|           | (0.8323)   |        |       |          |          |           |         | (23 %)    |
+| sf_low    | 2.4967     | -168.5 | 0.518 | -647.1   | -651.5   | +12.5     | -664.0  | -847      |
+|           | (0.8322)   |        |       |          |          |           |         | (23 %)    |
 +-----------+------------+--------+-------+----------+----------+-----------+---------+-----------+
-| fs_high   | 2.5148     | -155.4 | 0.511 | -604.5   | -608.5   | +28.4     | -636.9  | -761      |
-|           | (0.6986)   |        |       |          |          |           |         | (20 %)    |
+| fs_high   | 2.5145     | -155.3 | 0.511 | -604.6   | -608.5   | +31.0     | -639.6  | -759      |
+|           | (0.6985)   |        |       |          |          |           |         | (20 %)    |
 +-----------+------------+--------+-------+----------+----------+-----------+---------+-----------+
 
 The second-order terms add only 4 to 5 ppm/K to the first-order
 requirement, and the R² C / L term is 0.005 to 0.006 of it. The drift
 part carries the whole requirement, and the varactors' intrinsic TC at a
-fixed Vgb lies between -22 and +57 ppm/K, as finding DR-19 expected. The
-roots at the lower zeros of section 4.10 (1.84 to 1.99 V) ask -908 to
--1027 ppm/K, which lies beyond the window's end at every corner, so no tap
+fixed Vgb lies between -21 and +61 ppm/K, as finding DR-19 expected. The
+roots at the lower zeros of section 4.10 (1.84 to 1.99 V) ask -912 to
+-1032 ppm/K, which lies beyond the window's end at every corner, so no tap
 is placed there.
 
 Rule 5 asks the requirement to lie at least 30 % inside the window's end.
-It does not at any corner: the margin is 5 % at slow_hot and 20 to 35 %
+It does not at any corner: the margin is 6 % at slow_hot and 20 to 35 %
 elsewhere, and ``dayvar:rule:5_margin`` stays on ``signoff/pending``. The
 window of ``tables/window.csv`` is built from the core's DC operating
 point, whose tank common mode at tt is 1.489 V at 27 C and drifts by
@@ -859,26 +863,26 @@ listed in the following table (``design/predicted.md``, section 7).
 |           |      |        |           | pick       | vdd)          |          | (ppm/K)    | window's  |
 |           |      |        |           | (ppm/K)    |               |          |            | end       |
 +===========+======+========+===========+============+===============+==========+============+===========+
-| tt        | 4    | 0.7585 | 2.5030    | 10.83      | 10.83         | +1.37    | -632.7,    | 22 %      |
-|           |      |        |           |            | (0.7585)      |          | -637.8     |           |
+| tt        | 4    | 0.7585 | 2.5030    | 10.68      | 10.68         | +0.97    | -633.5,    | 22 %      |
+|           |      |        |           |            | (0.7585)      |          | -637.0     |           |
 +-----------+------+--------+-----------+------------+---------------+----------+------------+-----------+
-| slow_hot  | 7    | 0.8320 | 2.4960    | 6.41       | 6.41 (0.8320) | +1.00    | -628.1,    | 5 %       |
-|           |      |        |           |            |               |          | -631.8     |           |
+| slow_hot  | 7    | 0.8320 | 2.4960    | 6.49       | 6.23          | +1.24    | -623.3,    | 6 %       |
+|           |      |        |           |            | (0.8325)      |          | -627.9     |           |
 +-----------+------+--------+-----------+------------+---------------+----------+------------+-----------+
-| fast_cold | 1    | 0.7040 | 2.5344    | 12.95      | 12.95         | +1.30    | -622.8,    | 35 %      |
-|           |      |        |           |            | (0.7040)      |          | -627.6     |           |
+| fast_cold | 1    | 0.7035 | 2.5326    | 12.91      | 12.91         | +1.85    | -623.2,    | 35 %      |
+|           |      |        |           |            | (0.7035)      |          | -630.1     |           |
 +-----------+------+--------+-----------+------------+---------------+----------+------------+-----------+
-| sf_low    | 7    | 0.8320 | 2.4960    | 11.50      | 11.13         | +0.59    | -651.7,    | 23 %      |
-|           |      |        |           |            | (0.8315)      |          | -653.7     |           |
+| sf_low    | 7    | 0.8320 | 2.4960    | 11.27      | 10.90         | +0.45    | -651.5,    | 23 %      |
+|           |      |        |           |            | (0.8315)      |          | -653.0     |           |
 +-----------+------+--------+-----------+------------+---------------+----------+------------+-----------+
-| fs_high   | 0    | 0.6980 | 2.5128    | 6.81       | 6.81 (0.6980) | +0.85    | -608.7,    | 20 %      |
-|           |      |        |           |            |               |          | -611.9     |           |
+| fs_high   | 0    | 0.6980 | 2.5128    | 6.59       | 6.59          | +0.69    | -608.7,    | 20 %      |
+|           |      |        |           |            | (0.6980)      |          | -611.3     |           |
 +-----------+------+--------+-----------+------------+---------------+----------+------------+-----------+
 
-The taps are 0.698, 0.704, 0.727, 0.750, 0.7585, 0.7695, 0.801 and 0.832
-of vdd. slow_hot and sf_low share tap 7, sf_low 0.37 ppm/K over its own
-least. tt's neighbours, taps 3 and 5, give 18.73 and 18.74 ppm/K at tt
-against 10.83 ppm/K at the pick. Every pick's equivalent TC has the
+The taps are 0.698, 0.7035, 0.727, 0.7505, 0.7585, 0.769, 0.8005 and
+0.832 of vdd. slow_hot and sf_low share tap 7, 0.26 and 0.37 ppm/K over
+their own leasts. tt's neighbours, taps 3 and 5, give 18.40 and
+18.53 ppm/K at tt against 10.68 ppm/K at the pick. Every pick's equivalent TC has the
 sign of its requirement, in the negative region of the window. The
 falling zeros lie near 2.5 V at every corner, so the picks need only
 0.698 to 0.832 of vdd, and the span between the corners is that of vdd

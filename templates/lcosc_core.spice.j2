@@ -37,6 +37,13 @@ xrsrc nsrc vss vss rppd w={{ source_resistor.w }}u l={{ source_resistor.l }}u b=
 * Tail-gate filter: the reference's noise reaches nsrc through the tail
 xrf pbias pbiasf vss rppd w={{ tail_filter.rf_w }}u l={{ tail_filter.rf_l }}u b={{ tail_filter.rf_b }}{{ study.get("trise", {}).get("rf", "") }}
 xcf pbiasf vdd cap_cmim w={{ tail_filter.cf_w }}u l={{ tail_filter.cf_l }}u
+{%- if study.get("filter_bypass") %}
+
+* Study decks only: RF bypassed, because the build-up of the oscillation
+* leaves a charge on CF that would decay with RF * CF over microseconds.
+* The steady state is that of the filter (doc/runs/filter_bypass.txt).
+rfilter_bypass pbias pbiasf 100
+{%- endif %}
 {%- else %}
 {{- fingers("mt", tail.fingers, "top", "pbias", "vdd", "vdd", "sg13_hv_pmos", tail.finger_w, tail.l) }}
 {%- endif %}

@@ -352,8 +352,11 @@ def test_committed_sweeps_meet_rule_9():
 
 
 def test_committed_sweeps_are_of_the_design():
-    # The sweeps hold vbias from an ideal source, so the divider is not theirs
+    # The sweeps hold vbias from an ideal source, so the divider, selector and
+    # CB are not theirs, and they ran before the tail-gate filter was added
     kept = load_sizes(ROOT / "doc" / "runs" / "sized_sizes.toml")
     design = load_sizes(ROOT / "design" / "sizes.toml")
-    design.pop("divider")
+    for section in ("divider", "selector", "tail_filter", "bias_cap"):
+        design.pop(section)
+    kept.pop("bias_cap")
     assert kept == design

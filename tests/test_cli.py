@@ -66,10 +66,12 @@ def test_netlist_committed(capsys, tmp_path):
     assert main(["netlist", "--out", str(cells), "--models", str(models)]) == 0
 
     out, err = capsys.readouterr()
-    written = [cells / "lcosc_core.spice", cells / "lcosc.spice", models / "inductor2.spice"]
+    written = [cells / "lcosc_core.spice", cells / "divider.spice", cells / "selector.spice",
+               cells / "lcosc.spice", models / "inductor2.spice"]
     assert out == "".join(f"wrote {path}\n" for path in written)
     assert err == ""
-    assert sorted(path.name for path in cells.iterdir()) == ["lcosc.spice", "lcosc_core.spice"]
+    assert sorted(path.name for path in cells.iterdir()) == ["divider.spice", "lcosc.spice", "lcosc_core.spice",
+                                                            "selector.spice"]
     for path in written:
         assert path.read_text() == (ROOT / path.parent.name / path.name).read_text()
 

@@ -19,7 +19,7 @@ CASES = ROOT / "tests" / "cases" / "sizes"
 def test_committed_sizes():
     sizes = load_sizes(ROOT / "design" / "sizes.toml")
 
-    assert list(sizes) == list(SCHEMA) + ["divider"]
+    assert list(sizes) == list(SCHEMA) + ["tail_filter", "selector", "divider"]
     assert sizes["pair_nmos"]["l"]            == 0.6
     assert sizes["pair_nmos"]["fingers"]      == 24
     assert sizes["pair_pmos"]["fingers"]      == 72

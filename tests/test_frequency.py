@@ -3,12 +3,13 @@
 # ------------------------------------------------------------------------------
 
 import math
+from types import SimpleNamespace
 
 import pytest
 
 from dayvar import ROOT, DayvarError
-from dayvar.frequency import (WINDOW_PERIODS, measure, read_columns, read_waveform, rising_crossings,
-                              settle, window_frequencies, window_mean)
+from dayvar.frequency import (HOLD_NS, WINDOW_PERIODS, measure, pin_source, read_columns, read_waveform,
+                              rising_crossings, settle, top_body, top_deck, window_frequencies, window_mean)
 
 CASES = ROOT / "tests" / "cases" / "frequency"
 
@@ -178,3 +179,52 @@ def test_time_columns_disagree(tmp_path):
     path.write_text("0 1 0 2\n1 1 1.5 2\n")
     with pytest.raises(DayvarError, match="time columns disagree"):
         read_columns(path, 2)
+
+# ==============================================================================
+# Top deck with the divider, selector and vbias hold
+# ==============================================================================
+
+TOP = """* header
+.subckt lcosc vdd vss outp outn tap0 tap1 tap2
+xcore vdd vss outp outn vbias lcosc_core
+.ends lcosc
+"""
+TT = SimpleNamespace(name="tt", process="tt", res="typ", cap="typ", vdd=3.6)
+
+
+def test_top_body_keeps_the_inner_nets():
+    assert top_body(TOP) == ["vvss vss 0 0", "xcore vdd vss outp outn vbias lcosc_core"]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("xcore a b lcosc_core\n", "no single .subckt lcosc"),
+    (".subckt lcosc vdd vss outp outn tap0 tap1 tap2\nx1 a b c\n", "has no .ends"),
+    (".subckt lcosc vdd vss outp outn vbias\n.ends\n", "has ports vdd vss outp outn vbias"),
+])
+def test_top_body_refusals(text, message):
+    with pytest.raises(DayvarError, match=message):
+        top_body(text)
+
+
+def test_pin_levels_follow_the_code():
+    # Code 6 is tap2 tap1 tap0 = 1 1 0
+    assert [pin_source(bit, 6, 3.3) for bit in range(3)] == ["vtap0 tap0 0 0", "vtap1 tap1 0 3.3",
+                                                            "vtap2 tap2 0 3.3"]
+    assert pin_source(0, 5, 3.0, (200, 6)) == "vtap0 tap0 0 pwl(0 3 200n 3 200.1n 0)"
+
+
+def test_top_deck_hold_and_pin_clamp():
+    deck = top_deck(["a.spice"], TOP, TT, 27, 7, 2e9, hold_v=2.5, periods=10)
+    # At vdd = 3.6 V the pins stop at 3.3 V
+    assert "vtap2 tap2 0 3.3" in deck
+    assert "vhold hold 0 2.5" in deck
+    assert f"vrelease release 0 pwl(0 1 {HOLD_NS:g}n 1" in deck
+    assert "shold vbias hold release 0 hold_switch" in deck
+    assert "ron=100 " in deck
+    assert "vhold" not in top_deck(["a.spice"], TOP, TT, 27, 7, 2e9, periods=10)
+
+
+@pytest.mark.parametrize("code, change", [(8, None), (-1, None), (3, (100, 9))])
+def test_top_deck_refuses_a_bad_code(code, change):
+    with pytest.raises(DayvarError, match="is not one of 0 to 7"):
+        top_deck(["a.spice"], TOP, TT, 27, code, 2e9, change=change)

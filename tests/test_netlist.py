@@ -92,9 +92,9 @@ def test_ports(lines):
 # ==============================================================================
 
 def test_instance_count(instances):
-    # pairs, tail, mirror, diode, wide, resistor, start-up, RS, varactors, MIM
-    expected = 2 * 72 + 2 * 24 + 120 + 8 + 8 + 2 + 8 + 1 + 1 + 2 + 1 + 1 + 2 * 38 + 3
-    assert expected == 423
+    # pairs, tail, mirror, diode, wide, resistor, start-up, RS, tail filter, varactors, MIM
+    expected = 2 * 72 + 2 * 24 + 120 + 8 + 8 + 2 + 8 + 1 + 1 + 2 + 1 + 1 + 2 + 2 * 38 + 3
+    assert expected == 425
     assert len(instances) == expected
 
 

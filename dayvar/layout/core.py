@@ -2,6 +2,8 @@
 # core.py : layout of lcosc_core
 # ------------------------------------------------------------------------------
 
+import math
+
 from dayvar.layout.geometry import CUT, PITCH, Canvas
 from dayvar.layout.rows import Block, Row, RowDrawer, interleave, units
 
@@ -9,7 +11,7 @@ ROW_GAP = 3.0
 ROW_HEADROOM = 3.0
 TRUNK_GAP = 1.0
 WIDE = {"vdd": 2.0, "vss": 2.0, "top": 2.0, "nsrc": 2.0}
-TRUNK_ORDER = ["outp", "outn", "vbias", "vss", "vdd", "top", "pbias", "nbias", "sn", "rs", "nsrc"]
+TRUNK_ORDER = ["outp", "outn", "vbias", "vss", "vdd", "top", "pbias", "pbiasf", "nbias", "sn", "rs", "nsrc"]
 PORTS = ["vdd", "vss", "outp", "outn", "vbias"]
 CAP_GAP = 4.0
 STRAP = 1.0
@@ -19,8 +21,18 @@ STRAP = 1.0
 TALL_CAP = 5.0
 SHORT_CAP = 2.1
 
+# largest MIM plate of one device (MIM.g), less a margin for the grid
+MIM_AREA = 5600.0
+
 # fingers of one array row before it is folded
 ROW_FINGERS = 64
+
+# tail-gate filter: RF beside the reference resistor, CF under the tail row
+FILTER_GAP  = 2.0
+LEAD_LOW    = 3.2
+LEAD_HIGH   = 4.6
+LEAD_CLEAR  = 3.0
+JOG         = 1.0
 
 # Source resistor leads carry the whole tail current, up to 2.3 mA, so they
 # are at least 1.5 um of Metal2 (2 mA/um) with 7 or more Via1 and Via2 cuts
@@ -84,10 +96,13 @@ def rows_of(sizes):
     if not (tail["finger_w"] == ref["finger_w"] == start["finger_w"] == start["pullup_w"]):
         raise RuntimeError("tail, reference and start-up devices must share one finger width")
 
-    # tail with the reference mirror in its middle
-    t = {"source": "vdd", "drain": "top", "gate": "pbias", "side": "top"}
-    m3 = {"source": "vdd", "drain": "nbias", "gate": "pbias", "side": "top"}
-    m4 = {"source": "vdd", "drain": "pbias", "gate": "pbias", "side": "top"}
+    # tail with the reference mirror in its middle; behind the filter the
+    # mirror gates leave below the row, since one bus a side holds one net
+    filtered = "tail_filter" in sizes
+    mirror_side = "bottom" if filtered else "top"
+    t = {"source": "vdd", "drain": "top", "gate": "pbiasf" if filtered else "pbias", "side": "top"}
+    m3 = {"source": "vdd", "drain": "nbias", "gate": "pbias", "side": mirror_side}
+    m4 = {"source": "vdd", "drain": "pbias", "gate": "pbias", "side": mirror_side}
     half = tail["fingers"] // 4
     sequence = ([t] * half + [m3] * (ref["mirror_fingers"] // 2) + [m4] * (ref["mirror_fingers"] // 2)
                 + [t] * (tail["fingers"] // 2 - half))
@@ -126,9 +141,11 @@ def draw_core(layout, sizes):
     caps = sizes["tank_cap"], sizes["bias_cap"]
     cap_width = max(caps[0]["w"], caps[1]["w"]) + 1.2
     channel_left = cap_width + 8.0
+    filter_size = sizes.get("tail_filter")
+    nets = [net for net in TRUNK_ORDER if filter_size or net != "pbiasf"]
     trunk_x = {}
     cursor = channel_left
-    for net in TRUNK_ORDER:
+    for net in nets:
         width = WIDE.get(net, 0.8)
         trunk_x[net] = cursor + width / 2
         cursor += width + TRUNK_GAP
@@ -152,8 +169,20 @@ def draw_core(layout, sizes):
                                                 floor - ROW_GAP)
             ends += found
 
+    # CF right-aligned under the tail row, the resistors below the lowest row and CF
+    straps = []
     resistor_y = floor - ROW_GAP - 4.0
-    ends += draw_resistor(canvas, sizes["reference"], rows_left + 2.0, resistor_y)
+    if filter_size:
+        right = cell.dbbox().right - 0.6
+        cf_x = right - filter_size["cf_w"]
+        cf_y = drawn[0].bottom - ROW_GAP - 0.6
+        found, cf_y = draw_split_cap(canvas, filter_size, cf_x, cf_y, "pbiasf", "vdd")
+        straps += found
+        resistor_y = min(resistor_y, cf_y - 0.6 - LEAD_CLEAR - LEAD_HIGH)
+    found, reference_right = draw_resistor(canvas, sizes["reference"], rows_left + 2.0, resistor_y)
+    ends += found
+    if filter_size:
+        ends += draw_filter_resistor(canvas, filter_size, rows_left, reference_right + FILTER_GAP, resistor_y)
 
     # capacitors left of the channel
     tank, bias = caps
@@ -161,13 +190,12 @@ def draw_core(layout, sizes):
     ct1_y = top_y - tank["l"] - 2.0
     ct2_y = ct1_y - CAP_GAP - tank["l"] - 1.2
     cb_y = ct2_y - CAP_GAP - bias["l"] - 1.2
-    straps = []
     straps += draw_cap(canvas, tank, 0.6, ct1_y, "outp", "outn")
     straps += draw_cap(canvas, tank, 0.6, ct2_y, "outn", "outp")
     straps += draw_cap(canvas, bias, 0.6, cb_y, "vbias", "vss")
 
     # Metal2 ends into the trunks
-    spans = {net: [] for net in TRUNK_ORDER}
+    spans = {net: [] for net in nets}
     for net, height, size in ends:
         x = trunk_x[net]
         width = WIDE.get(net, 0.8)
@@ -181,7 +209,8 @@ def draw_core(layout, sizes):
     for net, height, start in straps:
         x = trunk_x[net]
         width = WIDE.get(net, 0.8)
-        canvas.box("Metal4", start, height - STRAP / 2, x + width / 2, height + STRAP / 2)
+        far = x + width / 2 if start < x else x - width / 2
+        canvas.box("Metal4", start, height - STRAP / 2, far, height + STRAP / 2)
         columns = max(1, min(4, int((width - 0.1) / 0.41)))
         canvas.via(3, x, height, columns=columns, rows=2)
         spans[net].append((height, 0.6))
@@ -201,7 +230,9 @@ def draw_core(layout, sizes):
 
 
 def draw_resistor(canvas, ref, x, y):
-    """The reference resistor lies along x; ends on rs (left) and vss (right)."""
+    """The reference resistor lies along x; ends on rs (left) and vss (right).
+
+    Returns the Metal2 ends and the right edge of its implant."""
     placed = canvas.pcell("rppd", {"w": f"{ref['resistor_w']:.3f}u", "l": f"{ref['resistor_l']:.3f}u",
                                    "b": "0"}, x, y, rotation=3)
     heads = placed.boxes("Metal1")
@@ -217,6 +248,39 @@ def draw_resistor(canvas, ref, x, y):
             canvas.box("Metal2", cx - 0.2, cy, cx + 0.2, cy + lift)
         canvas.box("Metal2", x - 4.0, cy + lift - 0.2, cx + 0.2, cy + lift + 0.2)
         ends.append((net, cy + lift, 0.4))
+    return ends, placed.extent("pSD")[2]
+
+
+def draw_filter_resistor(canvas, size, left, x, y):
+    """RF along x, its top stripe starting at (x, y), with Metal2 leads back to left.
+
+    The head nearer the left end goes to pbias on the lower lead, the other to
+    pbiasf on the upper one, so the leads never cross a riser."""
+    params = {"w": f"{size['rf_w']:.3f}u", "l": f"{size['rf_l']:.3f}u", "b": str(size["rf_b"])}
+    placed = canvas.pcell("rppd", params, x, y, rotation=3)
+    heads = placed.boxes("Metal1")
+    if len(heads) != 2:
+        raise RuntimeError("RF has no two heads")
+    centres = [((head[0] + head[2]) / 2, (head[1] + head[3]) / 2) for head in heads]
+
+    # An odd count of bends leaves both heads at the left end, one above the
+    # other. The lower one then jogs left of the upper one before it rises.
+    (near, far) = sorted(centres)
+    if abs(near[0] - far[0]) < 1.0:
+        (far, near) = sorted(centres, key=lambda centre: centre[1], reverse=True)
+        rise_x = {"pbias": near[0] - JOG, "pbiasf": far[0]}
+    else:
+        rise_x = {"pbias": near[0], "pbiasf": far[0]}
+
+    ends = []
+    for (cx, cy), net, lift in ((near, "pbias", LEAD_LOW), (far, "pbiasf", LEAD_HIGH)):
+        lead = y + lift
+        rise = rise_x[net]
+        canvas.via(1, cx, cy)
+        canvas.box("Metal2", min(rise, cx) - 0.2, cy - 0.2, max(rise, cx) + 0.2, cy + 0.2)
+        canvas.box("Metal2", rise - 0.2, cy, rise + 0.2, lead)
+        canvas.box("Metal2", left, lead - 0.2, rise + 0.2, lead + 0.2)
+        ends.append((net, lead, 0.4))
     return ends
 
 
@@ -260,13 +324,49 @@ def draw_source_resistor(canvas, size, left, top):
     return [("nsrc", middle, HEAD_LEAD), ("vss", lead, HEAD_LEAD)], lead - HEAD_LEAD / 2
 
 
-def draw_cap(canvas, size, x, y, top_net, bottom_net):
-    """A MIM capacitor with its bottom plate and top plate led out to the right."""
+def draw_split_cap(canvas, size, x, top, top_net, bottom_net):
+    """CF as a column of equal MIMs hanging from top, plates led out to the left.
+
+    One MIM may not exceed MIM_AREA, so CF is cut across its length into
+    pieces that LVS merges back by area. Metal4 spines join the tabs, and one
+    strap a net leaves them: the top plate's from the highest piece and the
+    bottom plate's from the lowest, so neither strap crosses the other spine.
+    Returns the straps and the lowest plate's y."""
+    width, length = size["cf_w"], size["cf_l"]
+
+    # Keep the count of pieces odd, because the tank-short fault finds the
+    # tank halves as the only pair of equal MIMs in the cell.
+    count = math.ceil(width * length / MIM_AREA)
+    count += 1 - count % 2
+    piece = round(length / count, 2)
+    tabs = {top_net: [], bottom_net: []}
+    y = top
+    for _ in range(count):
+        y -= piece
+        for net, height, start in draw_cap(canvas, {"w": width, "l": piece}, x, y, top_net, bottom_net, side=-1):
+            tabs[net].append((height, start))
+        y -= CAP_GAP
+    bottom = y + CAP_GAP
+
+    # spines on the via columns of the left-hand tabs
+    for net, spine in ((bottom_net, x - 2.5), (top_net, x - 5.0)):
+        heights = [height for height, _ in tabs[net]]
+        canvas.box("Metal4", spine - STRAP / 2, min(heights) - STRAP / 2, spine + STRAP / 2, max(heights) + STRAP / 2)
+    (high, start) = max(tabs[top_net])
+    (low, reach) = min(tabs[bottom_net])
+    return [(top_net, high, start), (bottom_net, low, reach)], bottom
+
+
+def draw_cap(canvas, size, x, y, top_net, bottom_net, side=1):
+    """A MIM capacitor with both plates led out to the right (side 1) or left (-1)."""
     width, length = size["w"], size["l"]
     if length < SHORT_CAP:
         raise RuntimeError(f"a MIM {length} um long leaves no room for its top-plate tab")
     canvas.pcell("cmim", {"w": f"{width:.3f}u", "l": f"{length:.3f}u"}, x, y)
-    right = x + width
+    edge = x + width if side > 0 else x
+
+    def out(distance):
+        return edge + side * distance
 
     # tab heights; a short plate leads its bottom tab out below itself
     if length >= TALL_CAP:
@@ -275,11 +375,11 @@ def draw_cap(canvas, size, x, y, top_net, bottom_net):
         low, high = y - 1.5, y + length / 2
 
     # bottom plate tab on Metal5, down to Metal4
-    canvas.box("Metal5", right - 1.0, low - 1.0, right + 4.0, max(low + 1.0, y))
-    canvas.via(4, right + 2.5, low, columns=3, rows=3)
+    canvas.box("Metal5", out(-1.0), low - 1.0, out(4.0), max(low + 1.0, y))
+    canvas.via(4, out(2.5), low, columns=3, rows=3)
 
     # top plate tab on TopMetal1, down through its own Metal5 island
-    canvas.box("TopMetal1", right - 1.0, high - 1.0, right + 6.5, high + 1.0)
-    canvas.via(5, right + 5.0, high)
-    canvas.via(4, right + 5.0, high, columns=2, rows=2)
-    return [(bottom_net, low, right + 2.0), (top_net, high, right + 4.5)]
+    canvas.box("TopMetal1", out(-1.0), high - 1.0, out(6.5), high + 1.0)
+    canvas.via(5, out(5.0), high)
+    canvas.via(4, out(5.0), high, columns=2, rows=2)
+    return [(bottom_net, low, out(2.0)), (top_net, high, out(4.5))]

@@ -1,10 +1,11 @@
 # ------------------------------------------------------------------------------
-# draw.py : klayout -zz entry that writes the core GDS
+# draw.py : klayout -zz entry that writes one cell's GDS
 # ------------------------------------------------------------------------------
 #
-# Run as: klayout -zz -r dayvar/layout/draw.py -rd sizes=FILE -rd out=FILE
+# Run as: klayout -zz -r dayvar/layout/draw.py -rd cell=NAME -rd sizes=FILE -rd out=FILE
 # with KLAYOUT_PATH on the kit's klayout folder, so that SG13_dev loads.
 
+import importlib
 import sys
 from pathlib import Path
 
@@ -14,13 +15,19 @@ import pya
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from dayvar.design import load_sizes
-from dayvar.layout.core import draw_core
 
+DRAWERS = {
+    "lcosc_core": ("dayvar.layout.core",     "draw_core"),
+    "divider":    ("dayvar.layout.divider",  "draw_divider"),
+    "selector":   ("dayvar.layout.selector", "draw_selector"),
+}
+
+module, function = DRAWERS[cell]  # noqa: F821, set by -rd
 sizes = load_sizes(sizes)  # noqa: F821, set by -rd
 layout = pya.Layout()
 layout.dbu = 0.001
 layout.technology_name = "sg13g2"
-cell = draw_core(layout, sizes)
+drawn = getattr(importlib.import_module(module), function)(layout, sizes)
 layout.write(out)  # noqa: F821, set by -rd
-box = cell.dbbox()
-print(f"lcosc_core {box.width():.2f} x {box.height():.2f} um", file=sys.stderr)
+box = drawn.dbbox()
+print(f"{cell} {box.width():.2f} x {box.height():.2f} um", file=sys.stderr)  # noqa: F821

@@ -32,7 +32,7 @@ def main():
     scratch = ROOT / "build" / "taylor_step_check"
     scratch.mkdir(parents=True, exist_ok=True)
     core = scratch / "lcosc_core.spice"
-    core.write_text(render_core(sizes, {"merge": True}))
+    core.write_text(render_core(sizes, {"merge": True, "filter_bypass": True}))
     models = (ROOT / "models" / "inductor2.spice").resolve()
     f_hz = spec.f_target_ghz * 1e9
 

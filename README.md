@@ -12,7 +12,7 @@ with klayout.db and the kit's PCells.
 
 Two commands do all set-up on a fresh machine:
 
-    make          # reads specs/lcosc.toml, writes design/, cells/, models/, tables/ and build/gds/lcosc_core.gds
+    make          # reads specs/lcosc.toml, writes design/, cells/, models/, tables/ and build/gds/ (core, divider, selector)
     make test     # unit tests, rebuilt tables against tables/, signoff run on fresh views, open items
 
 `make` installs the Python packages the project imports (Jinja2 and
@@ -43,8 +43,8 @@ on the list of open items, `signoff/pending`, which `make test` prints.
 | `dayvar spec [SPEC]` | spec file | a summary line |
 | `dayvar size [SPEC] [--out DIR] [--jobs N]` | spec, tables/, signoff corners | design/sizes.toml (with the divider's tap ratios), design/taps.csv, design/taylor.csv (the Taylor step's source runs), design/predicted.md, or a refusal naming the figure |
 | `dayvar check [SPEC] [--sizes FILE]` | design/sizes.toml, taps.csv and taylor.csv beside it, tables/ | each corner's picked tap against the sign of its required varactor TC and the window, or exit status 2 naming the bias, the region and the required sign |
-| `dayvar netlist [SPEC] [--sizes FILE] [--out DIR] [--models DIR]` | spec, design/, templates/ | runs `dayvar check` first, then cells/lcosc_core.spice, cells/lcosc.spice, models/inductor2.spice |
-| `dayvar layout [SPEC] [--sizes FILE] [--out DIR]` | spec, design/sizes.toml | build/gds/lcosc_core.gds |
+| `dayvar netlist [SPEC] [--sizes FILE] [--out DIR] [--models DIR]` | spec, design/, templates/ | runs `dayvar check` first, then cells/lcosc_core.spice, divider.spice, selector.spice, lcosc.spice (top with tap2..tap0), models/inductor2.spice |
+| `dayvar layout [SPEC] [--sizes FILE] [--out DIR]` | spec, design/sizes.toml | build/gds/lcosc_core.gds, divider.gds and selector.gds |
 | `dayvar characterise [SPEC] [--out DIR] [--jobs N]` | spec, signoff corners, cells/lcosc_core.spice, kit models | tables/*.csv |
 | `dayvar compare-tables COMMITTED REBUILT` | two table folders | a summary line, or the differences and exit status 2 |
 | `dayvar regions [--process P] [--amplitude A]` | tables/varactor_cv.csv | the varactor's TC regions by bias |
@@ -52,6 +52,8 @@ on the list of open items, `signoff/pending`, which `make test` prints.
 | `dayvar check-sweeps [--runs DIR] [--label NAME]` | doc/runs/NAME*_sweep.csv, signoff corners | rule 9 at every corner: a zero-slope bias inside the divider's reach and a peak slope of at least +20 ppm/K, or exit status 2 |
 | `dayvar tc-reference [SPEC] [--sizes FILE] [--out FILE]` | design/, models/, signoff corners | doc/runs/reference.csv: transients at the taps around every corner's pick (about 10 minutes on 8 cores) |
 | `dayvar check-taylor [SPEC] [--reference FILE]` | design/, tables/, doc/runs/reference.csv | the Taylor requirement against the direct reference at every corner (same sign, within 20 %) and the box TC at tt's default tap (within 5 ppm/K), or exit status 2 |
+| `dayvar oxide [SPEC] [--netlist FILE] [--cell NAME] [--out FILE]` | cells/, models/, signoff corners | every kit MOS instance's gate to source, drain and bulk voltage at vdd = 3.6 V, -20 C and 120 C, every process and tap code (pins at 0 or 3.3 V), or exit status 2 above 3.3 V (about 2 minutes) |
+| `dayvar pn-study [SPEC] [--sizes FILE] [--out DIR]` | design/, models/, signoff corners | doc/runs/pn_study.csv and pn_sweep.csv: noise terms of vbias, the tail and RS, the Leeson figure, the tone check and the CB and filter sweep (about 8 minutes on 2 cores) |
 | `dayvar check-predictions [SPEC]` | design/, cells/, models/ | predicted f0 and gain against a transient and an open-loop AC run (minutes) |
 
 A refused input (missing or garbled file, missing key, value out of range,
@@ -71,5 +73,5 @@ a kit other than ihp-sg13g2) ends with a message and exit status 2.
 | `benches/` | ngspice decks run by signoff |
 | `signoff/` | sign-off configuration, the locked limits copy and the open items |
 | `doc/` | design documents; `doc/plot_varactor_study.py` and `doc/plot_sizing.py` draw their plots (need the `plot` extra) |
-| `doc/runs/` | recorded runs of `dayvar tc-study` and `dayvar tc-reference`, the sizes they ran, and taylor_step_check.py with its output |
+| `doc/runs/` | recorded runs of `dayvar tc-study`, `dayvar tc-reference`, `dayvar pn-study` and `dayvar oxide`, the sizes they ran, and the scripts taylor_step_check.py, selector_ron.py, filter_bypass.py and hold_check.py with their outputs |
 | `tests/` | pytest, with `cases/` (own inputs) and `faults/` (planted faults) |
