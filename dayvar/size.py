@@ -63,7 +63,7 @@ PREDICT_STOPS     = (256, 512)
 PREDICT_SETTLE    = 20.0
 
 # The Taylor step's runs take half the bench's time step. At the tt default
-# tap this moved the box TC over the bench temperatures by 0.05 ppm/K
+# tap this moved the box TC over the bench temperatures by 0.07 ppm/K
 # (doc/runs/taylor_step_check.txt).
 TAYLOR_STEPS      = 200
 

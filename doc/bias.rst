@@ -212,6 +212,20 @@ an ideal source.
 This was run at tt and 27 C only, so how the offset moves with
 temperature is not known. It is listed on ``signoff/pending``.
 
+The same script changes the code from 5 to 6, the largest step between
+neighbouring taps (0.0315 of vdd), 200 ns into a run without a hold. The
+mean of ``vbias`` over each period went from 2.5193 V to 2.6433 V and
+stayed within 1.80 mV of its final value (a tenth of the least tap step
+at 3.0 V) from 382 ns after the change, against the 1 us of rule 8. The
+value before the change was still recovering from the build-up. These
+runs are not of the committed design. They used CB of 2 pF and the
+filter of 100 kohm and 10 pF (bypassed) of the sizes before the noise
+study, and the divider of the sizing before the last one, whose taps 1,
+3, 5 and 6 lay 0.0005 of vdd higher (tap 4, the total resistance and the
+step from 5 to 6 were the same). With CB of 5 pF the ripple on ``vbias``
+and the time constant differ, so the figures of this section must be
+made again, which ``signoff/pending`` lists.
+
 6.7  Study decks and the tail-gate filter
 -----------------------------------------
 

@@ -111,12 +111,12 @@ are listed in the following table.
 |       |                                    |          |                                |                            | picks between unequal box    |
 |       |                                    |          |                                |                            | TCs in both orders. The      |
 |       |                                    |          |                                |                            | predicted box TC at the      |
-|       |                                    |          |                                |                            | picks is 6.41 to 12.95       |
+|       |                                    |          |                                |                            | picks is 6.49 to 12.91       |
 |       |                                    |          |                                |                            | ppm/K, and ``python3 -m      |
 |       |                                    |          |                                |                            | dayvar check-taylor`` holds  |
 |       |                                    |          |                                |                            | it at tt's default tap to    |
 |       |                                    |          |                                |                            | the direct reference within  |
-|       |                                    |          |                                |                            | 5 ppm/K: 10.85 against 10.80 |
+|       |                                    |          |                                |                            | 5 ppm/K: 10.67 against 10.68 |
 |       |                                    |          |                                |                            | ppm/K                        |
 |       |                                    |          |                                |                            | (doc/runs/reference.csv).    |
 |       |                                    |          |                                |                            | tc_curv_ppm of the tc bench  |
@@ -194,7 +194,7 @@ are listed in the following table.
 |       |                                    |          |                                |                            | the Taylor requirement: same |
 |       |                                    |          |                                |                            | sign and within 20 %. On the |
 |       |                                    |          |                                |                            | committed design the two     |
-|       |                                    |          |                                |                            | agree within 1.2 % at every  |
+|       |                                    |          |                                |                            | agree within 1.3 % at every  |
 |       |                                    |          |                                |                            | corner (doc/sizing.rst,      |
 |       |                                    |          |                                |                            | section 4.13), and           |
 |       |                                    |          |                                |                            | tests/test_reference.py runs |
@@ -374,7 +374,7 @@ the following table.
 |       |                                    |          |                                |                            | is in doc/sizing.rst,        |
 |       |                                    |          |                                |                            | section 4.10, and the Taylor |
 |       |                                    |          |                                |                            | against direct invariant     |
-|       |                                    |          |                                |                            | passes within 1.2 % (section |
+|       |                                    |          |                                |                            | passes within 1.3 % (section |
 |       |                                    |          |                                |                            | 4.13).                       |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
 | DR-20 | A varactor frozen with trise still | serious  | a_osc from a tank with each    | Invariant test of the      | In place, with a departure   |
@@ -395,7 +395,7 @@ the following table.
 |       |                                    |          |                                |                            | The Taylor against direct    |
 |       |                                    |          |                                |                            | invariant (``dayvar          |
 |       |                                    |          |                                |                            | check-taylor``) agrees       |
-|       |                                    |          |                                |                            | within 1.2 % at every corner |
+|       |                                    |          |                                |                            | within 1.3 % at every corner |
 |       |                                    |          |                                |                            | (section 4.13).              |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
 | DR-21 | A tail that tracks Rp rises 1.35   | serious  | Current budgeted at the        | tc bench idd_max_ma at     | Partly in place. ``dayvar    |
@@ -448,14 +448,15 @@ DR-22 to DR-26, which are listed in the following table.
 |       | limit.                             |          | for the chip.                  |                            | doc/runs/hold_check.py`` ran |
 |       |                                    |          |                                |                            | the top schematic with the   |
 |       |                                    |          |                                |                            | drawn divider and selector   |
-|       |                                    |          |                                |                            | at tt and 27 C. With the     |
-|       |                                    |          |                                |                            | hold, vbias strays by at     |
-|       |                                    |          |                                |                            | most 1.4 mV after the        |
-|       |                                    |          |                                |                            | release against 98 mV        |
-|       |                                    |          |                                |                            | without it, but needs 429 ns |
-|       |                                    |          |                                |                            | to stay within 0.1 mV, and   |
-|       |                                    |          |                                |                            | the settled frequency lies   |
-|       |                                    |          |                                |                            | 13.2 ppm above an ideal      |
+|       |                                    |          |                                |                            | at tt and 27 C, with CB of 2 |
+|       |                                    |          |                                |                            | pF from before the noise     |
+|       |                                    |          |                                |                            | study. With the hold, vbias  |
+|       |                                    |          |                                |                            | strays by at most 1.4 mV     |
+|       |                                    |          |                                |                            | after the release against 98 |
+|       |                                    |          |                                |                            | mV without it, but needs 429 |
+|       |                                    |          |                                |                            | ns to stay within 0.1 mV,    |
+|       |                                    |          |                                |                            | and the settled frequency    |
+|       |                                    |          |                                |                            | lies 13.2 ppm above an ideal |
 |       |                                    |          |                                |                            | source at the same mean      |
 |       |                                    |          |                                |                            | bias, against 2 ppm          |
 |       |                                    |          |                                |                            | (doc/bias.rst, section 6.6). |
@@ -535,10 +536,10 @@ departure from rule 4 of the plan, and case D concerns the study decks.
 |    | their 27 C C. Without the        | run's total C less the       | every corner's pick            | requirement from the         |
 |    | varactors' loss that netlist     | varactors' first-harmonic C  | (doc/sizing.rst, section       | oscillating runs agrees with |
 |    | oscillates with another swing:   | from tables/varactor_cv.csv  | 4.13).                         | the direct reference within  |
-|    | at tt and vbias = 2.475 V it     | at the run's own Vcm and     |                                | 1.2 % at every corner, and   |
+|    | at tt and vbias = 2.475 V it     | at the run's own Vcm and     |                                | 1.3 % at every corner, and   |
 |    | swung 2.583 Vpp against 2.374    | swing, with a_osc the slope  |                                | the predicted box TC at tt's |
-|    | Vpp at 27 C, its swing fell by   | with that C held at 27 C.    |                                | default tap is 10.85 against |
-|    | 2.1 % from -20 C to 120 C where  |                              |                                | 10.80 ppm/K direct           |
+|    | Vpp at 27 C, its swing fell by   | with that C held at 27 C.    |                                | default tap is 10.67 against |
+|    | 2.1 % from -20 C to 120 C where  |                              |                                | 10.68 ppm/K direct           |
 |    | the design's rose by 3.3 %, and  |                              |                                | (doc/runs/reference.csv).    |
 |    | its slope was -120.51 ppm/K      |                              |                                |                              |
 |    | (doc/runs/sized_budget.csv). The |                              |                                |                              |

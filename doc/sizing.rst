@@ -897,38 +897,40 @@ requirement outside the window exits with status 2 (finding DR-15).
 
 ``python3 -m dayvar tc-reference --jobs 8`` runs the direct reference
 without the Taylor step (finding DR-9). At every corner it runs the top
-schematic (merged fingers, the spiral model, an ideal vbias) at the pick
-and the taps on both sides of it, where they exist, at -20, 27 and 120 C,
-and the pick over all six bench temperatures, and writes
-``doc/runs/reference.csv``. The run on the committed taps took 95
-transients, 577 s of wall time and 53.2 CPU-minutes on 8 cores, as the
-command prints, at the bench's 400 points a period and 2 ppm.
-``python3 -m dayvar check-taylor`` interpolates the direct zero-slope bias
-through the taps' slopes, takes the table's equivalent TC along the
-direct runs' own Vcm and swing at that zero, and compares it with the
-Taylor requirement from ``design/taylor.csv``. It asks the same sign and
-20 %, and a predicted box TC at tt's default tap within 5 ppm/K of the
-direct one. Its output is listed in the following table.
+schematic (merged fingers, the spiral model, an ideal vbias, RF
+bypassed as in every study deck) at the pick and the taps on both sides
+of it, where they exist, at -20, 27 and 120 C, and the pick over all six
+bench temperatures, and writes ``doc/runs/reference.csv``. Its runs
+settle to 2 ppm at 256, 512 or 1024 periods, at the bench's 400 points a
+period. The run on the committed taps took 120 transients (20 of them
+went on to 1024 periods), 1174 s of wall time and 95.5 CPU-minutes on 8
+cores, as the command prints. ``python3 -m dayvar check-taylor``
+interpolates the direct zero-slope bias through the taps' slopes, takes
+the table's equivalent TC along the direct runs' own Vcm and swing at
+that zero, and compares it with the Taylor requirement from
+``design/taylor.csv``. It asks the same sign and 20 %, and a predicted
+box TC at tt's default tap within 5 ppm/K of the direct one. Its output
+is listed in the following table.
 
 +-----------+-----+------------+------------+-----------+--------+------------+-----------+
 | Corner    | Tap | Direct     | Direct     | Taylor    | Error  | Box TC,    | Box TC,   |
 |           |     | zero (V)   | equivalent | required  |        | direct     | predicted |
 |           |     |            | TC (ppm/K) | (ppm/K)   |        | (ppm/K)    | (ppm/K)   |
 +===========+=====+============+============+===========+========+============+===========+
-| tt        | 4   | 2.5111     | -624.7     | -631.6    | -1.1 % | 10.80      | 10.85     |
+| tt        | 4   | 2.5109     | -624.5     | -632.4    | -1.3 % | 10.68      | 10.67     |
 +-----------+-----+------------+------------+-----------+--------+------------+-----------+
-| slow_hot  | 7   | 2.4998     | -625.5     | -627.5    | -0.3 % | 5.96       | 6.41      |
+| slow_hot  | 7   | 2.4994     | -625.6     | -622.8    | +0.5 % | 5.88       | 6.49      |
 +-----------+-----+------------+------------+-----------+--------+------------+-----------+
-| fast_cold | 1   | 2.5389     | -620.5     | -622.3    | -0.3 % | 13.23      | 12.95     |
+| fast_cold | 1   | 2.5387     | -621.0     | -622.5    | -0.2 % | 13.63      | 12.91     |
 +-----------+-----+------------+------------+-----------+--------+------------+-----------+
-| sf_low    | 7   | 2.5021     | -643.2     | -651.0    | -1.2 % | 12.03      | 11.50     |
+| sf_low    | 7   | 2.5019     | -643.5     | -650.8    | -1.1 % | 11.90      | 11.27     |
 +-----------+-----+------------+------------+-----------+--------+------------+-----------+
-| fs_high   | 0   | 2.5185     | -603.3     | -608.1    | -0.8 % | 7.97       | 6.81      |
+| fs_high   | 0   | 2.5183     | -603.5     | -608.1    | -0.8 % | 7.85       | 6.59      |
 +-----------+-----+------------+------------+-----------+--------+------------+-----------+
 
-The requirement agrees with the direct reference within 1.2 % at every
-corner, and the predicted box TC at the picks lies within 1.2 ppm/K of
-the direct one (0.05 ppm/K at tt). The Taylor roots lie 1.5 to 5.1 mV
+The requirement agrees with the direct reference within 1.3 % at every
+corner, and the predicted box TC at the picks lies within 1.3 ppm/K of
+the direct one (0.01 ppm/K at tt). The Taylor roots lie 0.7 to 5.6 mV
 below the direct zeros. The second stage of runs made this agreement. A
 first reference, run on an earlier tap set whose sources were the runs at
 the predicted zeros alone, put the requirement within 1.0 to 2.8 % but the
@@ -938,21 +940,22 @@ misplaced by 13 mV. That reference is not kept; its figures are those the
 command printed then.
 
 The direct slopes at tt's neighbour taps, over -20, 27 and 120 C, are
-+19.26 ppm/K at tap 3 (2.475 V) and -15.55 ppm/K at tap 5 (2.539 V), with
-a box TC over those three temperatures of 18.40 and 16.47 ppm/K against
-10.80 ppm/K over the six at the pick. The reference does not run the
++18.29 ppm/K at tap 3 (2.477 V) and -14.78 ppm/K at tap 5 (2.538 V), with
+a box TC over those three temperatures of 17.72 and 15.72 ppm/K against
+10.68 ppm/K over the six at the pick. The reference does not run the
 neighbours at 0, 60 and 90 C, so rule 7's 10 ppm/K between neighbours is
-read here on three temperatures only; the box TC over five temperatures
-at 2.475 V in the sweep of section 4.10 is also 18.40 ppm/K.
+read here on three temperatures only.
 
 The Taylor runs take 200 points a period against the bench's 400.
 ``python3 doc/runs/taylor_step_check.py`` ran the tt default tap at 200
-points and 20 ppm over the six temperatures (6 runs, 16 s of wall time).
-It gave a box TC of 10.842 ppm/K and a slope of +4.496 ppm/K against
-10.796 and +4.392 ppm/K in ``doc/runs/reference.csv``
+points and 20 ppm over the six temperatures (11 runs, 52 s of wall time).
+It gave a box TC of 10.744 ppm/K and a slope of +4.351 ppm/K against
+10.675 and +4.278 ppm/K in ``doc/runs/reference.csv``
 (``doc/runs/taylor_step_check.txt``).
 
 With the two stages of Taylor runs ``python3 -m dayvar size
-specs/lcosc.toml --jobs 8`` ran 263 operating-point decks and 95
-transients in 603 s of wall time and 44.3 CPU-minutes on 8 cores, as the
-command printed, against 283 s and 21.0 CPU-minutes before (section 4.7).
+specs/lcosc.toml --jobs 7`` ran 263 operating-point decks and 158
+transients in 1044.5 s of wall time and 71.8 CPU-minutes, as the command
+printed, on 8 cores shared with other runs. Before the tail-gate filter
+the same sizing took 95 transients and 603 s on 8 cores, and before the
+Taylor step 283 s and 21.0 CPU-minutes (section 4.7).
