@@ -17,16 +17,17 @@ from gds_edit import GDS, open_core  # noqa: E402
 layout, top = open_core()
 plate = layout.layer(126, 0)
 
-# top plates of the equal-sized capacitors, tank halves
+# top plates of the equal-sized capacitors; the tank halves are the
+# smallest such pair, since CB and CF can share one size
 boxes = {}
 for instance in top.each_inst():
     if instance.cell.name.startswith("cmim"):
         box = instance.cell.bbox_per_layer(plate).transformed(instance.trans)
         boxes.setdefault((box.width(), box.height()), []).append(box)
 halves = [found for found in boxes.values() if len(found) == 2]
-if len(halves) != 1:
+if not halves:
     raise SystemExit("short_tank: no pair of tank capacitor halves found")
-upper, lower = sorted(halves[0], key=lambda box: -box.bottom)
+upper, lower = sorted(min(halves, key=lambda pair: pair[0].area()), key=lambda box: -box.bottom)
 left = max(upper.left, lower.left)
 bridge = pya.Box(left, lower.top - 2000, left + 4000, upper.bottom + 2000)
 top.shapes(plate).insert(bridge)
