@@ -6,17 +6,21 @@ PYTHON ?= python3
 SPEC   ?= specs/lcosc.toml
 DAYVAR  = $(PYTHON) -m dayvar
 
+# Each stage of make test logs its wall and CPU seconds here
+STAGES  = build/stages.txt
+STAGE   = $(PYTHON) -m dayvar.stages run $(STAGES)
+
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all install size netlist tables layout build test pytest tables-check oxide signoff
+.PHONY: all install size netlist tables layout sizing build test stages-reset pytest tables-check oxide signoff
 
 all: install size netlist tables layout
 
 # Python packages the project imports
 install: build/.installed
 build/.installed: pyproject.toml
-	$(PYTHON) -m pip install --quiet -e '.[test]'
-	mkdir -p build && touch $@
+	$(STAGE) install -- $(PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
 
 # Sizes from the committed tables, then the netlists and the window that follow them
 size: install
@@ -34,26 +38,33 @@ layout: install size
 
 # Fresh views for sign-off; signoff holds the committed design files and
 # netlists to these
-build: install
-	$(DAYVAR) size $(SPEC) --out build/design --scratch build/size
-	$(DAYVAR) netlist $(SPEC) --sizes build/design/sizes.toml --out build/cells --models build/models
-	$(DAYVAR) layout $(SPEC) --sizes build/design/sizes.toml --out build/gds
+sizing: install
+	$(STAGE) sizing -- $(DAYVAR) size $(SPEC) --out build/design --scratch build/size
+
+build: sizing
+	$(STAGE) build -- sh -c '$(DAYVAR) netlist $(SPEC) --sizes build/design/sizes.toml --out build/cells --models build/models && $(DAYVAR) layout $(SPEC) --sizes build/design/sizes.toml --out build/gds'
+
+# A fresh stage log for each make test
+stages-reset:
+	mkdir -p build
+	rm -f $(STAGES)
 
 pytest: install
-	$(PYTHON) -m pytest -q
+	$(STAGE) pytest -- $(PYTHON) -m pytest -q --durations=25
 
 # Tables rebuilt apart and held to the committed ones within a tolerance
 tables-check: install
-	$(DAYVAR) characterise $(SPEC) --out build/tables --scratch build/characterise
-	$(DAYVAR) compare-tables tables build/tables
+	$(STAGE) tables-check -- sh -c '$(DAYVAR) characterise $(SPEC) --out build/tables --scratch build/characterise && $(DAYVAR) compare-tables tables build/tables'
 
 # Gate-oxide voltages of the rebuilt top schematic at the highest supply
 oxide: build
-	$(DAYVAR) oxide $(SPEC) --netlist build/cells/lcosc.spice --library build/cells,build/models --scratch build/oxide
+	$(STAGE) oxide -- $(DAYVAR) oxide $(SPEC) --netlist build/cells/lcosc.spice --library build/cells,build/models --scratch build/oxide
 
 signoff: build
-	signoff run signoff/lcosc.toml
+	$(STAGE) signoff -- signoff run signoff/lcosc.toml
 
-test: pytest tables-check oxide signoff
+test: stages-reset pytest tables-check oxide signoff
+	@echo "Stage times (build/stages.txt):"
+	@$(PYTHON) -m dayvar.stages table $(STAGES) --expect sizing,build,pytest,tables-check,oxide,signoff
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^ *$$'

@@ -91,7 +91,7 @@ def command_size(args):
     staged.append((temporary, out / "taps.csv"))
     temporary = out / "taylor.csv.new"
     write_sources(temporary, command, "Oscillator runs at each predicted zero (merged fingers, the spiral model, "
-                  "an ideal vbias); the Taylor step's sources", sizing.sources)
+                  "an ideal vbias, the tail gate held for the first 40 ns); the Taylor step's sources", sizing.sources)
     staged.append((temporary, out / "taylor.csv"))
     for temporary, target in staged:
         temporary.replace(target)

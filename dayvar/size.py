@@ -15,7 +15,7 @@ from dayvar.check import RULE5_MARGIN, region_test, window
 from dayvar.taps import CornerTaps, judge, place
 from dayvar.regions import classify
 from dayvar.taylor import ROOT_SPAN_V, Source, Tank
-from dayvar.frequency import STEPS_PER_PERIOD, run_settled, transient_deck
+from dayvar.frequency import HOLD_NS, STEPS_PER_PERIOD, run_settled, settle_held, transient_deck
 from dayvar.netlist import render_core
 from dayvar.ngspice import Corner, Run
 from dayvar.tables import TEMPERATURES, Varactor, read_table
@@ -55,15 +55,17 @@ PEAK_TARGET_PPM   = 25.0    # predicted peak, over rule 9 by the sweep grid's lo
 BASE_FRACTION     = 0.65    # vbias of the first transients, of vdd
 CURVE_STEP_V      = 0.01
 
-# The prediction's transients settle to 20 ppm between their last two
-# windows. A frequency error common to the three temperatures does not move
-# a slope, and 20 ppm at one of them moves it by 0.15 ppm/K. A run that has
-# not settled goes again at twice the periods.
-PREDICT_STOPS     = (256, 512)
-PREDICT_SETTLE    = 20.0
+# The sizing's transients hold the tail gate until HOLD_NS while the
+# oscillation builds up, and are settled by the test of settle_held with the
+# slowest time constant of the sizing's deck. Free runs of the committed
+# design decayed with at most 56 ns (slow_hot, 120 C) at five corners
+# (doc/runs/sizing_settle.txt). A run that has not settled goes again at
+# twice the periods.
+PREDICT_STOPS     = (256, 512, 1024)
+SLOWEST_TAU_NS    = 65.0
 
 # The Taylor step's runs take half the bench's time step. At the tt default
-# tap this moved the box TC over the bench temperatures by 0.07 ppm/K
+# tap this moved the box TC over the bench temperatures by 0.02 ppm/K
 # (doc/runs/taylor_step_check.txt).
 TAYLOR_STEPS      = 200
 
@@ -388,34 +390,45 @@ class Predictor:
         self.sets = 0
         self.runs = 0
         self.cpu = 0.0
+        self.made = {}
 
     def transients(self, sizes, requests, temperatures=authority.SLOPE_TEMPS, steps=STEPS_PER_PERIOD) -> list:
-        """requests: (corner, bias) pairs; each gives {temperature: Measurement}."""
+        """requests: (corner, bias) pairs; each gives {temperature: Measurement}.
+        A run that an earlier stage made with the same netlist is taken again."""
         self.sets += 1
         folder = self.scratch / f"set{self.sets:03d}"
         folder.mkdir(parents=True, exist_ok=True)
+        core_text = render_core(sizes, {"merge": True, "filter_bypass": True})
         core = folder / "lcosc_core.spice"
-        core.write_text(render_core(sizes, {"merge": True, "filter_bypass": True}))
+        core.write_text(core_text)
         models = folder / "inductor2.spice"
         models.write_text(spiral.render_model(self.f_hz))
         part = {"w": self.geometry.w, "s": self.geometry.s, "d": self.geometry.d,
                 "turns": int(self.geometry.nr)}
-        cases = []
+        keys, cases, queued = [], [], set()
         for corner, bias in requests:
             for temperature in temperatures:
+                key = (core_text, corner.name, bias, temperature, steps)
+                keys.append(key)
+                if key in self.made or key in queued:
+                    continue
+                queued.add(key)
+
                 def deck(periods, corner=corner, bias=bias, temperature=temperature):
                     return transient_deck(core.resolve(), corner, temperature, bias, part, self.f_hz,
-                                          models=models.resolve(), periods=periods, steps=steps)
-                cases.append((folder / f"{corner.name}_{bias:.4f}_{temperature:g}", deck, temperature))
+                                          models=models.resolve(), periods=periods, steps=steps, hold_tail=True)
+                cases.append((key, (folder / f"{corner.name}_{bias:.4f}_{temperature:g}", deck, temperature)))
         start = ngspice.children_cpu()
-        outcomes, count = run_settled(cases, self.workers, stops=PREDICT_STOPS, settle_ppm=PREDICT_SETTLE)
+        outcomes, count = run_settled([case for _, case in cases], self.workers, stops=PREDICT_STOPS,
+                                      judge=lambda trace: settle_held(trace, HOLD_NS * 1e-9, SLOWEST_TAU_NS * 1e-9))
         self.cpu += ngspice.children_cpu() - start
         self.runs += count
+        self.made.update(zip([key for key, _ in cases], outcomes))
         found = []
         for index, (corner, bias) in enumerate(requests):
             per = {}
             for offset, temperature in enumerate(temperatures):
-                outcome = outcomes[index * len(temperatures) + offset]
+                outcome = self.made[keys[index * len(temperatures) + offset]]
                 if isinstance(outcome, Exception):
                     raise DayvarError(f"the transient at {corner.name}, {bias:.3f} V and "
                                       f"{temperature:g} C failed: {outcome}")
@@ -996,7 +1009,8 @@ def predicted_text(sizing, spec, command) -> str:
                      f"| {row['gm_id_n']:.2f}, {row['gm_id_p']:.2f} |")
     low, high = authority.REACH
     lines += ["", "## 5 Compensation", "",
-              "Each corner is run as an oscillator (merged fingers, the spiral model, an ideal vbias) at "
+              "Each corner is run as an oscillator (merged fingers, the spiral model, an ideal vbias, the tail gate "
+              f"held for the first {HOLD_NS:g} ns) at "
               f"{', '.join(f'{t:g}' for t in authority.SLOPE_TEMPS)} C, first at {BASE_FRACTION:g} of its vdd and "
               "then at the top of the slope curve that those runs predict. The curve moves the varactors' "
               "first-harmonic C along tables/varactor_cv.csv at each run's own Vcm and swing, with the rest "

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import math
+import shutil
 import time
 from pathlib import Path
 
@@ -45,6 +46,17 @@ FROZEN = {
 # ==============================================================================
 # Netlists
 # ==============================================================================
+
+def scratch_core(name, sizes) -> tuple[Path, Path]:
+    """A fresh build/NAME folder with the merged core of a study deck, RF
+    bypassed; returns the folder and the core's path."""
+    scratch = ROOT / "build" / name
+    shutil.rmtree(scratch, ignore_errors=True)
+    scratch.mkdir(parents=True)
+    core = scratch / "lcosc_core.spice"
+    core.write_text(render_core(sizes, {"merge": True, "filter_bypass": True}))
+    return scratch, core.resolve()
+
 
 def trise_text(groups, temperature) -> dict:
     text = f" trise={27 - temperature:g}"

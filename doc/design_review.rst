@@ -111,12 +111,12 @@ are listed in the following table.
 |       |                                    |          |                                |                            | picks between unequal box    |
 |       |                                    |          |                                |                            | TCs in both orders. The      |
 |       |                                    |          |                                |                            | predicted box TC at the      |
-|       |                                    |          |                                |                            | picks is 6.49 to 12.91       |
+|       |                                    |          |                                |                            | picks is 6.37 to 12.95       |
 |       |                                    |          |                                |                            | ppm/K, and ``python3 -m      |
 |       |                                    |          |                                |                            | dayvar check-taylor`` holds  |
 |       |                                    |          |                                |                            | it at tt's default tap to    |
 |       |                                    |          |                                |                            | the direct reference within  |
-|       |                                    |          |                                |                            | 5 ppm/K: 10.67 against 10.68 |
+|       |                                    |          |                                |                            | 5 ppm/K: 10.76 against 10.68 |
 |       |                                    |          |                                |                            | ppm/K                        |
 |       |                                    |          |                                |                            | (doc/runs/reference.csv).    |
 |       |                                    |          |                                |                            | tc_curv_ppm of the tc bench  |
@@ -473,8 +473,8 @@ DR-22 to DR-26, which are listed in the following table.
 |       |                                    |          |                                |                            | doc/sizing.rst, section      |
 |       |                                    |          |                                |                            | 4.13). Each corner picks its |
 |       |                                    |          |                                |                            | own tap by least predicted   |
-|       |                                    |          |                                |                            | box TC, from 6.49 ppm/K      |
-|       |                                    |          |                                |                            | (slow_hot) to 12.91 ppm/K    |
+|       |                                    |          |                                |                            | box TC, from 6.37 ppm/K      |
+|       |                                    |          |                                |                            | (slow_hot) to 12.95 ppm/K    |
 |       |                                    |          |                                |                            | (fast_cold). The tc bench at |
 |       |                                    |          |                                |                            | every corner with its own    |
 |       |                                    |          |                                |                            | tap is pending with the      |
@@ -536,9 +536,9 @@ departure from rule 4 of the plan, and case D concerns the study decks.
 |    | their 27 C C. Without the        | run's total C less the       | every corner's pick            | requirement from the         |
 |    | varactors' loss that netlist     | varactors' first-harmonic C  | (doc/sizing.rst, section       | oscillating runs agrees with |
 |    | oscillates with another swing:   | from tables/varactor_cv.csv  | 4.13).                         | the direct reference within  |
-|    | at tt and vbias = 2.475 V it     | at the run's own Vcm and     |                                | 1.3 % at every corner, and   |
+|    | at tt and vbias = 2.475 V it     | at the run's own Vcm and     |                                | 1.2 % at every corner, and   |
 |    | swung 2.583 Vpp against 2.374    | swing, with a_osc the slope  |                                | the predicted box TC at tt's |
-|    | Vpp at 27 C, its swing fell by   | with that C held at 27 C.    |                                | default tap is 10.67 against |
+|    | Vpp at 27 C, its swing fell by   | with that C held at 27 C.    |                                | default tap is 10.76 against |
 |    | 2.1 % from -20 C to 120 C where  |                              |                                | 10.68 ppm/K direct           |
 |    | the design's rose by 3.3 %, and  |                              |                                | (doc/runs/reference.csv).    |
 |    | its slope was -120.51 ppm/K      |                              |                                |                              |

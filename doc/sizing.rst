@@ -395,6 +395,47 @@ again at 512 (``run_settled`` in ``dayvar/frequency.py``), and a run that
 has not settled by then fails. In the sweeps of the sized design most runs
 needed 512 periods.
 
+The sizing's own transients (the compensation runs and the Taylor
+sources) start the same way, but hold the tail gate ``pbiasf`` at its
+operating-point value through a 100 ohm bench switch for the first 40 ns,
+while the oscillation builds up, and are then judged by the settle test of
+section 4.1 of the plan (``settle_held`` in ``dayvar/frequency.py``). Only
+windows that start after the release count. Three successive pairs of
+32-period windows must agree within 2 ppm in frequency and 0.1 mV in
+v(vbias), and the last change times the slowest time constant over the
+window length, the drift left, must be at most 2 ppm. The sizing states a
+slowest time constant of 65 ns. Free runs of 1024 periods of the committed
+design at each corner's pick decayed with at most 55.8 ns (slow_hot,
+120 C), as ``python3 doc/runs/sizing_settle.py`` measured
+(``doc/runs/sizing_settle.txt``, section 1). A run that has not settled at
+256 periods is run again at 512 and then at 1024 periods.
+
+Before the hold the sizing asked only 20 ppm between the last two windows.
+The same script compared both settings with the free runs at tt and
+slow_hot over the six bench temperatures, at each corner's pick, as listed
+in the following table. The hold changes neither the step nor the first
+stop count.
+
++-------------------+----------+-----------------------------+-------------------------+
+| Settings          | Points a | Frequency against the free  | Box TC, tt and slow_hot |
+|                   | period   | runs, worst (ppm)           | (free 10.691, 5.885)    |
++===================+==========+=============================+=========================+
+| 20 ppm, no hold   | 400      | -37.37 (slow_hot, -20 C)    | 10.736, 5.965           |
++-------------------+----------+-----------------------------+-------------------------+
+| held, settle test | 400      | -1.22 (slow_hot, 90 C)      | 10.690, 5.884           |
++-------------------+----------+-----------------------------+-------------------------+
+| 20 ppm, no hold   | 200      | -89.85 (slow_hot, -20 C)    | 10.732, 5.963           |
++-------------------+----------+-----------------------------+-------------------------+
+| held, settle test | 200      | -54.02 (slow_hot, 90 C)     | 10.686, 5.881           |
++-------------------+----------+-----------------------------+-------------------------+
+
+At 200 points a period, the Taylor runs' step, about 50 ppm of the error is
+the step's own offset, which is common to every temperature. The held runs
+lie within 1.22 ppm of the free runs at 400 points a period and within
+0.005 ppm/K in box TC. The settings before the hold lay up to 37 ppm from
+the settled frequency at 400 points, so the held figures differ from theirs
+by up to 37.6 ppm, and by 0.08 ppm/K in box TC.
+
 The study runs the core with each group of parallel fingers merged onto
 one kit instance with the kit's m=. Before it does, ``dayvar tc-study``
 compares the differential admittance of the core at f0 with the fingers
@@ -810,32 +851,32 @@ section 6). TCs are in ppm/K.
 |           | of vdd)    |        |       | (first   |          |           |         | end (left |
 |           |            |        |       | order)   |          |           |         | of it)    |
 +===========+============+========+=======+==========+==========+===========+=========+===========+
-| tt        | 2.5053     | -162.8 | 0.515 | -629.0   | -633.2   | +22.4     | -655.6  | -812      |
-|           | (0.7592)   |        |       |          |          |           |         | (22 %)    |
+| tt        | 2.5060     | -162.6 | 0.515 | -628.0   | -632.3   | +19.3     | -651.7  | -814      |
+|           | (0.7594)   |        |       |          |          |           |         | (22 %)    |
 +-----------+------------+--------+-------+----------+----------+-----------+---------+-----------+
-| slow_hot  | 2.4987     | -161.3 | 0.519 | -618.5   | -622.9   | +60.5     | -683.4  | -662      |
-|           | (0.8329)   |        |       |          |          |           |         | (6 %)     |
+| slow_hot  | 2.4979     | -162.9 | 0.519 | -624.1   | -628.6   | +57.2     | -685.8  | -664      |
+|           | (0.8326)   |        |       |          |          |           |         | (5 %)     |
 +-----------+------------+--------+-------+----------+----------+-----------+---------+-----------+
-| fast_cold | 2.5370     | -158.2 | 0.508 | -618.8   | -622.6   | -20.8     | -601.8  | -954      |
+| fast_cold | 2.5369     | -158.3 | 0.508 | -619.0   | -623.0   | -22.0     | -601.0  | -955      |
 |           | (0.7047)   |        |       |          |          |           |         | (35 %)    |
 +-----------+------------+--------+-------+----------+----------+-----------+---------+-----------+
-| sf_low    | 2.4967     | -168.5 | 0.518 | -647.1   | -651.5   | +12.5     | -664.0  | -847      |
+| sf_low    | 2.4965     | -168.6 | 0.518 | -647.4   | -651.9   | +10.5     | -662.4  | -848      |
 |           | (0.8322)   |        |       |          |          |           |         | (23 %)    |
 +-----------+------------+--------+-------+----------+----------+-----------+---------+-----------+
-| fs_high   | 2.5145     | -155.3 | 0.511 | -604.6   | -608.5   | +31.0     | -639.6  | -759      |
+| fs_high   | 2.5145     | -155.5 | 0.511 | -604.7   | -608.8   | +28.7     | -637.4  | -761      |
 |           | (0.6985)   |        |       |          |          |           |         | (20 %)    |
 +-----------+------------+--------+-------+----------+----------+-----------+---------+-----------+
 
 The second-order terms add only 4 to 5 ppm/K to the first-order
 requirement, and the R² C / L term is 0.005 to 0.006 of it. The drift
 part carries the whole requirement, and the varactors' intrinsic TC at a
-fixed Vgb lies between -21 and +61 ppm/K, as finding DR-19 expected. The
-roots at the lower zeros of section 4.10 (1.84 to 1.99 V) ask -912 to
--1032 ppm/K, which lies beyond the window's end at every corner, so no tap
+fixed Vgb lies between -22 and +57 ppm/K, as finding DR-19 expected. The
+roots at the lower zeros of section 4.10 (1.84 to 1.99 V) ask -908 to
+-1027 ppm/K, which lies beyond the window's end at every corner, so no tap
 is placed there.
 
 Rule 5 asks the requirement to lie at least 30 % inside the window's end.
-It does not at any corner: the margin is 6 % at slow_hot and 20 to 35 %
+It does not at any corner: the margin is 5 % at slow_hot and 20 to 35 %
 elsewhere, and ``dayvar:rule:5_margin`` stays on ``signoff/pending``. The
 window of ``tables/window.csv`` is built from the core's DC operating
 point, whose tank common mode at tt is 1.489 V at 27 C and drifts by
@@ -863,26 +904,26 @@ listed in the following table (``design/predicted.md``, section 7).
 |           |      |        |           | pick       | vdd)          |          | (ppm/K)    | window's  |
 |           |      |        |           | (ppm/K)    |               |          |            | end       |
 +===========+======+========+===========+============+===============+==========+============+===========+
-| tt        | 4    | 0.7585 | 2.5030    | 10.68      | 10.68         | +0.97    | -633.5,    | 22 %      |
-|           |      |        |           |            | (0.7585)      |          | -637.0     |           |
+| tt        | 4    | 0.7585 | 2.5030    | 10.77      | 10.77         | +1.24    | -632.7,    | 22 %      |
+|           |      |        |           |            | (0.7585)      |          | -637.3     |           |
 +-----------+------+--------+-----------+------------+---------------+----------+------------+-----------+
-| slow_hot  | 7    | 0.8320 | 2.4960    | 6.49       | 6.23          | +1.24    | -623.3,    | 6 %       |
-|           |      |        |           |            | (0.8325)      |          | -627.9     |           |
+| slow_hot  | 7    | 0.8320 | 2.4960    | 6.37       | 6.37          | +0.88    | -628.9,    | 5 %       |
+|           |      |        |           |            | (0.8320)      |          | -632.1     |           |
 +-----------+------+--------+-----------+------------+---------------+----------+------------+-----------+
-| fast_cold | 1    | 0.7035 | 2.5326    | 12.91      | 12.91         | +1.85    | -623.2,    | 35 %      |
-|           |      |        |           |            | (0.7035)      |          | -630.1     |           |
+| fast_cold | 1    | 0.7035 | 2.5326    | 12.95      | 12.95         | +1.80    | -623.5,    | 35 %      |
+|           |      |        |           |            | (0.7035)      |          | -630.3     |           |
 +-----------+------+--------+-----------+------------+---------------+----------+------------+-----------+
-| sf_low    | 7    | 0.8320 | 2.4960    | 11.27      | 10.90         | +0.45    | -651.5,    | 23 %      |
-|           |      |        |           |            | (0.8315)      |          | -653.0     |           |
+| sf_low    | 7    | 0.8320 | 2.4960    | 11.58      | 11.19         | +0.32    | -652.0,    | 23 %      |
+|           |      |        |           |            | (0.8310)      |          | -653.0     |           |
 +-----------+------+--------+-----------+------------+---------------+----------+------------+-----------+
-| fs_high   | 0    | 0.6980 | 2.5128    | 6.59       | 6.59          | +0.69    | -608.7,    | 20 %      |
-|           |      |        |           |            | (0.6980)      |          | -611.3     |           |
+| fs_high   | 0    | 0.6980 | 2.5128    | 6.84       | 6.84          | +0.69    | -609.0,    | 20 %      |
+|           |      |        |           |            | (0.6980)      |          | -611.5     |           |
 +-----------+------+--------+-----------+------------+---------------+----------+------------+-----------+
 
-The taps are 0.698, 0.7035, 0.727, 0.7505, 0.7585, 0.769, 0.8005 and
-0.832 of vdd. slow_hot and sf_low share tap 7, 0.26 and 0.37 ppm/K over
-their own leasts. tt's neighbours, taps 3 and 5, give 18.40 and
-18.53 ppm/K at tt against 10.68 ppm/K at the pick. Every pick's equivalent TC has the
+The taps are 0.698, 0.7035, 0.727, 0.75, 0.7585, 0.769, 0.8005 and
+0.832 of vdd. slow_hot and sf_low share tap 7, 0.00 and 0.39 ppm/K over
+their own leasts. tt's neighbours, taps 3 and 5, give 18.56 and
+18.37 ppm/K at tt against 10.77 ppm/K at the pick. Every pick's equivalent TC has the
 sign of its requirement, in the negative region of the window. The
 falling zeros lie near 2.5 V at every corner, so the picks need only
 0.698 to 0.832 of vdd, and the span between the corners is that of vdd
@@ -904,7 +945,11 @@ bench temperatures, and writes ``doc/runs/reference.csv``. Its runs
 settle to 2 ppm at 256, 512 or 1024 periods, at the bench's 400 points a
 period. The run on the committed taps took 120 transients (20 of them
 went on to 1024 periods), 1174 s of wall time and 95.5 CPU-minutes on 8
-cores, as the command prints. ``python3 -m dayvar check-taylor``
+cores, as the command prints. It ran before the sizing's transients took
+the hold of section 4.8, with tap 3 at 0.7505 of vdd. The sizing since
+then moved tap 3 to 0.75 and left every pick where it was, and
+``check-taylor`` needs only the picks, so the reference was not run
+again. ``python3 -m dayvar check-taylor``
 interpolates the direct zero-slope bias through the taps' slopes, takes
 the table's equivalent TC along the direct runs' own Vcm and swing at
 that zero, and compares it with the Taylor requirement from
@@ -917,21 +962,22 @@ is listed in the following table.
 |           |     | zero (V)   | equivalent | required  |        | direct     | predicted |
 |           |     |            | TC (ppm/K) | (ppm/K)   |        | (ppm/K)    | (ppm/K)   |
 +===========+=====+============+============+===========+========+============+===========+
-| tt        | 4   | 2.5109     | -624.5     | -632.4    | -1.3 % | 10.68      | 10.67     |
+| tt        | 4   | 2.5109     | -624.5     | -631.7    | -1.1 % | 10.68      | 10.76     |
 +-----------+-----+------------+------------+-----------+--------+------------+-----------+
-| slow_hot  | 7   | 2.4994     | -625.6     | -622.8    | +0.5 % | 5.88       | 6.49      |
+| slow_hot  | 7   | 2.4994     | -625.6     | -628.4    | -0.4 % | 5.88       | 6.37      |
 +-----------+-----+------------+------------+-----------+--------+------------+-----------+
-| fast_cold | 1   | 2.5387     | -621.0     | -622.5    | -0.2 % | 13.63      | 12.91     |
+| fast_cold | 1   | 2.5387     | -621.0     | -622.8    | -0.3 % | 13.63      | 12.95     |
 +-----------+-----+------------+------------+-----------+--------+------------+-----------+
-| sf_low    | 7   | 2.5019     | -643.5     | -650.8    | -1.1 % | 11.90      | 11.27     |
+| sf_low    | 7   | 2.5019     | -643.5     | -651.3    | -1.2 % | 11.90      | 11.58     |
 +-----------+-----+------------+------------+-----------+--------+------------+-----------+
-| fs_high   | 0   | 2.5183     | -603.5     | -608.1    | -0.8 % | 7.85       | 6.59      |
+| fs_high   | 0   | 2.5183     | -603.5     | -608.3    | -0.8 % | 7.85       | 6.84      |
 +-----------+-----+------------+------------+-----------+--------+------------+-----------+
 
-The requirement agrees with the direct reference within 1.3 % at every
-corner, and the predicted box TC at the picks lies within 1.3 ppm/K of
-the direct one (0.01 ppm/K at tt). The Taylor roots lie 0.7 to 5.6 mV
-below the direct zeros. The second stage of runs made this agreement. A
+The requirement agrees with the direct reference within 1.2 % at every
+corner, and the predicted box TC at the picks lies within 1.01 ppm/K of
+the direct one (0.08 ppm/K at tt), as ``python3 -m dayvar check-taylor``
+printed on the committed design. The Taylor roots lie 1.5 to 5.4 mV below
+the direct zeros. The second stage of runs made this agreement. A
 first reference, run on an earlier tap set whose sources were the runs at
 the predicted zeros alone, put the requirement within 1.0 to 2.8 % but the
 predicted box TC at tt's default tap at 6.31 ppm/K against 13.04 ppm/K
@@ -948,10 +994,10 @@ read here on three temperatures only.
 
 The Taylor runs take 200 points a period against the bench's 400.
 ``python3 doc/runs/taylor_step_check.py`` ran the tt default tap at 200
-points and 20 ppm over the six temperatures (11 runs, 52 s of wall time).
-It gave a box TC of 10.744 ppm/K and a slope of +4.351 ppm/K against
-10.675 and +4.278 ppm/K in ``doc/runs/reference.csv``
-(``doc/runs/taylor_step_check.txt``).
+points a period over the six temperatures, held and settled as the
+sizing's runs are (6 runs, 26 s of wall time). It gave a box TC of
+10.698 ppm/K and a slope of +4.242 ppm/K against 10.675 and +4.278 ppm/K
+in ``doc/runs/reference.csv`` (``doc/runs/taylor_step_check.txt``).
 
 With the two stages of Taylor runs ``python3 -m dayvar size
 specs/lcosc.toml --jobs 7`` ran 263 operating-point decks and 158

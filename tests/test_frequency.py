@@ -8,8 +8,9 @@ from types import SimpleNamespace
 import pytest
 
 from dayvar import ROOT, DayvarError
-from dayvar.frequency import (HOLD_NS, WINDOW_PERIODS, measure, pin_source, read_columns, read_waveform,
-                              rising_crossings, settle, top_body, top_deck, window_frequencies, window_mean)
+from dayvar.frequency import (HOLD_NS, WINDOW_PERIODS, Trace, measure, pin_source, read_columns, read_trace,
+                              read_waveform, rising_crossings, settle, settle_held, top_body, top_deck,
+                              transient_deck, window_frequencies, window_mean)
 
 CASES = ROOT / "tests" / "cases" / "frequency"
 
@@ -218,7 +219,7 @@ def test_top_deck_hold_and_pin_clamp():
     # At vdd = 3.6 V the pins stop at 3.3 V
     assert "vtap2 tap2 0 3.3" in deck
     assert "vhold hold 0 2.5" in deck
-    assert f"vrelease release 0 pwl(0 1 {HOLD_NS:g}n 1" in deck
+    assert f"vrelease release 0 dc 0 pwl(0 1 {HOLD_NS:g}n 1" in deck
     assert "shold vbias hold release 0 hold_switch" in deck
     assert "ron=100 " in deck
     assert "vhold" not in top_deck(["a.spice"], TOP, TT, 27, 7, 2e9, periods=10)
@@ -228,3 +229,103 @@ def test_top_deck_hold_and_pin_clamp():
 def test_top_deck_refuses_a_bad_code(code, change):
     with pytest.raises(DayvarError, match="is not one of 0 to 7"):
         top_deck(["a.spice"], TOP, TT, 27, code, 2e9, change=change)
+
+# ==============================================================================
+# Settling after a hold
+# ==============================================================================
+
+WINDOW_S = WINDOW_PERIODS / F_HZ
+
+
+def held_trace(changes_ppm, biases=None, release_windows=2):
+    """Windows of 32 periods at 2.1 GHz; the first release_windows start
+    before the release at 40 ns, and each window after the first one that
+    starts at the release moves by its change."""
+    frequencies = [F_HZ] * (release_windows + 1)
+    for change in changes_ppm:
+        frequencies.append(frequencies[-1] * (1 + change * 1e-6))
+    count = len(frequencies)
+    starts = [40e-9 + (index - release_windows) * WINDOW_S for index in range(count)]
+    biases = biases or [1.65] * count
+    return Trace(tuple(starts), tuple(start + WINDOW_S for start in starts), tuple(frequencies), tuple(biases),
+                 (1.27,) * count, (1.7e-3,) * count, (2.4,) * count)
+
+
+def test_held_settled_takes_the_last_window():
+    trace = held_trace([10.0, 0.5, 0.2, 0.1])
+    found = settle_held(trace, 40e-9, 65e-9)
+    assert found.frequency_hz == trace.frequencies[-1]
+    assert found.idd_ma == pytest.approx(1.7)
+    assert found.swing_vpp == 2.4
+
+
+@pytest.mark.parametrize("ppm, settled", [(1.99, True), (2.01, False)])
+def test_held_pairs_edge(ppm, settled):
+    # The oldest of the three pairs carries the change
+    trace = held_trace([ppm, 0.1, 0.1])
+    if settled:
+        settle_held(trace, 40e-9, 1e-12)
+    else:
+        with pytest.raises(DayvarError, match="successive windows differ by up to 2.01 ppm"):
+            settle_held(trace, 40e-9, 1e-12)
+
+
+@pytest.mark.parametrize("tau_ns, settled", [(59.0, True), (62.0, False)])
+def test_held_drift_left_edge(tau_ns, settled):
+    # 0.5 ppm in the last 15.24 ns window: 59 ns leaves 1.94 ppm, 62 ns 2.03 ppm
+    trace = held_trace([0.5, 0.5, 0.5])
+    if settled:
+        settle_held(trace, 40e-9, tau_ns * 1e-9)
+    else:
+        with pytest.raises(DayvarError, match="leaves 2.03 ppm of drift with a 62 ns time constant"):
+            settle_held(trace, 40e-9, tau_ns * 1e-9)
+
+
+@pytest.mark.parametrize("moved_mv, settled", [(0.099, True), (0.101, False)])
+def test_held_bias_edge(moved_mv, settled):
+    biases = [1.65] * 4 + [1.65 + moved_mv * 1e-3]
+    trace = held_trace([0.1, 0.1, 0.1], biases=biases, release_windows=1)
+    if settled:
+        settle_held(trace, 40e-9, 65e-9)
+    else:
+        with pytest.raises(DayvarError, match="v\\(vbias\\) moved by 0.101 mV"):
+            settle_held(trace, 40e-9, 65e-9)
+
+
+def test_held_windows_before_the_release_do_not_count():
+    # Three windows after the release are one short of three pairs; with the
+    # release moved one window earlier there are four
+    trace = held_trace([0.1, 0.1], release_windows=3)
+    with pytest.raises(DayvarError, match="not settled: 3 whole windows after the release at 40 ns, 4 are needed"):
+        settle_held(trace, 40e-9, 65e-9)
+    settle_held(trace, 40e-9 - WINDOW_S, 65e-9)
+
+
+def test_held_large_change_before_a_quiet_end_is_unsettled():
+    # A window pair of 20 ppm among the last three fails even though the last
+    # change is small
+    with pytest.raises(DayvarError, match="up to 20.00 ppm"):
+        settle_held(held_trace([20.0, 0.1, 0.1]), 40e-9, 65e-9)
+
+
+def test_trace_of_a_sine_against_measure(tmp_path):
+    path = tmp_path / "wave.txt"
+    write_transient(path, 2.1e9, 200)
+    trace = read_trace(path)
+    assert trace.measurement() == measure(path)
+    assert len(trace.frequencies) == 200 // WINDOW_PERIODS
+    assert all(frequency == pytest.approx(2.1e9, rel=1e-6) for frequency in trace.frequencies)
+
+
+def test_tail_hold_in_the_deck():
+    corner = SimpleNamespace(name="tt", process="tt", res="typ", cap="typ", vdd=3.3)
+    spiral = {"w": 15, "s": 2.1, "d": 230.465, "turns": 3}
+    deck = transient_deck("core.spice", corner, 27, 2.5, spiral, 2.1e9, models="l.spice", hold_tail=True)
+    lines = deck.splitlines()
+    assert "shold xcore.pbiasf hold release 0 hold_switch" in lines
+    assert f"vrelease release 0 dc 0 pwl(0 1 {HOLD_NS:g}n 1 {HOLD_NS + 0.01:g}n 0)" in lines
+    # The held value is the operating point with the switch open, set before the transient
+    assert lines.index("op") < lines.index("let held = v(xcore.pbiasf)") < lines.index("alter vhold dc = held")
+    assert lines.index("alter vhold dc = held") < next(index for index, line in enumerate(lines)
+                                                      if line.startswith("tran "))
+    assert "shold" not in transient_deck("core.spice", corner, 27, 2.5, spiral, 2.1e9, models="l.spice")

@@ -5,7 +5,6 @@
 # Run from the project's root after 'dayvar netlist':
 #   python3 doc/runs/hold_check.py > doc/runs/hold_check.txt
 
-import shutil
 import sys
 import time
 
@@ -14,8 +13,8 @@ from dayvar.characterise import load_corners
 from dayvar.design import load_sizes
 from dayvar.frequency import (HOLD_NS, SETTLE_BIAS_V, measure, read_columns, rising_crossings,
                               top_deck, transient_deck, window_mean, windows)
-from dayvar.netlist import render_core
 from dayvar.spec import load_spec
+from dayvar.study import scratch_core
 
 TEMPERATURE  = 27.0
 PERIODS      = 2048       # the held run relaxes with the divider's time constant
@@ -47,13 +46,9 @@ def main():
                    if corner.process == "tt")
     code = sizes["divider"]["default"]
     f_hz = spec.f_target_ghz * 1e9
-    scratch = ROOT / "build" / "hold_check"
-    shutil.rmtree(scratch, ignore_errors=True)
-    scratch.mkdir(parents=True)
-    core = scratch / "lcosc_core.spice"
-    core.write_text(render_core(sizes, {"merge": True, "filter_bypass": True}))
+    scratch, core = scratch_core("hold_check", sizes)
     models = (ROOT / "models" / "inductor2.spice").resolve()
-    includes = [models, core.resolve(), *(ROOT / "cells" / f"{name}.spice" for name in ("divider", "selector"))]
+    includes = [models, core, *(ROOT / "cells" / f"{name}.spice" for name in ("divider", "selector"))]
     top = (ROOT / "cells" / "lcosc.spice").read_text()
     started, cpu = time.monotonic(), ngspice.children_cpu()
 
@@ -67,7 +62,7 @@ def main():
                                                             hold_v=held, periods=PERIODS), TEMPERATURE),
             "free":  ngspice.Run(scratch / "free", top_deck(includes, top, typical, TEMPERATURE, code, f_hz,
                                                             periods=PERIODS), TEMPERATURE),
-            "ideal": ngspice.Run(scratch / "ideal", transient_deck(core.resolve(), typical, TEMPERATURE, held,
+            "ideal": ngspice.Run(scratch / "ideal", transient_deck(core, typical, TEMPERATURE, held,
                                                                    sizes["spiral"], f_hz, models=models,
                                                                    periods=PERIODS // 4), TEMPERATURE)}
     stop = (CHANGE_STOP) * f_hz
@@ -81,7 +76,7 @@ def main():
     times, (vd, _, vb, _) = read_columns(jobs["held"].folder / "wave.txt", 4)
     settled = window_mean(times, vb, *windows(rising_crossings(times, vd))[-1])
     jobs["ideal at the held bias"] = ngspice.Run(
-        scratch / "ideal_held", transient_deck(core.resolve(), typical, TEMPERATURE, settled, sizes["spiral"], f_hz,
+        scratch / "ideal_held", transient_deck(core, typical, TEMPERATURE, settled, sizes["spiral"], f_hz,
                                                models=models, periods=PERIODS // 4), TEMPERATURE)
     ngspice.run(jobs["ideal at the held bias"])
 

@@ -3,9 +3,10 @@
 # ------------------------------------------------------------------------------
 #
 # Runs the tt default tap over the bench temperatures at the sizing's Taylor
-# step (TAYLOR_STEPS points a period, settled to PREDICT_SETTLE) and writes
-# its box TC and slope beside those of doc/runs/reference.csv, which ran at
-# the bench's step and 2 ppm. Run from the project's root:
+# step (TAYLOR_STEPS points a period, the tail gate held and settled as the
+# sizing's runs are) and writes its box TC and slope beside those of
+# doc/runs/reference.csv, which ran at the bench's step and 2 ppm. Run from
+# the project's root:
 #   python3 doc/runs/taylor_step_check.py > doc/runs/taylor_step_check.txt
 
 import time
@@ -14,11 +15,11 @@ from dayvar import ROOT, ngspice
 from dayvar.authority import SLOPE_TEMPS, box_ppm, slope_ppm
 from dayvar.characterise import load_corners
 from dayvar.design import load_sizes
-from dayvar.frequency import run_settled, transient_deck
-from dayvar.netlist import render_core
+from dayvar.frequency import HOLD_NS, run_settled, settle_held, transient_deck
 from dayvar.reference import read_reference
-from dayvar.size import PREDICT_SETTLE, PREDICT_STOPS, TAYLOR_STEPS
+from dayvar.size import PREDICT_STOPS, SLOWEST_TAU_NS, TAYLOR_STEPS
 from dayvar.spec import load_spec
+from dayvar.study import scratch_core
 from dayvar.tables import TEMPERATURES
 
 
@@ -29,21 +30,19 @@ def main():
                    if corner.process == "tt")
     code = sizes["divider"]["default"]
     bias, runs = read_reference(ROOT / "doc" / "runs" / "reference.csv")[typical.name][code]
-    scratch = ROOT / "build" / "taylor_step_check"
-    scratch.mkdir(parents=True, exist_ok=True)
-    core = scratch / "lcosc_core.spice"
-    core.write_text(render_core(sizes, {"merge": True, "filter_bypass": True}))
+    scratch, core = scratch_core("taylor_step_check", sizes)
     models = (ROOT / "models" / "inductor2.spice").resolve()
     f_hz = spec.f_target_ghz * 1e9
 
     cases = []
     for temperature in TEMPERATURES:
         def deck(periods, temperature=temperature):
-            return transient_deck(core.resolve(), typical, temperature, bias, sizes["spiral"], f_hz,
-                                  models=models, periods=periods, steps=TAYLOR_STEPS)
+            return transient_deck(core, typical, temperature, bias, sizes["spiral"], f_hz,
+                                  models=models, periods=periods, steps=TAYLOR_STEPS, hold_tail=True)
         cases.append((scratch / f"t{temperature}", deck, temperature))
     started, cpu = time.monotonic(), ngspice.children_cpu()
-    outcomes, count = run_settled(cases, len(cases), stops=PREDICT_STOPS, settle_ppm=PREDICT_SETTLE)
+    outcomes, count = run_settled(cases, len(cases), stops=PREDICT_STOPS,
+                                  judge=lambda trace: settle_held(trace, HOLD_NS * 1e-9, SLOWEST_TAU_NS * 1e-9))
     failed = [str(outcome) for outcome in outcomes if isinstance(outcome, Exception)]
     if failed:
         raise SystemExit(f"taylor_step_check: {failed[0]}")
@@ -55,7 +54,7 @@ def main():
     print(f"tt default tap {code}, vbias {bias:g} V; {count} runs, {ngspice.children_cpu() - cpu:.0f} CPU-s, "
           f"{time.monotonic() - started:.0f} s wall")
     print(f"{'run':<40}{'box (ppm/K)':>12}{'slope (ppm/K)':>15}")
-    for name, frequencies in ((f"{TAYLOR_STEPS} points a period, {PREDICT_SETTLE:g} ppm", fast),
+    for name, frequencies in ((f"{TAYLOR_STEPS} points a period, held", fast),
                               ("reference.csv: 400 points a period, 2 ppm", slow)):
         print(f"{name:<40}{box_ppm(list(TEMPERATURES), frequencies):>12.3f}"
               f"{slope_ppm(list(SLOPE_TEMPS), [frequencies[index] for index in at]):>15.3f}")

@@ -13,10 +13,14 @@ with klayout.db and the kit's PCells.
 Two commands do all set-up on a fresh machine:
 
     make          # reads specs/lcosc.toml, writes design/, cells/, models/, tables/ and build/gds/ (core, divider, selector)
-    make test     # unit tests, rebuilt tables against tables/, signoff run on fresh views, open items
+    make test     # unit tests, rebuilt tables against tables/, signoff run on fresh views, stage times, open items
 
 `make` installs the Python packages the project imports (Jinja2 and
-pytest) with pip. The plots of the varactor study also need matplotlib
+pytest) with pip. Each stage of `make test` (install, sizing, build,
+pytest, tables-check, oxide, signoff) prints a line with its wall and CPU
+seconds into `build/stages.txt`, and `make test` ends with their table; a
+stage that failed or a line without its CPU figure fails it. `doc/ci.rst`
+gives the stage times on two and eight cores. The plots of the varactor study also need matplotlib
 (`pip install -e '.[plot]'`). `.ci/run` is the CI entry and calls `make test`.
 
 ## Tools
@@ -74,4 +78,4 @@ a kit other than ihp-sg13g2) ends with a message and exit status 2.
 | `signoff/` | sign-off configuration, the locked limits copy and the open items |
 | `doc/` | design documents; `doc/plot_varactor_study.py` and `doc/plot_sizing.py` draw their plots (need the `plot` extra) |
 | `doc/runs/` | recorded runs of `dayvar tc-study`, `dayvar tc-reference`, `dayvar pn-study` and `dayvar oxide`, the sizes they ran, and the scripts taylor_step_check.py, selector_ron.py, filter_bypass.py and hold_check.py with their outputs |
-| `tests/` | pytest, with `cases/` (own inputs) and `faults/` (planted faults) |
+| `tests/` | pytest, with `cases/` (own inputs) and `faults/` (planted faults). The spec-variant sizings of `tests/test_size.py` read the recorded results of their ngspice runs, `tests/cases/size/*.runs`, keyed by a digest of each deck; `python3 tests/cases/size/record.py` runs the decks again and rewrites them after a change to a sizing deck |

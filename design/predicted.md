@@ -64,21 +64,21 @@ Every corner is run at -20, 0, 27, 60, 90, 120 C with vbias at half its vdd. f0 
 
 ## 5 Compensation
 
-Each corner is run as an oscillator (merged fingers, the spiral model, an ideal vbias) at -20, 27, 120 C, first at 0.65 of its vdd and then at the top of the slope curve that those runs predict. The curve moves the varactors' first-harmonic C along tables/varactor_cv.csv at each run's own Vcm and swing, with the rest of the tank held. Rule 9 asks a zero between 0.1 and 0.9 of vdd and a peak of at least +20 ppm/K; the sizing asks +25 ppm/K of the prediction. The drift is that of the oscillating tank's mean between the coldest and the hottest run.
+Each corner is run as an oscillator (merged fingers, the spiral model, an ideal vbias, the tail gate held for the first 40 ns) at -20, 27, 120 C, first at 0.65 of its vdd and then at the top of the slope curve that those runs predict. The curve moves the varactors' first-harmonic C along tables/varactor_cv.csv at each run's own Vcm and swing, with the rest of the tank held. Rule 9 asks a zero between 0.1 and 0.9 of vdd and a peak of at least +20 ppm/K; the sizing asks +25 ppm/K of the prediction. The drift is that of the oscillating tank's mean between the coldest and the hottest run.
 
 | Corner | top (V) | slope at the top, run (ppm/K) | peak, predicted (ppm/K) | drift (mV/K) | f at the top, 27 C (GHz) | zero-slope bias, predicted (V, of vdd) |
 |---|---|---|---|---|---|---|
-| tt | 2.180 | +56.80 | +56.80 | 2.429 | 1.9588 | 1.882 (0.570), 2.469 (0.748) |
-| slow_hot | 2.210 | +37.33 | +37.57 | 2.301 | 2.0099 | 1.967 (0.656), 2.442 (0.814) |
-| fast_cold | 2.190 | +80.64 | +80.64 | 2.590 | 1.8953 | 1.814 (0.504), 2.513 (0.698) |
-| sf_low | 2.180 | +67.67 | +67.76 | 2.481 | 1.9442 | 1.853 (0.618), 2.463 (0.821) |
-| fs_high | 2.210 | +47.67 | +47.67 | 2.363 | 1.9637 | 1.910 (0.531), 2.478 (0.688) |
+| tt | 2.180 | +56.78 | +56.78 | 2.429 | 1.9588 | 1.882 (0.570), 2.469 (0.748) |
+| slow_hot | 2.210 | +37.28 | +37.52 | 2.301 | 2.0098 | 1.967 (0.656), 2.442 (0.814) |
+| fast_cold | 2.190 | +80.63 | +80.63 | 2.590 | 1.8953 | 1.814 (0.504), 2.513 (0.698) |
+| sf_low | 2.180 | +67.64 | +67.73 | 2.480 | 1.9441 | 1.853 (0.618), 2.463 (0.821) |
+| fs_high | 2.210 | +47.65 | +47.65 | 2.363 | 1.9637 | 1.910 (0.531), 2.477 (0.688) |
 
 The drops tried, at tt and 27 C, are listed below.
 
 | Drop (V) | RS (ohm) | least predicted peak | zero inside the reach at every corner |
 |---|---|---|---|
-| 0.5 | 341.6 | +37.57 ppm/K at slow_hot | yes |
+| 0.5 | 341.6 | +37.52 ppm/K at slow_hot | yes |
 
 ## 6 Taylor step
 
@@ -86,23 +86,23 @@ Each predicted zero is run again as an oscillator at -20, 27, 120 C, and each co
 
 | Corner | source (V) | root (V, of vdd) | a_osc | c_osc | share | R2C/L | required, first order | required | equivalent | intrinsic | drift | box at the root | window end | left of the end |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.8820 | 1.9007 (0.5760) | -204.2 | -0.5231 | 0.422 | 0.0049 | -962.9 | -974.4 | -974.4 | +910.3 | -1884.7 | 15.99 | -770 | outside |
-| tt | 2.4690 | 2.5254 (0.7653) | -155.0 | -0.3510 | 0.515 | 0.0058 | -597.9 | -601.8 | -601.8 | +7.3 | -609.2 | 6.09 | -807 | 25% |
-| tt | 2.5254 | 2.5053 (0.7592) | -162.8 | -0.3023 | 0.515 | 0.0058 | -629.0 | -633.2 | -633.2 | +22.4 | -655.6 | 11.01 | -812 | 22% |
-| slow_hot | 1.9670 | 1.9870 (0.6623) | -203.0 | -0.4826 | 0.440 | 0.0047 | -918.4 | -929.2 | -929.2 | +895.3 | -1824.5 | 12.48 | -632 | outside |
-| slow_hot | 2.4420 | 2.5016 (0.8339) | -161.1 | -0.3896 | 0.520 | 0.0054 | -616.6 | -621.3 | -621.3 | +59.5 | -680.9 | 2.93 | -657 | 5% |
-| slow_hot | 2.5016 | 2.4987 (0.8329) | -161.3 | -0.3261 | 0.519 | 0.0055 | -618.5 | -622.9 | -622.9 | +60.5 | -683.4 | 6.41 | -662 | 6% |
-| fast_cold | 1.8140 | 1.8386 (0.5107) | -200.5 | -0.5136 | 0.405 | 0.0051 | -986.0 | -997.5 | -997.5 | +896.9 | -1894.4 | 19.48 | -895 | outside |
-| fast_cold | 2.5130 | 2.5469 (0.7075) | -154.3 | -0.3059 | 0.508 | 0.0061 | -603.5 | -607.0 | -607.0 | -26.3 | -580.7 | 11.67 | -951 | 36% |
-| fast_cold | 2.5469 | 2.5370 (0.7047) | -158.2 | -0.3382 | 0.508 | 0.0061 | -618.8 | -622.6 | -622.6 | -20.8 | -601.8 | 13.35 | -954 | 35% |
-| sf_low | 1.8530 | 1.8734 (0.6245) | -215.0 | -0.5101 | 0.420 | 0.0049 | -1018.7 | -1031.5 | -1031.5 | +949.1 | -1980.6 | 18.16 | -801 | outside |
-| sf_low | 2.4630 | 2.5130 (0.8377) | -162.3 | -0.2907 | 0.518 | 0.0058 | -622.5 | -626.6 | -626.6 | +2.6 | -629.1 | 9.56 | -842 | 26% |
-| sf_low | 2.5130 | 2.4967 (0.8322) | -168.5 | -0.2827 | 0.518 | 0.0058 | -647.1 | -651.5 | -651.5 | +12.5 | -664.0 | 11.45 | -847 | 23% |
-| fs_high | 1.9100 | 1.9342 (0.5373) | -192.3 | -0.5251 | 0.424 | 0.0049 | -902.1 | -912.2 | -912.2 | +869.3 | -1781.6 | 13.70 | -720 | outside |
-| fs_high | 2.4780 | 2.5315 (0.7032) | -149.1 | -0.3897 | 0.512 | 0.0057 | -579.0 | -582.9 | -582.9 | +16.9 | -599.7 | 5.22 | -755 | 23% |
-| fs_high | 2.5315 | 2.5145 (0.6985) | -155.3 | -0.3201 | 0.511 | 0.0057 | -604.6 | -608.5 | -608.5 | +31.0 | -639.6 | 7.04 | -759 | 20% |
+| tt | 1.8820 | 1.9015 (0.5762) | -203.4 | -0.5159 | 0.422 | 0.0049 | -958.8 | -970.3 | -970.3 | +909.4 | -1879.6 | 15.94 | -770 | outside |
+| tt | 2.4690 | 2.5237 (0.7648) | -156.2 | -0.3551 | 0.516 | 0.0058 | -602.4 | -606.4 | -606.4 | +6.5 | -612.9 | 6.54 | -808 | 25% |
+| tt | 2.5237 | 2.5060 (0.7594) | -162.6 | -0.3332 | 0.515 | 0.0058 | -628.0 | -632.3 | -632.3 | +19.3 | -651.7 | 11.19 | -814 | 22% |
+| slow_hot | 1.9670 | 1.9871 (0.6624) | -203.0 | -0.4826 | 0.440 | 0.0047 | -918.3 | -929.1 | -929.1 | +895.2 | -1824.3 | 12.47 | -633 | outside |
+| slow_hot | 2.4420 | 2.5012 (0.8337) | -161.1 | -0.3897 | 0.520 | 0.0054 | -616.7 | -621.4 | -621.4 | +59.6 | -681.0 | 2.94 | -658 | 6% |
+| slow_hot | 2.5012 | 2.4979 (0.8326) | -162.9 | -0.3312 | 0.519 | 0.0055 | -624.1 | -628.6 | -628.6 | +57.2 | -685.8 | 6.63 | -664 | 5% |
+| fast_cold | 1.8140 | 1.8381 (0.5106) | -200.9 | -0.5149 | 0.405 | 0.0051 | -987.2 | -998.7 | -998.7 | +897.4 | -1896.2 | 19.44 | -896 | outside |
+| fast_cold | 2.5130 | 2.5467 (0.7074) | -154.5 | -0.3253 | 0.508 | 0.0061 | -603.8 | -607.4 | -607.4 | -27.2 | -580.2 | 11.59 | -952 | 36% |
+| fast_cold | 2.5467 | 2.5369 (0.7047) | -158.3 | -0.3569 | 0.508 | 0.0061 | -619.0 | -623.0 | -623.0 | -22.0 | -601.0 | 13.39 | -955 | 35% |
+| sf_low | 1.8530 | 1.8740 (0.6247) | -214.1 | -0.5024 | 0.420 | 0.0049 | -1014.1 | -1026.8 | -1026.8 | +948.3 | -1975.1 | 18.09 | -801 | outside |
+| sf_low | 2.4630 | 2.5127 (0.8376) | -162.4 | -0.3191 | 0.518 | 0.0058 | -622.9 | -627.1 | -627.1 | +0.6 | -627.7 | 9.78 | -843 | 26% |
+| sf_low | 2.5127 | 2.4965 (0.8322) | -168.6 | -0.3141 | 0.518 | 0.0058 | -647.4 | -651.9 | -651.9 | +10.5 | -662.4 | 11.70 | -848 | 23% |
+| fs_high | 1.9100 | 1.9353 (0.5376) | -191.5 | -0.5177 | 0.425 | 0.0049 | -897.9 | -907.9 | -907.9 | +868.1 | -1776.0 | 13.66 | -720 | outside |
+| fs_high | 2.4770 | 2.5306 (0.7029) | -149.9 | -0.3685 | 0.512 | 0.0057 | -582.5 | -586.2 | -586.2 | +17.7 | -603.9 | 5.47 | -755 | 22% |
+| fs_high | 2.5306 | 2.5145 (0.6985) | -155.5 | -0.3495 | 0.511 | 0.0057 | -604.7 | -608.8 | -608.8 | +28.7 | -637.4 | 7.23 | -761 | 20% |
 
-Rule 5's margin is not met at tt (1.901 V), tt (2.525 V), tt (2.505 V), slow_hot (1.987 V), slow_hot (2.502 V), slow_hot (2.499 V), fast_cold (1.839 V), sf_low (1.873 V), sf_low (2.513 V), sf_low (2.497 V), fs_high (1.934 V), fs_high (2.532 V), fs_high (2.514 V). The window is built from the operating point's drift of Vcm, which is smaller than the oscillating one, so it understates the reach; the tap picks below are tested against it.
+Rule 5's margin is not met at tt (1.901 V), tt (2.524 V), tt (2.506 V), slow_hot (1.987 V), slow_hot (2.501 V), slow_hot (2.498 V), fast_cold (1.838 V), sf_low (1.874 V), sf_low (2.513 V), sf_low (2.497 V), fs_high (1.935 V), fs_high (2.531 V), fs_high (2.514 V). The window is built from the operating point's drift of Vcm, which is smaller than the oscillating one, so it understates the reach; the tap picks below are tested against it.
 
 ## 7 Taps
 
@@ -110,12 +110,12 @@ The taps are placed by rule 7 and listed in design/taps.csv. Each corner picks t
 
 | Corner | code | ratio | vbias (V) | box (ppm/K) | least box (ppm/K, of vdd) | slope (ppm/K) | required | equivalent | region | left of the window's end |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4 | 0.7585 | 2.5030 | 10.68 | 10.68 (0.7585) | +0.97 | -633.5 | -637.0 | negative | 22% |
-| slow_hot | 7 | 0.8320 | 2.4960 | 6.49 | 6.23 (0.8325) | +1.24 | -623.3 | -627.9 | negative | 6% |
-| fast_cold | 1 | 0.7035 | 2.5326 | 12.91 | 12.91 (0.7035) | +1.85 | -623.2 | -630.1 | negative | 35% |
-| sf_low | 7 | 0.8320 | 2.4960 | 11.27 | 10.90 (0.8315) | +0.45 | -651.5 | -653.0 | negative | 23% |
-| fs_high | 0 | 0.6980 | 2.5128 | 6.59 | 6.59 (0.6980) | +0.69 | -608.7 | -611.3 | negative | 20% |
+| tt | 4 | 0.7585 | 2.5030 | 10.77 | 10.77 (0.7585) | +1.24 | -632.7 | -637.3 | negative | 22% |
+| slow_hot | 7 | 0.8320 | 2.4960 | 6.37 | 6.37 (0.8320) | +0.88 | -628.9 | -632.1 | negative | 5% |
+| fast_cold | 1 | 0.7035 | 2.5326 | 12.95 | 12.95 (0.7035) | +1.80 | -623.5 | -630.3 | negative | 35% |
+| sf_low | 7 | 0.8320 | 2.4960 | 11.58 | 11.19 (0.8310) | +0.32 | -652.0 | -653.0 | negative | 23% |
+| fs_high | 0 | 0.6980 | 2.5128 | 6.84 | 6.84 (0.6980) | +0.69 | -609.0 | -611.5 | negative | 20% |
 
 ## 8 Run
 
-The sizing ran 263 operating-point decks and 158 transients.
+The sizing ran 263 operating-point decks and 103 transients.
