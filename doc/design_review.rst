@@ -565,3 +565,88 @@ departure from rule 4 of the plan, and case D concerns the study decks.
 |    | periods at tt), so no study run  |                              |                                |                              |
 |    | would settle to 2 ppm.           |                              |                                |                              |
 +----+----------------------------------+------------------------------+--------------------------------+------------------------------+
+
+1.5  Findings of revision 5
+---------------------------
+
+Revision 5 of the plan follows the first runs of the extracted core and of
+a trial top cell with the kit's spiral, and answers findings DR-27 to
+DR-32, which are listed in the following table. Only DR-28 is in place;
+the others wait for the benches, the extracted top and its layout, and
+each has a row on ``signoff/pending``.
+
++-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
+| Id    | Failing case                       | Severity | Fix in revision 5              | Test or run                | Status                       |
++=======+====================================+==========+================================+============================+==============================+
+| DR-27 | The extracted core runs 6.0 %      | serious  | Tables for both values of      | The tc bench on the        | Pending. No part of the fix  |
+|       | above its schematic (1.9959        |          | pre_layout, devices sized on   | extracted core at tt and   | exists yet. The gap run      |
+|       | against 1.8827 GHz at tt, 27 C,    |          | the schematic, and the taps    | slow_hot with the          | comes with the tc bench, and |
+|       | code 4), because Magic writes      |          | placed on the extracted core   | committed taps (the gap,   | the tables of both flags,    |
+|       | pre_layout=0 on every finger. The  |          | by dayvar taps, which checks   | recorded); the tc bench at | dayvar extract and dayvar    |
+|       | zero-slope biases move with it:    |          | rule 9 there. Predictions for  | every corner on the        | taps come with the extracted |
+|       | the tt zero from 0.761 to 0.783 of |          | both netlists; the datasheet   | extracted top.             | top. Listed on               |
+|       | vdd, and the slow_hot zero to      |          | states the gap.                |                            | signoff/pending.             |
+|       | 0.855, above the highest tap.      |          |                                |                            |                              |
++-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
+| DR-28 | CI took 2875 s on eight cores      | serious  | A budget per step on two       | ``.ci/run`` on a fresh     | In place for today's CI.     |
+|       | before any bench, with the sizing  |          | cores, one whole sizing per    | clone held to two cores,   | Every stage of make test     |
+|       | rebuild at 71.8 CPU-minutes and    |          | CI, spec-variant tests on      | with a stage table;        | logs its wall and CPU        |
+|       | whole spec-variant sizings in      |          | recorded runs keyed by deck    | doc/ci.rst.                | seconds (dayvar/stages.py,   |
+|       | pytest; on two cores it would run  |          | digest, and the sizing's       |                            | tests/test_stages.py). The   |
+|       | past CI's hard stop.               |          | transients settled by the      |                            | spec-variant sizings replay  |
+|       |                                    |          | rules of section 4.1.          |                            | ``tests/cases/size/*.runs``  |
+|       |                                    |          |                                |                            | (tests/test_size.py,         |
+|       |                                    |          |                                |                            | tests/test_recorded.py).     |
+|       |                                    |          |                                |                            | ``.ci/run`` on a fresh clone |
+|       |                                    |          |                                |                            | of 0dec7fb with an empty     |
+|       |                                    |          |                                |                            | HOME took 1449 s held to two |
+|       |                                    |          |                                |                            | cores (taskset -c 0,1) and   |
+|       |                                    |          |                                |                            | 683 s on eight cores, both   |
+|       |                                    |          |                                |                            | green. The benches are not   |
+|       |                                    |          |                                |                            | in the run yet (doc/ci.rst). |
++-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
+| DR-29 | From an operating-point start the  | serious  | Hold the slow nodes, then      | The 40 ns release at tt    | Partly in place. The         |
+|       | frequency decays through the tail- |          | release; three successive      | and 120 C kept as a case   | sizing's transients hold the |
+|       | gate filter for microseconds, and  |          | window pairs; the drift left   | that must be reported      | tail gate for 40 ns and are  |
+|       | two 32-period windows agreed       |          | from the measured slowest time | unsettled; the bench       | judged by settle_held        |
+|       | within 2 ppm while 145 ppm off.    |          | constant; a coarser step or    | against a run of five time | (dayvar/frequency.py,        |
+|       | Shorting RF for 40 ns leaves the   |          | .ic start only where checked   | constants and against half | tests/test_frequency.py)     |
+|       | 120 C run 370 ppm off after 730    |          | against a fully settled run.   | the step.                  | with a slowest time constant |
+|       | ns.                                |          |                                |                            | of 65 ns; free runs of the   |
+|       |                                    |          |                                |                            | sizing's deck decayed with   |
+|       |                                    |          |                                |                            | at most 55.8 ns, and the     |
+|       |                                    |          |                                |                            | held runs lie within 1.22    |
+|       |                                    |          |                                |                            | ppm of them                  |
+|       |                                    |          |                                |                            | (doc/runs/sizing_settle.txt, |
+|       |                                    |          |                                |                            | doc/sizing.rst, section      |
+|       |                                    |          |                                |                            | 4.8). The tc bench's hold    |
+|       |                                    |          |                                |                            | with the filter in place and |
+|       |                                    |          |                                |                            | the RF-shorted case come     |
+|       |                                    |          |                                |                            | with the tc bench.           |
++-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
+| DR-30 | A merged instance overstates a     | moderate | The Monte Carlo netlist keeps  | One-sample-set comparison  | Pending with the tc_mc       |
+|       | current-setting group's mismatch:  |          | the tail and the reference     | of merged and per-finger   | bench. Listed on             |
+|       | the tail as one m=120 instance     |          | mirror as separate fingers, or | Monte Carlo on the tail    | signoff/pending.             |
+|       | showed 0.399 % current sigma       |          | checks the merged form once    | current.                   |                              |
+|       | against 0.054 % with its fingers   |          | against the fingers apart and  |                            |                              |
+|       | apart.                             |          | states the bias.               |                            |                              |
++-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
+| DR-31 | The divider-ratio fault planted in | moderate | The sizes.toml plant keeps     | The two divider entries    | Partly in place. The         |
+|       | design/sizes.toml cannot reach     |          | dayvar check as its catch; a   | and the pair-width entry   | sizes.toml plant is the      |
+|       | spec:tc_typical, because dayvar    |          | second plant redraws the       | in signoff/lcosc.toml.     | [[fault]] divider_region     |
+|       | netlist runs dayvar check first,   |          | divider at the moved ratio     |                            | with dayvar check as its     |
+|       | and a pair-width fault built from  |          | after check and taps and fails |                            | command. The drawn-divider   |
+|       | the taps step would rerun about 90 |          | spec:tc_typical; fault builds  |                            | plant and pair_third_width   |
+|       | extracted transients.              |          | keep the committed taps.       |                            | come with the tc and         |
+|       |                                    |          |                                |                            | openloop benches and are     |
+|       |                                    |          |                                |                            | listed on signoff/pending.   |
++-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
+| DR-32 | The kit's inductor2 at the sized   | moderate | The top's layout plans its     | signoff lcosc.area_um2;    | Pending with the top layout  |
+|       | geometry draws a box of 388.9 by   |          | area against the spiral's box, | drc, lvs and pex of the    | (dayvar:part:top_layout).    |
+|       | 389.9 um (0.152 mm2), and a trial  |          | a vss tap reaches the spiral's | top.                       | The parts add up to about    |
+|       | top with the core came to 0.243    |          | well, and the spiral's oxide C |                            | 0.207 mm2 before the top is  |
+|       | mm2 before the divider and         |          | lives in its model only.       |                            | placed                       |
+|       | selector. LVS of the top runs on   |          |                                |                            | (dayvar:layout:area_budget). |
+|       | the kit's KLayout deck, which      |          |                                |                            |                              |
+|       | needs a vss tap under the spiral.  |          |                                |                            |                              |
++-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+

@@ -377,7 +377,8 @@ runs the sizing takes 603 s and 44.3 CPU-minutes (section 4.13).
 took 1214 s, most of it the four spec
 files of ``tests/test_size.py`` (one sized, three refused, two of them by
 rule 9), and ``make signoff`` sized the default spec once more for its
-rebuilt views. CI was not timed on 2 cores.
+rebuilt views. CI was not timed on 2 cores then; ``doc/ci.rst`` gives the
+stage times on two and eight cores since.
 
 4.8  Frequency measurement
 --------------------------
@@ -1004,4 +1005,8 @@ specs/lcosc.toml --jobs 7`` ran 263 operating-point decks and 158
 transients in 1044.5 s of wall time and 71.8 CPU-minutes, as the command
 printed, on 8 cores shared with other runs. Before the tail-gate filter
 the same sizing took 95 transients and 603 s on 8 cores, and before the
-Taylor step 283 s and 21.0 CPU-minutes (section 4.7).
+Taylor step 283 s and 21.0 CPU-minutes (section 4.7). With the hold of
+section 4.8, ``python3 -m dayvar size specs/lcosc.toml`` on three cores ran
+263 operating-point decks and 103 transients in 745.5 s of wall time and
+31.4 CPU-minutes, as the command printed, and the sizing stage of
+``.ci/run`` held to two cores took 1107.9 s (``doc/ci.rst``).

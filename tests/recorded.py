@@ -133,8 +133,13 @@ class Replay:
         self.answered += len(jobs)
         return traces
 
+    def run(self, job):
+        raise Missing(f"{job.folder.name}: a single ngspice run during a replay; every run of the sizing must "
+                      f"come from its record")
+
     def install(self, monkeypatch):
         monkeypatch.setattr(ngspice, "run_all", self.run_all)
+        monkeypatch.setattr(ngspice, "run", self.run)
         monkeypatch.setattr(frequency, "run_windows", self.run_windows)
         return self
 

@@ -121,3 +121,11 @@ def test_replayed_error_is_a_dayvar_error(tmp_path):
     path.write_text(HEAD + tran_line(digest(deck), 32, DayvarError("not settled: a test")) + "\n")
     found, = Replay(path).run_windows([job(tmp_path / "a", deck)], 1)
     assert isinstance(found, DayvarError) and str(found) == "not settled: a test"
+
+
+def test_replay_refuses_a_direct_run(tmp_path, monkeypatch):
+    path = tmp_path / "case.runs"
+    path.write_text(HEAD)
+    Replay(path).install(monkeypatch)
+    with pytest.raises(Missing, match="a single ngspice run during a replay"):
+        ngspice.run(job(tmp_path / "a", "* deck\n"))
