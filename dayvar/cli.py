@@ -68,6 +68,7 @@ def command_netlist(args):
 
 
 def command_size(args):
+    from dayvar.frequency import HOLD_NS
     from dayvar.size import predicted_text, size, sizes_text
     from dayvar.taps import write_taps
     from dayvar.taylor import write_sources
@@ -91,7 +92,8 @@ def command_size(args):
     staged.append((temporary, out / "taps.csv"))
     temporary = out / "taylor.csv.new"
     write_sources(temporary, command, "Oscillator runs at each predicted zero (merged fingers, the spiral model, "
-                  "an ideal vbias, the tail gate held for the first 40 ns); the Taylor step's sources", sizing.sources)
+                  f"an ideal vbias, the tail gate held for the first {HOLD_NS:g} ns); the Taylor step's sources",
+                  sizing.sources)
     staged.append((temporary, out / "taylor.csv"))
     for temporary, target in staged:
         temporary.replace(target)

@@ -165,9 +165,10 @@ class Trace:
     idds:        tuple
     swings:      tuple
 
-    def measurement(self, index=-1) -> Measurement:
-        return Measurement(self.frequencies[index], self.frequencies, self.swings[index], self.vcms[index],
-                           self.biases[index], self.idds[index] * 1e3)
+    def measurement(self) -> Measurement:
+        """Figures of the last window."""
+        return Measurement(self.frequencies[-1], self.frequencies, self.swings[-1], self.vcms[-1],
+                           self.biases[-1], self.idds[-1] * 1e3)
 
     def after(self, release_s) -> "Trace":
         """The windows that start at or after release_s."""

@@ -64,6 +64,11 @@ CURVE_STEP_V      = 0.01
 PREDICT_STOPS     = (256, 512, 1024)
 SLOWEST_TAU_NS    = 65.0
 
+
+def settled(trace):
+    """Figures of a sizing transient, or the DayvarError of an unsettled one."""
+    return settle_held(trace, HOLD_NS * 1e-9, SLOWEST_TAU_NS * 1e-9)
+
 # The Taylor step's runs take half the bench's time step. At the tt default
 # tap this moved the box TC over the bench temperatures by 0.02 ppm/K
 # (doc/runs/taylor_step_check.txt).
@@ -419,8 +424,7 @@ class Predictor:
                                           models=models.resolve(), periods=periods, steps=steps, hold_tail=True)
                 cases.append((key, (folder / f"{corner.name}_{bias:.4f}_{temperature:g}", deck, temperature)))
         start = ngspice.children_cpu()
-        outcomes, count = run_settled([case for _, case in cases], self.workers, stops=PREDICT_STOPS,
-                                      judge=lambda trace: settle_held(trace, HOLD_NS * 1e-9, SLOWEST_TAU_NS * 1e-9))
+        outcomes, count = run_settled([case for _, case in cases], self.workers, stops=PREDICT_STOPS, judge=settled)
         self.cpu += ngspice.children_cpu() - start
         self.runs += count
         self.made.update(zip([key for key, _ in cases], outcomes))

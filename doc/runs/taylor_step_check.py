@@ -15,9 +15,9 @@ from dayvar import ROOT, ngspice
 from dayvar.authority import SLOPE_TEMPS, box_ppm, slope_ppm
 from dayvar.characterise import load_corners
 from dayvar.design import load_sizes
-from dayvar.frequency import HOLD_NS, run_settled, settle_held, transient_deck
+from dayvar.frequency import run_settled, transient_deck
 from dayvar.reference import read_reference
-from dayvar.size import PREDICT_STOPS, SLOWEST_TAU_NS, TAYLOR_STEPS
+from dayvar.size import PREDICT_STOPS, TAYLOR_STEPS, settled
 from dayvar.spec import load_spec
 from dayvar.study import scratch_core
 from dayvar.tables import TEMPERATURES
@@ -41,8 +41,7 @@ def main():
                                   models=models, periods=periods, steps=TAYLOR_STEPS, hold_tail=True)
         cases.append((scratch / f"t{temperature}", deck, temperature))
     started, cpu = time.monotonic(), ngspice.children_cpu()
-    outcomes, count = run_settled(cases, len(cases), stops=PREDICT_STOPS,
-                                  judge=lambda trace: settle_held(trace, HOLD_NS * 1e-9, SLOWEST_TAU_NS * 1e-9))
+    outcomes, count = run_settled(cases, len(cases), stops=PREDICT_STOPS, judge=settled)
     failed = [str(outcome) for outcome in outcomes if isinstance(outcome, Exception)]
     if failed:
         raise SystemExit(f"taylor_step_check: {failed[0]}")
