@@ -12,7 +12,8 @@ STAGE   = $(PYTHON) -m dayvar.stages run $(STAGES)
 
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all install size netlist tables layout sizing build test stages-reset pytest tables-check oxide signoff
+.PHONY: all install size netlist tables layout sizing build test stages-reset pytest tables-check oxide signoff \
+        frequency-check
 
 all: install size netlist tables layout
 
@@ -61,10 +62,17 @@ oxide: build
 	$(STAGE) oxide -- $(DAYVAR) oxide $(SPEC) --netlist build/cells/lcosc.spice --library build/cells,build/models --scratch build/oxide
 
 signoff: build
-	$(STAGE) signoff -- signoff run signoff/lcosc.toml
+	$(KEEP_GOING)$(STAGE) signoff -- signoff run signoff/lcosc.toml
 
-test: stages-reset pytest tables-check oxide signoff
+# Predicted f27 at each corner's tap against the tc bench of that run
+frequency-check: signoff
+	$(STAGE) frequency-check -- $(DAYVAR) check-frequency
+
+# make test goes on past a failed signoff so that the frequency check still
+# reads its run; the stage table then fails on the signoff line's status
+test: KEEP_GOING = -
+test: stages-reset pytest tables-check oxide signoff frequency-check
 	@echo "Stage times (build/stages.txt):"
-	@$(PYTHON) -m dayvar.stages table $(STAGES) --expect sizing,build,pytest,tables-check,oxide,signoff
+	@$(PYTHON) -m dayvar.stages table $(STAGES) --expect sizing,build,pytest,tables-check,oxide,signoff,frequency-check
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^ *$$'

@@ -172,6 +172,21 @@ def command_check_predictions(args):
         raise DayvarError("a prediction lies outside its limit")
 
 
+def command_check_frequency(args):
+    from dayvar.invariants import FREQUENCY_LIMIT, check_frequency, worst
+
+    found = check_frequency(args.predicted, args.signoff_run, args.limits)
+    print(f"{'corner':<10}{'predicted (GHz)':>17}{'bench (GHz)':>13}{'error (%)':>11}")
+    for row in found:
+        print(f"{row.corner:<10}{row.predicted:>17.4f}{row.bench:>13.5f}{100 * row.error:>+11.2f}")
+    largest = worst(found)
+    print(f"worst: {largest.corner}, {100 * largest.error:+.2f} % against a limit of {100 * FREQUENCY_LIMIT:g} %")
+    outside = [row for row in found if abs(row.error) > FREQUENCY_LIMIT]
+    if outside:
+        raise DayvarError(f"the tc bench's f27 lies more than {100 * FREQUENCY_LIMIT:g} % from the prediction at "
+                          + ", ".join(f"{row.corner} ({100 * row.error:+.2f} %)" for row in outside))
+
+
 def command_tc_study(args):
     from dayvar.study import STEP_LIMIT_PPM, run_study
 
@@ -340,6 +355,13 @@ def main(argv=None):
     predictions.add_argument("--scratch", default="build/predict")
     predictions.add_argument("--jobs", type=int, default=2)
     predictions.set_defaults(run=command_check_predictions)
+
+    frequency = commands.add_parser("check-frequency", help="predicted f27 at each corner's tap against the tc bench")
+    frequency.add_argument("--predicted", default="design/predicted.md")
+    # --run holds the signoff run folder; args.run is the command
+    frequency.add_argument("--run", dest="signoff_run", default="build/signoff/lcosc")
+    frequency.add_argument("--limits", default=DEFAULT_LIMITS)
+    frequency.set_defaults(run=command_check_frequency)
 
     study = commands.add_parser("tc-study", help="slope sweeps at every corner, TC budget at tt")
     study.add_argument("spec", nargs="?", default=DEFAULT_SPEC)

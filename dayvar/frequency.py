@@ -371,12 +371,13 @@ def run_settled(cases, workers, window=WINDOW_PERIODS, stops=(STOP_PERIODS, RETR
     """cases: (folder, deck of a stop count, temperature). A run that has not
     settled is run again at the next stop count. judge turns a Trace into a
     Measurement or raises; by default the last two windows are compared.
-    Returns a Measurement or the DayvarError of each case, and the number of
-    runs."""
+    A list of judges gives each case its own. Returns a Measurement or the
+    DayvarError of each case, and the number of runs."""
     if judge is None:
         def judge(trace):
             settle(trace.frequencies, trace.biases, settle_ppm)
             return trace.measurement()
+    judges = judge if isinstance(judge, list) else [judge] * len(cases)
     outcomes = [None] * len(cases)
     pending = list(range(len(cases)))
     count = 0
@@ -389,7 +390,7 @@ def run_settled(cases, workers, window=WINDOW_PERIODS, stops=(STOP_PERIODS, RETR
             try:
                 if isinstance(trace, DayvarError):
                     raise trace
-                outcomes[index] = judge(trace)
+                outcomes[index] = judges[index](trace)
             except DayvarError as error:
                 outcomes[index] = error
         pending = [index for index in pending if isinstance(outcomes[index], DayvarError)

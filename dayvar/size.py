@@ -12,9 +12,10 @@ from dayvar import DayvarError
 from dayvar import authority, ngspice, spiral
 from dayvar.characterise import load_corners
 from dayvar.check import RULE5_MARGIN, region_test, window
+from dayvar.invariants import FREQUENCY_LIMIT
 from dayvar.taps import CornerTaps, judge, place
 from dayvar.regions import classify
-from dayvar.taylor import ROOT_SPAN_V, Source, Tank
+from dayvar.taylor import REFERENCE_C, ROOT_SPAN_V, Source, Tank
 from dayvar.frequency import HOLD_NS, STEPS_PER_PERIOD, run_settled, settle_held, transient_deck
 from dayvar.netlist import render_core
 from dayvar.ngspice import Corner, Run
@@ -849,10 +850,11 @@ def taylor_step(sizing, corners, varactors, inductance, series_r, window_rows, t
             raise Refused(f"taylor: at {corner.name} the pick, tap {code} at {bias:.3f} V, needs "
                           f"{found.required:+.0f} ppm/K of equivalent varactor TC, outside the {span.low:+.0f} to "
                           f"{span.high:+.0f} ppm/K that tables/window.csv reaches")
+        f27, = tank.frequencies(bias, [REFERENCE_C])
         sizing.picks.append({"corner": corner.name, "code": code, "ratio": ratios[code], "bias": bias,
                              "taylor": found, "box": tank.box(bias), "slope": tank.slope(bias),
-                             "least": taps.least, "window": span, "margin": span.margin(found.required),
-                             "source": tank.source.bias})
+                             "f27_ghz": f27 / 1e9, "least": taps.least, "window": span,
+                             "margin": span.margin(found.required), "source": tank.source.bias})
     sizing.figures["default_code"] = picks[typical.name]
     sizing.figures["default_corner"] = typical.name
 
@@ -1079,14 +1081,17 @@ def taylor_lines(sizing) -> list[str]:
               "The taps are placed by rule 7 and listed in design/taps.csv. Each corner picks the tap with the "
               "least predicted box TC over the bench temperatures, from the Taylor tank whose source lies "
               f"nearest. The default tap, code {sizing.figures['default_code']}, is the pick at "
-              f"{sizing.figures['default_corner']}.", "",
-              "| Corner | code | ratio | vbias (V) | box (ppm/K) | least box (ppm/K, of vdd) | slope (ppm/K) "
-              "| required | equivalent | region | left of the window's end |",
-              "|---|---|---|---|---|---|---|---|---|---|---|"]
+              f"{sizing.figures['default_corner']}. f27 is the frequency that the same tank gives at 27 C with "
+              "vbias at the picked tap, by equation (1) with the spiral's series R; dayvar check-frequency "
+              f"holds the tc bench's f27_ghz at every corner to it within {FREQUENCY_LIMIT:.0%}.", "",
+              "| Corner | code | ratio | vbias (V) | f27 (GHz) | box (ppm/K) | least box (ppm/K, of vdd) "
+              "| slope (ppm/K) | required | equivalent | region | left of the window's end |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in sizing.picks:
         found = row["taylor"]
         ratio, least = row["least"]
-        lines.append(f"| {row['corner']} | {row['code']} | {row['ratio']:.4f} | {row['bias']:.4f} | {row['box']:.2f} "
+        lines.append(f"| {row['corner']} | {row['code']} | {row['ratio']:.4f} | {row['bias']:.4f} "
+                     f"| {row['f27_ghz']:.4f} | {row['box']:.2f} "
                      f"| {least:.2f} ({ratio:.4f}) | {row['slope']:+.2f} | {found.required:+.1f} "
                      f"| {found.equivalent:+.1f} | {classify(found.equivalent)} | {row['margin']:.0%} |")
     return lines

@@ -17,9 +17,11 @@ Two commands do all set-up on a fresh machine:
 
 `make` installs the Python packages the project imports (Jinja2 and
 pytest) with pip. Each stage of `make test` (install, sizing, build,
-pytest, tables-check, oxide, signoff) prints a line with its wall and CPU
-seconds into `build/stages.txt`, and `make test` ends with their table; a
-stage that failed or a line without its CPU figure fails it. `doc/ci.rst`
+pytest, tables-check, oxide, signoff, frequency-check) prints a line with
+its wall and CPU seconds into `build/stages.txt`, and `make test` ends with
+their table; a stage that failed or a line without its CPU figure fails it.
+`make test` goes on past a failed signoff stage so that frequency-check
+still reads the run, and the table then fails on the signoff line. `doc/ci.rst`
 gives the stage times on two and eight cores. The plots of the varactor study also need matplotlib
 (`pip install -e '.[plot]'`). `.ci/run` is the CI entry and calls `make test`.
 
@@ -59,6 +61,7 @@ on the list of open items, `signoff/pending`, which `make test` prints.
 | `dayvar oxide [SPEC] [--netlist FILE] [--cell NAME] [--out FILE]` | cells/, models/, signoff corners | every kit MOS instance's gate to source, drain and bulk voltage at vdd = 3.6 V, -20 C and 120 C, every process and tap code (pins at 0 or 3.3 V), or exit status 2 above 3.3 V (about 2 minutes) |
 | `dayvar pn-study [SPEC] [--sizes FILE] [--out DIR]` | design/, models/, signoff corners | doc/runs/pn_study.csv and pn_sweep.csv: noise terms of vbias, the tail and RS, the Leeson figure, the tone check and the CB and filter sweep (about 8 minutes on 2 cores) |
 | `dayvar check-predictions [SPEC]` | design/, cells/, models/ | predicted f0 and gain against a transient and an open-loop AC run (minutes) |
+| `dayvar check-frequency [--predicted FILE] [--run DIR]` | design/predicted.md, the signoff run's spec/tc/CORNER/command.log and spec/values.csv | each corner's f27 at its picked tap, predicted against the tc bench, and the worst corner, or exit status 2 beyond 3 % or on a missing or garbled figure |
 
 A refused input (missing or garbled file, missing key, value out of range,
 a kit other than ihp-sg13g2) ends with a message and exit status 2.

@@ -106,15 +106,15 @@ Rule 5's margin is not met at tt (1.901 V), tt (2.524 V), tt (2.506 V), slow_hot
 
 ## 7 Taps
 
-The taps are placed by rule 7 and listed in design/taps.csv. Each corner picks the tap with the least predicted box TC over the bench temperatures, from the Taylor tank whose source lies nearest. The default tap, code 4, is the pick at tt.
+The taps are placed by rule 7 and listed in design/taps.csv. Each corner picks the tap with the least predicted box TC over the bench temperatures, from the Taylor tank whose source lies nearest. The default tap, code 4, is the pick at tt. f27 is the frequency that the same tank gives at 27 C with vbias at the picked tap, by equation (1) with the spiral's series R; dayvar check-frequency holds the tc bench's f27_ghz at every corner to it within 3%.
 
-| Corner | code | ratio | vbias (V) | box (ppm/K) | least box (ppm/K, of vdd) | slope (ppm/K) | required | equivalent | region | left of the window's end |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4 | 0.7585 | 2.5030 | 10.77 | 10.77 (0.7585) | +1.24 | -632.7 | -637.3 | negative | 22% |
-| slow_hot | 7 | 0.8320 | 2.4960 | 6.37 | 6.37 (0.8320) | +0.88 | -628.9 | -632.1 | negative | 5% |
-| fast_cold | 1 | 0.7035 | 2.5326 | 12.95 | 12.95 (0.7035) | +1.80 | -623.5 | -630.3 | negative | 35% |
-| sf_low | 7 | 0.8320 | 2.4960 | 11.58 | 11.19 (0.8310) | +0.32 | -652.0 | -653.0 | negative | 23% |
-| fs_high | 0 | 0.6980 | 2.5128 | 6.84 | 6.84 (0.6980) | +0.69 | -609.0 | -611.5 | negative | 20% |
+| Corner | code | ratio | vbias (V) | f27 (GHz) | box (ppm/K) | least box (ppm/K, of vdd) | slope (ppm/K) | required | equivalent | region | left of the window's end |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 4 | 0.7585 | 2.5030 | 1.8828 | 10.77 | 10.77 (0.7585) | +1.24 | -632.7 | -637.3 | negative | 22% |
+| slow_hot | 7 | 0.8320 | 2.4960 | 1.9346 | 6.37 | 6.37 (0.8320) | +0.88 | -628.9 | -632.1 | negative | 5% |
+| fast_cold | 1 | 0.7035 | 2.5326 | 1.8264 | 12.95 | 12.95 (0.7035) | +1.80 | -623.5 | -630.3 | negative | 35% |
+| sf_low | 7 | 0.8320 | 2.4960 | 1.8701 | 11.58 | 11.19 (0.8310) | +0.32 | -652.0 | -653.0 | negative | 23% |
+| fs_high | 0 | 0.6980 | 2.5128 | 1.8939 | 6.84 | 6.84 (0.6980) | +0.69 | -609.0 | -611.5 | negative | 20% |
 
 ## 8 Run
 
