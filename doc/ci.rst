@@ -41,8 +41,12 @@ order in which they run.
 | oxide        | ``dayvar oxide`` on the rebuilt top schematic                 |
 +--------------+---------------------------------------------------------------+
 | signoff      | ``signoff run signoff/lcosc.toml``: DRC, LVS and PEX of the   |
-|              | three drawn cells, the ref_start row, the faults and the      |
-|              | rebuilt views                                                 |
+|              | three drawn cells, the tc bench at five corners on the top    |
+|              | schematic, the ref_start row, the faults and the rebuilt      |
+|              | views                                                         |
++--------------+---------------------------------------------------------------+
+| frequency-   | ``dayvar check-frequency``: each corner's f27 and tap code    |
+| check        | from the signoff run against ``design/predicted.md``          |
 +--------------+---------------------------------------------------------------+
 
 8.2  Stage times

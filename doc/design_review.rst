@@ -34,8 +34,10 @@ device groups frozen. ``dayvar check`` tests the committed picks against
 the tables, ``dayvar tc-reference`` runs the direct reference that
 ``dayvar check-taylor`` compares with the Taylor step, ``dayvar oxide``
 checks every gate oxide at 3.6 V, and ``dayvar pn-study`` sizes CB and the
-tail-gate filter for phase noise. No bench, top layout or digital part
-exists yet.
+tail-gate filter for phase noise. The tc bench (``python3 -m dayvar.tc
+bench``) runs the top schematic at every corner through ``signoff run``
+(``doc/tc_bench.rst``). No other bench, top layout or digital part exists
+yet.
 
 Fifteen findings (DR-1 to DR-15) were raised on revision 1 of the
 architecture and answered in revision 2. No limit was eased. A finding is
@@ -85,62 +87,82 @@ are listed in the following table.
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
 | DR-2  | A tail mirrored from a resistor to | serious  | Constant-gm tail reference,    | swing_min_vpp and          | Partly in place. The         |
 |       | ground gives 1.13 mA at slow_hot   |          | independent of vdd, whose      | idd_max_ma of the tc bench | reference and its start-up   |
-|       | and 1.92 mA at fast_cold. Rp falls |          | current rises with temperature | at 5 corners. Start-up     | are drawn in the core.       |
-|       | 26 % from 27 C to 120 C            |          | about as fast as Rp falls.     | bench at the 4 corner      | Without oscillation the core |
-|       | (TopMetal2, 3800 ppm/K), so 2.0 mA |          | Swing and current are budgeted | crossings.                 | draws 1.48 mA at -20 C and   |
-|       | gives 0.98 Vpp at slow_hot and     |          | over each corner's whole       |                            | 2.16 mA at 120 C at tt       |
-|       | 120 C. A tail raised for 1.2 Vpp   |          | sweep.                         |                            | (signoff sim ref_start).     |
-|       | takes fast_cold near 3.6 mA.       |          |                                |                            | Swing is not simulated. The  |
-|       |                                    |          |                                |                            | budget is pending with       |
-|       |                                    |          |                                |                            | sizing and its tests with    |
-|       |                                    |          |                                |                            | the benches.                 |
+|       | and 1.92 mA at fast_cold. Rp falls |          | current rises with temperature | at 5 corners. Start-up     | are drawn in the core. The   |
+|       | 26 % from 27 C to 120 C            |          | about as fast as Rp falls.     | bench at the 4 corner      | tc bench gives swing_min_vpp |
+|       | (TopMetal2, 3800 ppm/K), so 2.0 mA |          | Swing and current are budgeted | crossings.                 | and idd_max_ma at every      |
+|       | gives 0.98 Vpp at slow_hot and     |          | over each corner's whole       |                            | corner from its six          |
+|       | 120 C. A tail raised for 1.2 Vpp   |          | sweep.                         |                            | temperatures: at least 2.27  |
+|       | takes fast_cold near 3.6 mA.       |          |                                |                            | Vpp (slow_hot) and at most   |
+|       |                                    |          |                                |                            | 2.62 mA (fast_cold) on the   |
+|       |                                    |          |                                |                            | top schematic                |
+|       |                                    |          |                                |                            | (doc/tc_bench.rst, section   |
+|       |                                    |          |                                |                            | 7.10). The start-up bench at |
+|       |                                    |          |                                |                            | the four crossings is        |
+|       |                                    |          |                                |                            | pending.                     |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
-| DR-3  | Uncompensated f(T) at tt has a     | serious  | I * Rp held flat over          | tc_curv_ppm of the tc      | Partly in place. The Taylor  |
-|       | second-order term of -1.4 to       |          | temperature. Second-order      | bench. Tap picker test     | step is taken to second      |
-|       | -1.5 ppm/K², from a 29 % fall in   |          | Taylor step along Vcm(T) -     | with unequal predicted box | order along Vgb = Vcm(T) -   |
-|       | swing between -20 C and 120 C.     |          | Vbias(T) with A(T).            | TCs in both orders.        | vbias with A(T)              |
-|       | After an exact first-order         |          | Neighbouring taps at most      | Invariant of predicted     | (dayvar/taylor.py). Each     |
-|       | cancellation the box TC is still   |          | 10 ppm/K of predicted box TC   | against simulated box TC.  | corner picks the tap of      |
-|       | 47 to 52 ppm/K, and taps spaced at |          | apart, and the pick by least   |                            | least predicted box TC, and  |
-|       | 30 % of the requirement add up to  |          | predicted box TC. A higher-Q   |                            | tt's neighbour taps are      |
-|       | 15 % of a_osc as slope. Both TC    |          | spiral cuts the pair's share   |                            | placed 8 ppm/K up its        |
-|       | rows fail.                         |          | of C.                          |                            | predicted box TC curve       |
-|       |                                    |          |                                |                            | (design/taps.csv;            |
-|       |                                    |          |                                |                            | doc/sizing.rst, section      |
-|       |                                    |          |                                |                            | 4.13). tests/test_taps.py    |
-|       |                                    |          |                                |                            | picks between unequal box    |
-|       |                                    |          |                                |                            | TCs in both orders. The      |
-|       |                                    |          |                                |                            | predicted box TC at the      |
-|       |                                    |          |                                |                            | picks is 6.37 to 12.95       |
-|       |                                    |          |                                |                            | ppm/K, and ``python3 -m      |
-|       |                                    |          |                                |                            | dayvar check-taylor`` holds  |
-|       |                                    |          |                                |                            | it at tt's default tap to    |
-|       |                                    |          |                                |                            | the direct reference within  |
-|       |                                    |          |                                |                            | 5 ppm/K: 10.76 against 10.68 |
-|       |                                    |          |                                |                            | ppm/K                        |
-|       |                                    |          |                                |                            | (doc/runs/reference.csv).    |
-|       |                                    |          |                                |                            | tc_curv_ppm of the tc bench  |
-|       |                                    |          |                                |                            | is pending with the benches. |
+| DR-3  | Uncompensated f(T) at tt has a     | serious  | I * Rp held flat over          | tc_curv_ppm of the tc      | In place. The Taylor step is |
+|       | second-order term of -1.4 to       |          | temperature. Second-order      | bench. Tap picker test     | taken to second order along  |
+|       | -1.5 ppm/K², from a 29 % fall in   |          | Taylor step along Vcm(T) -     | with unequal predicted box | Vgb = Vcm(T) - vbias with    |
+|       | swing between -20 C and 120 C.     |          | Vbias(T) with A(T).            | TCs in both orders.        | A(T) (dayvar/taylor.py),     |
+|       | After an exact first-order         |          | Neighbouring taps at most      | Invariant of predicted     | each corner picks the tap of |
+|       | cancellation the box TC is still   |          | 10 ppm/K of predicted box TC   | against simulated box TC.  | least predicted box TC, and  |
+|       | 47 to 52 ppm/K, and taps spaced at |          | apart, and the pick by least   |                            | tests/test_taps.py picks     |
+|       | 30 % of the requirement add up to  |          | predicted box TC. A higher-Q   |                            | between unequal box TCs in   |
+|       | 15 % of a_osc as slope. Both TC    |          | spiral cuts the pair's share   |                            | both orders. The tc bench    |
+|       | rows fail.                         |          | of C.                          |                            | prints tc_curv_ppm, +0.15 to |
+|       |                                    |          |                                |                            | +0.34 ppm/K2 at the picks,   |
+|       |                                    |          |                                |                            | and box TCs of 6.03 to 13.73 |
+|       |                                    |          |                                |                            | ppm/K against predicted 6.37 |
+|       |                                    |          |                                |                            | to 12.95 ppm/K               |
+|       |                                    |          |                                |                            | (doc/tc_bench.rst, section   |
+|       |                                    |          |                                |                            | 7.10). python3 -m dayvar     |
+|       |                                    |          |                                |                            | check-taylor holds the       |
+|       |                                    |          |                                |                            | predicted box TC at tt's     |
+|       |                                    |          |                                |                            | default tap to the direct    |
+|       |                                    |          |                                |                            | reference (10.76 against     |
+|       |                                    |          |                                |                            | 10.68 ppm/K).                |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
-| DR-4  | From a 1 ns supply ramp, a run     | serious  | Start from the DC operating    | Settle test of the tc      | Pending with the benches and |
-|       | judged settled on amplitude still  |          | point at full supply. Settle   | bench, with a slow bias    | the divider.                 |
-|       | has vbias charging into CB (0.39 V |          | on frequency (2 ppm between    | node that must be reported |                              |
-|       | at 27 ns against 0.72 V final).    |          | 32-period windows) and on      | unsettled.                 |                              |
-|       | The first window read -3650, -5330 |          | v(vbias) (0.1 mV). Divider     |                            |                              |
-|       | and -3230 ppm at -20, 27 and       |          | Thevenin resistance times (CB  |                            |                              |
-|       | 120 C, a spread of 15 ppm/K of box |          | + 2 C_var) at most 20 ns.      |                            |                              |
-|       | TC.                                |          |                                |                            |                              |
+| DR-4  | From a 1 ns supply ramp, a run     | serious  | Start from the DC operating    | Settle test of the tc      | In place. The tc bench       |
+|       | judged settled on amplitude still  |          | point at full supply. Settle   | bench, with a slow bias    | starts every run from the    |
+|       | has vbias charging into CB (0.39 V |          | on frequency (2 ppm between    | node that must be reported | operating point at full      |
+|       | at 27 ns against 0.72 V final).    |          | 32-period windows) and on      | unsettled.                 | supply with the 100 ps kick, |
+|       | The first window read -3650, -5330 |          | v(vbias) (0.1 mV). Divider     |                            | holds vbias and pbiasf for   |
+|       | and -3230 ppm at -20, 27 and       |          | Thevenin resistance times (CB  |                            | 40 ns and judges settling    |
+|       | 120 C, a spread of 15 ppm/K of box |          | + 2 C_var) at most 20 ns.      |                            | after the switches open, by  |
+|       | TC.                                |          |                                |                            | three window pairs and the   |
+|       |                                    |          |                                |                            | drift left from the measured |
+|       |                                    |          |                                |                            | slowest time constant        |
+|       |                                    |          |                                |                            | (dayvar/tc.py;               |
+|       |                                    |          |                                |                            | doc/tc_bench.rst, sections   |
+|       |                                    |          |                                |                            | 7.3 and 7.4). The run at tt  |
+|       |                                    |          |                                |                            | and 120 C with RF shorted    |
+|       |                                    |          |                                |                            | until 40 ns and nothing else |
+|       |                                    |          |                                |                            | held is kept as              |
+|       |                                    |          |                                |                            | rf_short_tt_120.csv in       |
+|       |                                    |          |                                |                            | tests/cases/tc, and          |
+|       |                                    |          |                                |                            | tests/test_tc.py requires    |
+|       |                                    |          |                                |                            | the settle test to call it   |
+|       |                                    |          |                                |                            | unsettled (python3           |
+|       |                                    |          |                                |                            | doc/runs/tc_checks.py --only |
+|       |                                    |          |                                |                            | short: 13.1 ppm between      |
+|       |                                    |          |                                |                            | windows at 731 ns).          |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
-| DR-5  | Trapezoidal integration on an      | moderate | reltol 1e-4 and a maximum step | One recorded tc run at     | In place as a recorded run.  |
-|       | ideal tank read -329, -82 and -21  |          | of T/400. The step check is    | half the step and twice    | At vbias = 2.0 V the box TC  |
-|       | ppm at maximum steps of T/100,     |          | judged on box TC (within 0.5   | the windows, in the        | of the first sized design    |
-|       | T/200 and T/400. At reltol 1e-3    |          | ppm/K), because the error of a | varactor study or the      | was 105.963 ppm/K at the     |
-|       | the figure jumped by up to 650 ppm |          | fixed step is common to all    | bench report.              | bench's step and window and  |
-|       | between step sizes, and the        |          | temperatures.                  |                            | 105.965 ppm/K at half the    |
-|       | scatter reached 4 ppm/K of box TC. |          |                                |                            | step and twice the window    |
-|       |                                    |          |                                |                            | (python3 -m dayvar tc-study, |
-|       |                                    |          |                                |                            | doc/sizing.rst, section      |
-|       |                                    |          |                                |                            | 4.11).                       |
+| DR-5  | Trapezoidal integration on an      | moderate | reltol 1e-4 and a maximum step | One recorded tc run at     | Partly in place. reltol 1e-4 |
+|       | ideal tank read -329, -82 and -21  |          | of T/400. The step check is    | half the step and twice    | and a maximum step of a      |
+|       | ppm at maximum steps of T/100,     |          | judged on box TC (within 0.5   | the windows, in the        | four-hundredth of a period   |
+|       | T/200 and T/400. At reltol 1e-3    |          | ppm/K), because the error of a | varactor study or the      | at 2.1 GHz; the bench undoes |
+|       | the figure jumped by up to 650 ppm |          | fixed step is common to all    | bench report.              | the trapezoidal phase error  |
+|       | between step sizes, and the        |          | temperatures.                  |                            | of its step                  |
+|       | scatter reached 4 ppm/K of box TC. |          |                                |                            | (doc/tc_bench.rst, section   |
+|       |                                    |          |                                |                            | 7.5). At tt and 120 C the    |
+|       |                                    |          |                                |                            | bench reads -8.51 ppm from a |
+|       |                                    |          |                                |                            | run at half the step and     |
+|       |                                    |          |                                |                            | twice the windows, against 2 |
+|       |                                    |          |                                |                            | ppm, because the settled     |
+|       |                                    |          |                                |                            | mean of vbias moves with the |
+|       |                                    |          |                                |                            | step                         |
+|       |                                    |          |                                |                            | (doc/runs/tc_checks.txt).    |
+|       |                                    |          |                                |                            | Listed on signoff/pending.   |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
 | DR-6  | The hv models carry a fixed gate   | serious  | Schematic devices are written  | Schematic against          | In place. Pair and varactors |
 |       | resistance per instance, not       |          | as the extraction lists them.  | extracted negative         | are repeated single-finger   |
@@ -154,19 +176,18 @@ are listed in the following table.
 |       | rest-of-tank TC changed sign (-343 |          |                                |                            |                              |
 |       | against +142 ppm/K).               |          |                                |                            |                              |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
-| DR-7  | ngspice keeps the last ``.temp``   | moderate | The bench writes its ``.temp`` | Log reader test with a log | Partly in place. The         |
-|       | card. A corner temperature in the  |          | card after the header and      | at the wrong temperature,  | project's ngspice runner     |
-|       | signoff header after the bench's   |          | reads the temperature back     | which must fail.           | reads the analysis           |
-|       | card puts all six tc runs at one   |          | from each log, failing on a    |                            | temperature back from every  |
-|       | temperature, so the box TC reads   |          | difference.                    |                            | log and fails on a           |
-|       | near zero and both TC rows pass    |          |                                |                            | difference, and every        |
-|       | falsely.                           |          |                                |                            | transient of the TC study    |
-|       |                                    |          |                                |                            | runs through it. A test in   |
-|       |                                    |          |                                |                            | tests/test_ngspice_log.py    |
+| DR-7  | ngspice keeps the last ``.temp``   | moderate | The bench writes its ``.temp`` | Log reader test with a log | In place. The tc bench       |
+|       | card. A corner temperature in the  |          | card after the header and      | at the wrong temperature,  | writes its own .temp after   |
+|       | signoff header after the bench's   |          | reads the temperature back     | which must fail.           | signoff's header, and the    |
+|       | card puts all six tc runs at one   |          | from each log, failing on a    |                            | project's ngspice runner     |
+|       | temperature, so the box TC reads   |          | difference.                    |                            | reads the analysis           |
+|       | near zero and both TC rows pass    |          |                                |                            | temperature back from every  |
+|       | falsely.                           |          |                                |                            | log and fails on a           |
+|       |                                    |          |                                |                            | difference                   |
+|       |                                    |          |                                |                            | (dayvar/ngspice.py). A test  |
+|       |                                    |          |                                |                            | in tests/test_ngspice_log.py |
 |       |                                    |          |                                |                            | judges a 27 C log at 60 C    |
-|       |                                    |          |                                |                            | and must fail. The tc        |
-|       |                                    |          |                                |                            | bench's own reader is        |
-|       |                                    |          |                                |                            | pending with the benches.    |
+|       |                                    |          |                                |                            | and must fail.               |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
 | DR-8  | With one gate group opened, the    | serious  | Both gate groups are opened    | openloop bench compared    | Pending with the benches.    |
 |       | other half drives one tank node    |          | and driven in antiphase, with  | once with gm * Rp / 2.     |                              |
@@ -398,23 +419,19 @@ the following table.
 |       |                                    |          |                                |                            | within 1.3 % at every corner |
 |       |                                    |          |                                |                            | (section 4.13).              |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
-| DR-21 | A tail that tracks Rp rises 1.35   | serious  | Current budgeted at the        | tc bench idd_max_ma at     | Partly in place. ``dayvar    |
-|       | times from 27 C to 120 C, and the  |          | hottest point of every corner, | every corner. Predicted    | size`` budgets the current   |
-|       | 20 ns settling rule forced 0.1 mA  |          | counting tail, reference and   | current per corner in the  | at -20, 0, 27, 60, 90 and    |
-|       | into the divider.                  |          | divider. Divider set by        | sizing report.             | 120 C of every corner with   |
-|       |                                    |          | leakage and a 1 us tap change. |                            | the reference. Its search    |
-|       |                                    |          |                                |                            | plans with 0.03 mA for the   |
-|       |                                    |          |                                |                            | divider, and its final       |
-|       |                                    |          |                                |                            | figures run the divider's 80 |
-|       |                                    |          |                                |                            | kohm of rppd across the      |
-|       |                                    |          |                                |                            | supply at each corner. The   |
-|       |                                    |          |                                |                            | largest is 2.613 mA at       |
-|       |                                    |          |                                |                            | fast_cold against 2.7 mA     |
+| DR-21 | A tail that tracks Rp rises 1.35   | serious  | Current budgeted at the        | tc bench idd_max_ma at     | In place. dayvar size        |
+|       | times from 27 C to 120 C, and the  |          | hottest point of every corner, | every corner. Predicted    | budgets the current at every |
+|       | 20 ns settling rule forced 0.1 mA  |          | counting tail, reference and   | current per corner in the  | corner and temperature with  |
+|       | into the divider.                  |          | divider. Divider set by        | sizing report.             | the divider, at most 2.613   |
+|       |                                    |          | leakage and a 1 us tap change. |                            | mA at fast_cold              |
 |       |                                    |          |                                |                            | (design/predicted.md,        |
-|       |                                    |          |                                |                            | section 4). The divider is   |
-|       |                                    |          |                                |                            | drawn (doc/bias.rst, section |
-|       |                                    |          |                                |                            | 6.2). The tc bench is        |
-|       |                                    |          |                                |                            | pending.                     |
+|       |                                    |          |                                |                            | section 4). The tc bench     |
+|       |                                    |          |                                |                            | reads at most 2.62 mA at     |
+|       |                                    |          |                                |                            | fast_cold and 120 C on the   |
+|       |                                    |          |                                |                            | top schematic with the drawn |
+|       |                                    |          |                                |                            | divider, against 3 mA        |
+|       |                                    |          |                                |                            | (doc/tc_bench.rst, section   |
+|       |                                    |          |                                |                            | 7.10).                       |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
 
 1.3  Findings of revision 4
@@ -439,46 +456,39 @@ DR-22 to DR-26, which are listed in the following table.
 |       |                                    |          |                                |                            | tests/test_authority.py      |
 |       |                                    |          |                                |                            | tests the check.             |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
-| DR-23 | When the oscillation builds up the | serious  | The tc, tc_mc and              | One recorded run with the  | Partly in place.             |
-|       | tank common mode falls and pulls   |          | co-simulation benches hold     | divider drawn, vbias       | ``top_deck`` in              |
-|       | vbias through the varactor wells.  |          | vbias at its operating-point   | within 0.1 mV after the    | dayvar/frequency.py holds    |
-|       | With a rule-8 divider vbias is     |          | value through a bench switch   | release and the frequency  | vbias through a 100 ohm      |
-|       | still 15.7 mV low at about 390 ns, |          | of at most 100 ohm for 40 ns,  | within 2 ppm of the        | bench switch for 40 ns       |
-|       | so every tc run fails its settle   |          | then release it. Rule 8 stays  | ideal-source run.          | (``hold_v``). ``python3      |
-|       | limit.                             |          | for the chip.                  |                            | doc/runs/hold_check.py`` ran |
-|       |                                    |          |                                |                            | the top schematic with the   |
-|       |                                    |          |                                |                            | drawn divider and selector   |
-|       |                                    |          |                                |                            | at tt and 27 C, with CB of 2 |
-|       |                                    |          |                                |                            | pF from before the noise     |
-|       |                                    |          |                                |                            | study. With the hold, vbias  |
-|       |                                    |          |                                |                            | strays by at most 1.4 mV     |
-|       |                                    |          |                                |                            | after the release against 98 |
-|       |                                    |          |                                |                            | mV without it, but needs 429 |
-|       |                                    |          |                                |                            | ns to stay within 0.1 mV,    |
-|       |                                    |          |                                |                            | and the settled frequency    |
-|       |                                    |          |                                |                            | lies 13.2 ppm above an ideal |
-|       |                                    |          |                                |                            | source at the same mean      |
-|       |                                    |          |                                |                            | bias, against 2 ppm          |
-|       |                                    |          |                                |                            | (doc/bias.rst, section 6.6). |
-|       |                                    |          |                                |                            | Both misses are listed on    |
-|       |                                    |          |                                |                            | ``signoff/pending``.         |
+| DR-23 | When the oscillation builds up the | serious  | The tc, tc_mc and              | One recorded run with the  | Partly in place. The tc      |
+|       | tank common mode falls and pulls   |          | co-simulation benches hold     | divider drawn, vbias       | bench runs the drawn divider |
+|       | vbias through the varactor wells.  |          | vbias at its operating-point   | within 0.1 mV after the    | and selector and holds vbias |
+|       | With a rule-8 divider vbias is     |          | value through a bench switch   | release and the frequency  | for 40 ns with a gradual     |
+|       | still 15.7 mV low at about 390 ns, |          | of at most 100 ohm for 40 ns,  | within 2 ppm of the        | release (doc/tc_bench.rst,   |
+|       | so every tc run fails its settle   |          | then release it. Rule 8 stays  | ideal-source run.          | section 7.3). python3        |
+|       | limit.                             |          | for the chip.                  |                            | doc/runs/tc_checks.py --only |
+|       |                                    |          |                                |                            | divider holds the drawn      |
+|       |                                    |          |                                |                            | divider to an ideal source   |
+|       |                                    |          |                                |                            | at the tap: vbias within     |
+|       |                                    |          |                                |                            | 0.032 mV of its ratio, far   |
+|       |                                    |          |                                |                            | inside a tenth of the least  |
+|       |                                    |          |                                |                            | tap step, but the frequency  |
+|       |                                    |          |                                |                            | 5.5 ppm (tt, 27 C) and 45.6  |
+|       |                                    |          |                                |                            | ppm (slow_hot, 120 C) away   |
+|       |                                    |          |                                |                            | from Kv times that move,     |
+|       |                                    |          |                                |                            | against 2 ppm. Most of it is |
+|       |                                    |          |                                |                            | the 2f ripple that an ideal  |
+|       |                                    |          |                                |                            | source removes from vbias.   |
+|       |                                    |          |                                |                            | Listed on signoff/pending.   |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
-| DR-24 | The corners' zero-slope biases     | serious  | Taps placed by the corner      | taps.csv with each         | Partly in place.             |
-|       | spread from 0.444 to 0.588 of vdd, |          | picks, unequal divider         | corner's pick and          | design/taps.csv holds eight  |
-|       | which eight taps at a 10 ppm/K     |          | segments allowed, rule 9's     | predicted box TC; the tc   | taps from 0.698 to 0.832 of  |
-|       | pitch cannot span.                 |          | reach stated as a fraction of  | bench at every corner with | vdd, placed by the five      |
-|       |                                    |          | vdd.                           | its own tap.               | corner picks, with unequal   |
-|       |                                    |          |                                |                            | segments (``python3 -m       |
-|       |                                    |          |                                |                            | dayvar size``,               |
-|       |                                    |          |                                |                            | doc/sizing.rst, section      |
-|       |                                    |          |                                |                            | 4.13). Each corner picks its |
-|       |                                    |          |                                |                            | own tap by least predicted   |
-|       |                                    |          |                                |                            | box TC, from 6.37 ppm/K      |
-|       |                                    |          |                                |                            | (slow_hot) to 12.95 ppm/K    |
-|       |                                    |          |                                |                            | (fast_cold). The tc bench at |
-|       |                                    |          |                                |                            | every corner with its own    |
-|       |                                    |          |                                |                            | tap is pending with the      |
-|       |                                    |          |                                |                            | benches.                     |
+| DR-24 | The corners' zero-slope biases     | serious  | Taps placed by the corner      | taps.csv with each         | In place. design/taps.csv    |
+|       | spread from 0.444 to 0.588 of vdd, |          | picks, unequal divider         | corner's pick and          | holds eight taps placed by   |
+|       | which eight taps at a 10 ppm/K     |          | segments allowed, rule 9's     | predicted box TC; the tc   | the five corner picks        |
+|       | pitch cannot span.                 |          | reach stated as a fraction of  | bench at every corner with | (doc/sizing.rst, section     |
+|       |                                    |          | vdd.                           | its own tap.               | 4.13). The tc bench runs     |
+|       |                                    |          |                                |                            | each corner at its own       |
+|       |                                    |          |                                |                            | picked tap and prints it as  |
+|       |                                    |          |                                |                            | tap_code, and python3 -m     |
+|       |                                    |          |                                |                            | dayvar check-frequency fails |
+|       |                                    |          |                                |                            | where that code differs from |
+|       |                                    |          |                                |                            | the one the prediction is    |
+|       |                                    |          |                                |                            | for.                         |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
 | DR-25 | I * RS of an rsil RS scales as     | serious  | RS is rppd like the reference  | The rule-9 sweep of the    | In place. RS is rppd like    |
 |       | R_rsil / R_rppd squared, and the   |          | resistor, so that I * RS       | sized design; the split    | the reference resistor, so   |
@@ -605,24 +615,30 @@ each has a row on ``signoff/pending``.
 |       |                                    |          |                                |                            | green. The benches are not   |
 |       |                                    |          |                                |                            | in the run yet (doc/ci.rst). |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
-| DR-29 | From an operating-point start the  | serious  | Hold the slow nodes, then      | The 40 ns release at tt    | Partly in place. The         |
-|       | frequency decays through the tail- |          | release; three successive      | and 120 C kept as a case   | sizing's transients hold the |
-|       | gate filter for microseconds, and  |          | window pairs; the drift left   | that must be reported      | tail gate for 40 ns and are  |
-|       | two 32-period windows agreed       |          | from the measured slowest time | unsettled; the bench       | judged by settle_held        |
-|       | within 2 ppm while 145 ppm off.    |          | constant; a coarser step or    | against a run of five time | (dayvar/frequency.py,        |
-|       | Shorting RF for 40 ns leaves the   |          | .ic start only where checked   | constants and against half | tests/test_frequency.py)     |
-|       | 120 C run 370 ppm off after 730    |          | against a fully settled run.   | the step.                  | with a slowest time constant |
-|       | ns.                                |          |                                |                            | of 65 ns; free runs of the   |
-|       |                                    |          |                                |                            | sizing's deck decayed with   |
-|       |                                    |          |                                |                            | at most 55.8 ns, and the     |
-|       |                                    |          |                                |                            | held runs lie within 1.22    |
-|       |                                    |          |                                |                            | ppm of them                  |
-|       |                                    |          |                                |                            | (doc/runs/sizing_settle.txt, |
-|       |                                    |          |                                |                            | doc/sizing.rst, section      |
-|       |                                    |          |                                |                            | 4.8). The tc bench's hold    |
-|       |                                    |          |                                |                            | with the filter in place and |
-|       |                                    |          |                                |                            | the RF-shorted case come     |
-|       |                                    |          |                                |                            | with the tc bench.           |
+| DR-29 | From an operating-point start the  | serious  | Hold the slow nodes, then      | The 40 ns release at tt    | Partly in place. The tc      |
+|       | frequency decays through the tail- |          | release; three successive      | and 120 C kept as a case   | bench holds vbias and pbiasf |
+|       | gate filter for microseconds, and  |          | window pairs; the drift left   | that must be reported      | with the filter in place,    |
+|       | two 32-period windows agreed       |          | from the measured slowest time | unsettled; the bench       | each at its operating point  |
+|       | within 2 ppm while 145 ppm off.    |          | constant; a coarser step or    | against a run of five time | plus the settled offset of   |
+|       | Shorting RF for 40 ns leaves the   |          | .ic start only where checked   | constants and against half | benches/tc_start.csv,        |
+|       | 120 C run 370 ppm off after 730    |          | against a fully settled run.   | the step.                  | releases them gradually, and |
+|       | ns.                                |          |                                |                            | judges settling by three     |
+|       |                                    |          |                                |                            | window pairs and the drift   |
+|       |                                    |          |                                |                            | left from the time constant  |
+|       |                                    |          |                                |                            | that the table measured at   |
+|       |                                    |          |                                |                            | that corner and temperature  |
+|       |                                    |          |                                |                            | (1.30 to 1.81 us). The       |
+|       |                                    |          |                                |                            | RF-shorted case at tt and    |
+|       |                                    |          |                                |                            | 120 C is kept in             |
+|       |                                    |          |                                |                            | tests/cases/tc and called    |
+|       |                                    |          |                                |                            | unsettled                    |
+|       |                                    |          |                                |                            | (tests/test_tc.py). The      |
+|       |                                    |          |                                |                            | check against a run of five  |
+|       |                                    |          |                                |                            | time constants with nothing  |
+|       |                                    |          |                                |                            | held is not recorded and the |
+|       |                                    |          |                                |                            | half-step check is missed;   |
+|       |                                    |          |                                |                            | both are listed on           |
+|       |                                    |          |                                |                            | signoff/pending.             |
 +-------+------------------------------------+----------+--------------------------------+----------------------------+------------------------------+
 | DR-30 | A merged instance overstates a     | moderate | The Monte Carlo netlist keeps  | One-sample-set comparison  | Pending with the tc_mc       |
 |       | current-setting group's mismatch:  |          | the tail and the reference     | of merged and per-finger   | bench. Listed on             |

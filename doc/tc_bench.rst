@@ -28,10 +28,11 @@ crossings of v(outp) - v(outn).
 +---------------+--------+---------------------------------------------------+
 | tc_ppm        | ppm/K  | box TC, (fmax - fmin) / (f27 * 140 K)             |
 +---------------+--------+---------------------------------------------------+
-| tc_slope_ppm  | ppm/K  | first-order term of a least-squares parabola of   |
-|               |        | f(T) / f27 about 27 C                             |
+| tc_slope_ppm  | ppm/K  | least-squares straight line through f(T) / f27,   |
+|               |        | the slope of the sizing's sweeps                  |
 +---------------+--------+---------------------------------------------------+
-| tc_curv_ppm   | ppm/K2 | second-order term of the same parabola            |
+| tc_curv_ppm   | ppm/K2 | second-order term of a least-squares parabola of  |
+|               |        | f(T) / f27 about 27 C                             |
 +---------------+--------+---------------------------------------------------+
 | swing_min_vpp | Vpp    | least differential peak-to-peak swing over the    |
 |               |        | six runs                                          |
@@ -39,6 +40,14 @@ crossings of v(outp) - v(outn).
 | idd_max_ma    | mA     | greatest mean supply current over the six runs,   |
 |               |        | the divider's current included                    |
 +---------------+--------+---------------------------------------------------+
+| tap_code      |        | the code the bench drove on tap2..tap0            |
++---------------+--------+---------------------------------------------------+
+
+``python3 -m dayvar check-frequency`` holds f27_ghz of every corner to the
+predicted f27 at that corner's picked tap (``design/predicted.md``,
+section 7) within 3 %, and fails where tap_code differs from the code
+that the prediction is for. It runs in ``make test`` after signoff, from
+the run's ``spec/tc/CORNER/command.log`` files.
 
 7.2  Deck
 ---------
@@ -81,8 +90,9 @@ the drift left, the last window-to-window change times the slowest time
 constant over the window length, is at most 2 ppm. The slowest time
 constant is the one of ``benches/tc_start.csv`` at the corner and
 temperature, and the bench prints it beside each run. A run that has not
-settled is run again with more periods (320, 512, 1024 and 1536 periods
-at 2.1 GHz), and a run unsettled at the last count fails the bench.
+settled is run again with more periods (288, 512, 1024 and 1536 periods
+at 2.1 GHz), and a run unsettled at the last count fails the bench. The
+first count leaves four whole windows after 65 ns down to about 1.8 GHz.
 
 7.5  Step correction
 --------------------
@@ -103,35 +113,170 @@ temperature two runs are made:
 
 1. An operating-point hold of 1024 periods. The vbias offset is the final
    value of the window means of v(vbias), extrapolated from the last
-   twelve windows as one exponential (Aitken), less the held value. The
-   pbiasf offset is the mean of the last window less the held value.
+   twelve windows as one exponential (Aitken), less the held value.
 2. A hold of pbiasf 1 mV off its settled value for 640 periods. The
    slowest time constant is fitted to the logarithm of the distance of
    v(pbiasf) from its settled value, over the windows from 105 ns on.
 
+pbiasf moves by only a quarter of its way in the first run, so its offset
+is the change over the last window of that run scaled by
+1 / (1 - exp(-t / tau)) with the fitted time constant. The table gives
+time constants of 1.30 to 1.81 us, against 1.35 us for RF (199.6 kohm)
+into CF and the tail's gate by hand (``tests/test_tc.py``). The largest
+offsets are +90 uV on vbias (fs_high, 120 C) and -46 uV on pbiasf
+(sf_low, 120 C). In the bench at tt and 120 C the window means of v(vbias)
+after the release stayed within 1.8 uV of the held value, whose offset was
++78.9 uV (``doc/runs/tc_checks.txt``). The table took 14,233 CPU-s for 54 of its 60 runs (the
+six first runs at tt were reused from an earlier call).
+
 A run whose tap or netlist differs from the table's (a fault, the
-extracted core, another tap) starts from the operating point alone, and
-its settle test is unchanged, so it only takes longer.
+extracted core, another tap) starts from the operating point alone where
+the tap differs, and its settle test is unchanged, so it only takes
+longer. A stale table costs time, not accuracy.
 
 7.7  Cost
 ---------
 
-The cost of the bench is given in section 7.10 with the signoff run that
-measured it.
+A run of 288 periods at 400 steps a period costs about 85 CPU-s on the
+top schematic with merged fingers, so a corner whose six runs settle at
+the first count costs about 500 CPU-s, twice the budget of 5 CPU-minutes.
+The corners measured in section 7.10 took 564 to 1080 CPU-s, the dearest
+being slow_hot, where three runs at the longest time constant (1.8 us)
+were run again at 512 periods. The miss is listed on ``signoff/pending``.
 
 7.8  Measurement checks
 -----------------------
 
-The checks of the measurement were run at tt and 120 C by
-``python3 doc/runs/tc_checks.py`` (``doc/runs/tc_checks.txt``).
+The checks of the measurement were run at tt and 120 C, tap 4, by
+``python3 doc/runs/tc_checks.py`` with ``--only fine``, ``--only short``
+and ``--only divider`` on commit 9000213, whose first stop count was 320
+periods (``doc/runs/tc_checks.txt``). Their results are listed in the
+following table.
+
++----------------------------+------------------------+---------------+-------+
+| Check                      | Run                    | Result        | Limit |
++============================+========================+===============+=======+
+| half the step, windows of  | 800 steps a period,    | bench -8.51   | 2 ppm |
+| 64 periods                 | judged as the bench    | ppm (-20.93   |       |
+|                            |                        | ppm without   |       |
+|                            |                        | the step      |       |
+|                            |                        | correction)   |       |
++----------------------------+------------------------+---------------+-------+
+| nothing held, five slowest | 8 us from the          | not run to    | 2 ppm |
+| time constants             | operating point        | the end       |       |
++----------------------------+------------------------+---------------+-------+
+| RF shorted until 40 ns,    | 1536 periods (731 ns)  | unsettled:    | must  |
+| nothing else held          |                        | 13.1 ppm      | fail  |
+|                            |                        | between       |       |
+|                            |                        | windows,      |       |
+|                            |                        | +439 ppm off  |       |
+|                            |                        | the bench     |       |
++----------------------------+------------------------+---------------+-------+
+
+The half-step check is missed. The phase correction takes out the
+trapezoidal rule's error on the tank, but the settled mean of v(vbias)
+also moves with the step, about as h squared: at 120 C the operating-point
+hold settled about 270 uV higher at 200 steps a period than the limit of
+a small step, 68 uV higher at 400 and 17 uV higher at 800 (exploratory
+runs of the bench deck, not committed). Through Kv of about 120 ppm/mV
+that alone is 6 ppm between 400 and 800 steps. A step fine enough for
+2 ppm would be near 1000 steps a period, 2.5 times the bench's cost. The
+miss is listed on ``signoff/pending`` with the figure.
+
+The free run could not be finished in the session. The first attempt
+ended at the runner's 1800 s hang limit, and the second was killed by the
+kernel's out-of-memory killer at 15.8 GB, because ngspice kept every node
+of 6.7 million time points. ``tc_checks.py`` now lifts the hang limit for
+it; a run that saves only the four vectors the windows read takes about
+80 minutes of one core. The check stays on ``signoff/pending``.
+
+The drawn divider was held against an ideal source at the tap ratio at
+tt and 27 C and at slow_hot and 120 C (DR-23). The results are listed in
+the following table. Kv is measured from two ideal sources 1 mV apart.
+
++----------+-------+------------+-----------+--------+----------+-----------+-------------+
+| Corner   | Temp  | vbias less | Kv        | Drawn  | Kv x     | Tenth of  | Drawn less  |
+|          | (C)   | ratio x    | (ppm/V)   | less   | moved    | least tap | ideal behind|
+|          |       | vdd (mV)   |           | ideal  | (ppm)    | step (mV) | 20 kohm     |
+|          |       |            |           | (ppm)  |          |           | (ppm)       |
++==========+=======+============+===========+========+==========+===========+=============+
+| tt       | 27    | +0.011     | -59,796   | +4.83  | -0.65    | 1.82      | +2.08       |
++----------+-------+------------+-----------+--------+----------+-----------+-------------+
+| slow_hot | 120   | +0.032     | -122,705  | +41.62 | -3.93    | 1.65      | +14.51      |
++----------+-------+------------+-----------+--------+----------+-----------+-------------+
+
+The divider holds the mean of vbias within 0.032 mV of its ratio, far
+inside a tenth of the least tap step, but the frequency does not follow
+the mean: the difference is 5.5 and 45.6 ppm from Kv times the measured
+move, against 2 ppm. An ideal source behind 20 kohm at the drawn mean
+takes away most of it, so the larger part is the 2f ripple that CB alone
+leaves on vbias (7.3 mV peak to peak at tt and 120 C) and that an ideal
+source removes. The rest, 14.5 ppm at slow_hot and 120 C, was not traced.
+The check is missed as written and listed on ``signoff/pending``. The
+bench itself always runs the drawn divider.
 
 7.9  Extraction gap
 -------------------
 
-The gap between the schematic and the extracted core was run by
-``python3 doc/runs/extraction_gap.py`` (``doc/runs/extraction_gap.txt``).
+The extracted core is ``signoff extract signoff/lcosc.toml lcosc_core``
+(Magic, flat, the schematic's port and net names) with its fingers merged
+exactly, joined to the divider and selector schematics and the spiral
+model. The merge leaves 42 MOS lines of its 434 against 14 of 418 in the
+schematic, because Magic gives the end fingers other diffusion areas and
+swaps source and drain on some. One extracted transient costs about 1.5
+times a schematic one.
+
+Trial transients at tt, 27 C and tap 4 (operating-point hold, 384
+periods, not judged for settling) read 1.9958565 GHz on the extracted
+core against 1.8826834 GHz on the schematic, +6.01 %. Setting
+``pre_layout=1`` on the extracted MOS lines read -4.08 %, and dropping
+Magic's wiring capacitance +12.98 %, so most of the gap is the kit's
+``pre_layout=0`` overlap and fringe terms that Magic's capacitance does
+not make up for (DR-27).
+
+``python3 doc/runs/extraction_gap.py`` runs the bench on both netlists at
+tt and slow_hot: the picked tap at every temperature, and the two
+neighbouring taps at -20, 27 and 120 C for the zero-slope bias
+(``doc/runs/extraction_gap.txt``). The taps stay placed on the schematic,
+and the gap stays on ``signoff/pending`` until they are placed on the
+extracted netlist.
 
 7.10  Results
 -------------
 
-The figures of the signoff run are given in the following table.
+The figures at each corner's picked tap are listed in the following
+table. tt, slow_hot, fast_cold and fs_high come from the signoff run in
+``.ci/run`` of commit 9000213, whose first stop count was 320 periods and
+whose start table lacked the pbiasf correction of section 7.6. In that
+run sf_low failed: its 120 C run had not settled at 1536 periods, with
+0.073 ppm between the last windows and 6.5 ppm of drift left. The sf_low
+row comes from ``signoff sim signoff/lcosc.toml tc --corner sf_low
+--schematic`` on the corrected table, where every run settled at 288
+periods but one at 512. The slope is recomputed from each run's printed
+frequencies as the straight-line fit. Predicted figures are those of
+``design/predicted.md``, section 7.
+
++-----------+------+-----------+-----------+--------+-------+--------+--------+--------+-------+-------+
+| Corner    | Tap  | f27       | f27       | Box TC | Box   | Slope  | Curv.  | Swing  | Idd   | CPU-s |
+|           |      | (GHz)     | predicted | (ppm/K)| pred. | (ppm/K)| (ppm/  | min    | max   |       |
+|           |      |           | (GHz)     |        |       |        | K2)    | (Vpp)  | (mA)  |       |
++===========+======+===========+===========+========+=======+========+========+========+=======+=======+
+| tt        | 4    | 1.882713  | 1.8828    | 10.80  | 10.77 | +0.71  | +0.251 | 2.362  | 2.214 | 636   |
++-----------+------+-----------+-----------+--------+-------+--------+--------+--------+-------+-------+
+| slow_hot  | 7    | 1.934789  | 1.9346    | 6.03   | 6.37  | -0.77  | +0.155 | 2.271  | 1.895 | 1080  |
++-----------+------+-----------+-----------+--------+-------+--------+--------+--------+-------+-------+
+| fast_cold | 1    | 1.826456  | 1.8264    | 13.73  | 12.95 | -1.89  | +0.339 | 2.459  | 2.619 | 564   |
++-----------+------+-----------+-----------+--------+-------+--------+--------+--------+-------+-------+
+| sf_low    | 7    | 1.870177  | 1.8701    | 12.24  | 11.58 | -0.95  | +0.307 | 2.310  | 2.202 | 652   |
++-----------+------+-----------+-----------+--------+-------+--------+--------+--------+-------+-------+
+| fs_high   | 0    | 1.894057  | 1.8939    | 7.71   | 6.84  | -0.51  | +0.183 | 2.407  | 2.222 | 689   |
++-----------+------+-----------+-----------+--------+-------+--------+--------+--------+-------+-------+
+
+Every binding row holds on the schematic with room: f27 of 1.883 GHz at
+tt against 1.8 to 2.4 GHz, box TCs of 6.0 to 13.7 ppm/K against 20 (tt)
+and 40, at most 2.62 mA against 3 mA, and at least 2.27 Vpp against
+1.2 Vpp. The stretch row tc_tight (5 ppm/K) is missed at every corner.
+The predicted f27 lies within 0.01 % of the bench, because both come from
+the same schematic transient form; the prediction moves only from the
+Taylor source to the tap. The extracted core runs about 6 % higher
+(section 7.9), so the rows are not yet judged where signoff judges them.

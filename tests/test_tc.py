@@ -88,6 +88,19 @@ def test_fit_recovers_slope_and_curvature(slope, curvature):
     assert found == pytest.approx((slope, curvature), abs=1e-6)
 
 
+# The slope figure is the straight-line fit, the sizing's slope
+def test_slope_is_the_straight_line_fit():
+    linear = figures(points(frequencies(-4.0, 0.0)))
+    curved = figures(points(frequencies(0.0, 0.2)))
+
+    assert linear["tc_slope_ppm"] == pytest.approx(-4.0, abs=1e-6)
+    assert linear["tc_curv_ppm"] == pytest.approx(0.0, abs=1e-9)
+    assert curved["tc_curv_ppm"] == pytest.approx(0.2, abs=1e-9)
+
+    # By hand: 0.2 sum((t - 46.17) (t - 27)^2) / sum((t - 46.17)^2) = 0.2 * 44.86 = 8.97 ppm/K
+    assert curved["tc_slope_ppm"] == pytest.approx(8.97, abs=0.01)
+
+
 def points(values, swings=None, currents=None):
     swings = swings or [2.0] * len(values)
     currents = currents or [2.0] * len(values)
@@ -164,6 +177,25 @@ def test_missing_time_constant_fails(tmp_path):
 
     with pytest.raises(DayvarError, match="slow_hot at 120"):
         start_of(table, "slow_hot", 120)
+
+
+# Hand figure of the slowest time constant: RF, the rppd of the tail-gate
+# filter with its body (b + 1) times l long, into CF and the tail's gate
+# (thick oxide, about 2.9 fF/um2). The bench's runs also load pbiasf with
+# the tail's overlap and Miller charge, so the table lies above the hand
+# figure; the tolerance still catches a factor of two.
+def test_time_constant_against_the_filter_by_hand():
+    from dayvar.design import load_sizes
+    from dayvar.size import mim_ff, rppd_ohm
+
+    sizes = load_sizes(ROOT / "design" / "sizes.toml")
+    filter_, tail = sizes["tail_filter"], sizes["tail"]
+    rf = rppd_ohm(filter_["rf_w"], (filter_["rf_b"] + 1) * filter_["rf_l"])
+    c = mim_ff(filter_["cf_w"]) * 1e-15 + tail["fingers"] * tail["finger_w"] * tail["l"] * 2.9e-15
+    tau = start_of(read_start(ROOT / "benches" / "tc_start.csv"), "tt", 27).tau_s
+
+    assert rf == pytest.approx(200e3, rel=0.02)
+    assert tau == pytest.approx(rf * c, rel=0.25)
 
 
 def test_committed_start_table_covers_every_corner():

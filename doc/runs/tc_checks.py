@@ -25,12 +25,25 @@ TEMPERATURE   = 120.0
 FREE_US       = 8.0        # length of the free run, at least five slowest time constants
 LIMIT_PPM     = 2.0
 KV_STEP_V     = 1e-3
+SERIES_OHM    = 20e3       # an ideal source behind it leaves vbias the ripple that CB alone allows
 DIVIDER_CASES = (("tt", 27.0), ("slow_hot", 120.0))
 
 
 def waveform(folder, deck, temperature) -> Path:
     cached(ngspice.Run(folder, deck, temperature))
     return folder / "wave.txt"
+
+
+def start_check(setting, start) -> str:
+    """How far the window means of v(vbias) after the release lie from the
+    held value, the operating point plus the start table's offset."""
+    folders = sorted((setting.folder / f"t{TEMPERATURE:g}").glob("p*"), key=lambda path: int(path.name[1:]))
+    folder = folders[-1]
+    held = ngspice.printed((folder / "deck.log").read_text(), "held_vbias", 1, folder)[0]
+    trace = read_trace(folder / "wave.txt").after(OPEN_NS * 1e-9)
+    worst = max(abs(value - held) for value in trace.biases)
+    return (f"start table: v(vbias) after the release within {worst * 1e6:.1f} uV of the held value, which "
+            f"carries an offset of {start.vbias * 1e6:+.1f} uV from the operating point ({folder.name})")
 
 
 def free_run(setting, tau_s) -> dict:
@@ -87,16 +100,19 @@ def short_run(setting, tau_s) -> dict:
     return {"verdict": verdict, "last_f": trace.frequencies[-1], "stop_ns": trace.ends[-1] * 1e9}
 
 
-def ideal_netlist(setting, vbias) -> Path:
-    """The top with an ideal source on vbias in place of the divider and selector."""
+def ideal_netlist(setting, vbias, series_ohm=0.0) -> Path:
+    """The top with an ideal source on vbias in place of the divider and
+    selector, behind series_ohm where that is given."""
     lines = []
     for line in setting.netlist.read_text().splitlines():
         if line.split()[:1] and line.split()[0] in ("xdivider", "xselector"):
-            if line.split()[0] == "xdivider":
+            if line.split()[0] == "xdivider" and series_ohm:
+                lines += [f"videal vsource vss dc {vbias:.9g}", f"rideal vsource vbias {series_ohm:g}"]
+            elif line.split()[0] == "xdivider":
                 lines.append(f"videal vbias vss dc {vbias:.9g}")
             continue
         lines.append(line)
-    path = setting.folder / f"ideal_{vbias:.6f}.spice"
+    path = setting.folder / (f"ideal_{vbias:.6f}_{series_ohm:g}.spice" if series_ohm else f"ideal_{vbias:.6f}.spice")
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -108,13 +124,17 @@ def divider_check(setting, temperature, ratio, table, tap_step_v) -> dict:
     drawn = run_bench(setting, table, temperatures=(temperature,))[0]
     nominal = ratio * setting.vdd
     found = {}
-    for label, vbias in (("ideal", nominal), ("low", nominal - KV_STEP_V / 2), ("high", nominal + KV_STEP_V / 2)):
-        netlist = ideal_netlist(setting, vbias)
+    for label, vbias, series in (("ideal", nominal, 0.0), ("low", nominal - KV_STEP_V / 2, 0.0),
+                                 ("high", nominal + KV_STEP_V / 2, 0.0), ("series", drawn.vbias, SERIES_OHM)):
+        netlist = ideal_netlist(setting, vbias, series)
         folder = setting.folder / f"{label}_t{temperature:g}"
 
-        def deck(periods, netlist=netlist):
+        # vbias behind the resistor is held as in the bench; an ideal source needs no hold
+        held = ("vbias", "pbiasf") if series else ("pbiasf",)
+
+        def deck(periods, netlist=netlist, held=held):
             return bench_deck(setting.header, netlist, setting.vdd, temperature, setting.code, setting.f_hz,
-                              periods, held=("pbiasf",), offsets={"pbiasf": start.pbiasf})
+                              periods, held=held, offsets={"vbias": start.vbias, "pbiasf": start.pbiasf})
 
         outcomes, _ = run_settled([(folder, deck, temperature)], 1, stops=STOPS,
                                   judge=lambda trace: settle_held(trace, OPEN_NS * 1e-9, start.tau_s))
@@ -124,7 +144,9 @@ def divider_check(setting, temperature, ratio, table, tap_step_v) -> dict:
     kv_ppm_v = (found["high"] - found["low"]) / found["ideal"] / KV_STEP_V * 1e6
     moved = drawn.vbias - nominal
     measured = (drawn.f_hz / found["ideal"] - 1) * 1e6
-    return {"corner": setting.corner, "temperature": temperature, "code": setting.code, "nominal": nominal,
+    series = (drawn.f_hz / found["series"] - 1) * 1e6
+    return {"series": series, "corner": setting.corner, "temperature": temperature, "code": setting.code,
+            "nominal": nominal,
             "vbias": drawn.vbias, "moved_mv": moved * 1e3, "kv": kv_ppm_v, "measured": measured,
             "expected": kv_ppm_v * moved, "tenth_mv": tap_step_v / 10 * 1e3}
 
@@ -144,7 +166,8 @@ def main():
     if args.only in ("", "free", "fine"):
         bench = run_bench(typical, table, temperatures=(TEMPERATURE,))[0]
         out += ["", f"tt, {TEMPERATURE:g} C, tap {typical.code}, slowest time constant {tau * 1e9:.0f} ns",
-                f"bench                       {bench.f_hz / 1e9:.9f} GHz (read {bench.f_read_hz / 1e9:.9f})"]
+                f"bench                       {bench.f_hz / 1e9:.9f} GHz (read {bench.f_read_hz / 1e9:.9f})",
+                start_check(typical, start_of(table, "tt", TEMPERATURE))]
     if args.only in ("", "free"):
         free = free_run(typical, tau)
         error = (bench.f_hz / free["f"] - 1) * 1e6
@@ -167,14 +190,15 @@ def main():
         least = min(later.ratio - earlier.ratio for earlier, later in zip(rows, rows[1:]))
         out += ["", "drawn divider against an ideal source at the tap ratio",
                 "corner    temp  code  ratio x vdd (V)  drawn vbias (V)  moved (mV)  Kv (ppm/V)  "
-                "measured (ppm)  Kv x moved (ppm)  difference (ppm)  tenth of least step (mV)"]
+                "measured (ppm)  Kv x moved (ppm)  difference (ppm)  tenth of least step (mV)  "
+                f"against the drawn vbias behind {SERIES_OHM / 1e3:g} kohm (ppm)"]
         for setting, (_, temperature) in zip(corner_settings(names, SCRATCH), DIVIDER_CASES):
             ratio = rows[setting.code].ratio
             row = divider_check(setting, temperature, ratio, table, least * setting.vdd)
             out.append(f"{row['corner']:<9} {temperature:4g}  {row['code']:4d}  {row['nominal']:15.6f}  "
                        f"{row['vbias']:15.6f}  {row['moved_mv']:10.3f}  {row['kv']:10.0f}  {row['measured']:14.2f}  "
                        f"{row['expected']:16.2f}  {row['measured'] - row['expected']:16.2f}  "
-                       f"{row['tenth_mv']:24.2f}")
+                       f"{row['tenth_mv']:24.2f}  {row['series']:+.2f}")
     out.append("")
     out.append(f"{time.monotonic() - started:.0f} s wall, {ngspice.children_cpu() - cpu:.0f} CPU-s")
     print("\n".join(out))

@@ -62,6 +62,8 @@ on the list of open items, `signoff/pending`, which `make test` prints.
 | `dayvar pn-study [SPEC] [--sizes FILE] [--out DIR]` | design/, models/, signoff corners | doc/runs/pn_study.csv and pn_sweep.csv: noise terms of vbias, the tail and RS, the Leeson figure, the tone check and the CB and filter sweep (about 8 minutes on 2 cores) |
 | `dayvar check-predictions [SPEC]` | design/, cells/, models/ | predicted f0 and gain against a transient and an open-loop AC run (minutes) |
 | `dayvar check-frequency [--predicted FILE] [--run DIR]` | design/predicted.md, the signoff run's spec/tc/CORNER/command.log and spec/values.csv | each corner's f27 at its picked tap, predicted against the tc bench, and the worst corner, or exit status 2 beyond 3 % or on a missing or garbled figure |
+| `python3 -m dayvar.tc bench` | under `signoff run`: SIGNOFF_CORNER, _VDD, _HEADER, _NETLIST, _DIR, design/taps.csv, benches/tc_start.csv | one settled transient of the top cell per temperature at the corner's picked tap, and the figures f27_ghz, tc_ppm, tc_slope_ppm, tc_curv_ppm, swing_min_vpp, idd_max_ma and tap_code (doc/tc_bench.rst) |
+| `python3 -m dayvar.tc start [--corners LIST]` | cells/, models/, design/taps.csv, signoff corners | benches/tc_start.csv: the settled offsets of vbias and pbiasf and the slowest time constant at every corner and temperature (about 4 CPU-hours) |
 
 A refused input (missing or garbled file, missing key, value out of range,
 a kit other than ihp-sg13g2) ends with a message and exit status 2.
@@ -77,8 +79,8 @@ a kit other than ihp-sg13g2) ends with a message and exit status 2.
 | `templates/` | Jinja2 netlist templates |
 | `tables/` | characterisation tables, generated and committed |
 | `cells/` | schematic netlists, generated and committed |
-| `benches/` | ngspice decks run by signoff |
+| `benches/` | ngspice decks run by signoff, and the tc bench's start table |
 | `signoff/` | sign-off configuration, the locked limits copy and the open items |
 | `doc/` | design documents; `doc/plot_varactor_study.py` and `doc/plot_sizing.py` draw their plots (need the `plot` extra) |
-| `doc/runs/` | recorded runs of `dayvar tc-study`, `dayvar tc-reference`, `dayvar pn-study` and `dayvar oxide`, the sizes they ran, and the scripts taylor_step_check.py, selector_ron.py, filter_bypass.py and hold_check.py with their outputs |
+| `doc/runs/` | recorded runs of `dayvar tc-study`, `dayvar tc-reference`, `dayvar pn-study` and `dayvar oxide`, the sizes they ran, and the scripts taylor_step_check.py, selector_ron.py, filter_bypass.py, hold_check.py, tc_checks.py and extraction_gap.py with their outputs |
 | `tests/` | pytest, with `cases/` (own inputs) and `faults/` (planted faults). The spec-variant sizings of `tests/test_size.py` read the recorded results of their ngspice runs, `tests/cases/size/*.runs`, keyed by a digest of each deck; `python3 tests/cases/size/record.py` runs the decks again and rewrites them after a change to a sizing deck |
