@@ -91,8 +91,9 @@ moves ``vbias`` by about 24 uV through 19.6 kohm, against a tenth of the
 least tap step (1.8 mV at 3.0 V). A tap change must settle within 1 us to
 that tenth. With CB of 5 pF and the varactors' 3.06 pF on ``vbias`` while
 oscillating (``doc/noise.rst``, section 5), the time constant at d0 is
-158 ns, and 1 us holds 6.3 of them. The recorded tap change of section 6.6
-is the measured figure.
+158 ns, and 1 us holds 6.3 of them. At slow_hot and 120 C a change from
+code 7 to 0 fails this and takes longer than 1 us. The recorded tap change
+of section 6.6 is the measured figure.
 
 6.3  Selector
 -------------

@@ -518,10 +518,11 @@ DR-22 to DR-26, which are listed in the following table.
 ------------------
 
 Two more cases came from a second reading of the architecture, a third
-(case C) from the Taylor step of the sizing and a fourth (case D) from the
-tail-gate filter. They are listed in the following table. Case A was
-simulated on the core, case B waits for the digital part, case C is a
-departure from rule 4 of the plan, and case D concerns the study decks.
+(case C) from the Taylor step of the sizing, a fourth (case D) from the
+tail-gate filter and a fifth (case E) from the documents. They are listed
+in the following table. Case A was simulated on the core, case B waits for
+the digital part, case C is a departure from rule 4 of the plan, and case
+D concerns the study decks.
 
 +----+----------------------------------+------------------------------+--------------------------------+------------------------------+
 | Id | Failing case                     | Fix in the design            | Test or run                    | Status                       |
@@ -574,6 +575,12 @@ departure from rule 4 of the plan, and case D concerns the study decks.
 |    | tens of ppm (+44 ppm after 1600  |                              |                                |                              |
 |    | periods at tt), so no study run  |                              |                                |                              |
 |    | would settle to 2 ppm.           |                              |                                |                              |
++----+----------------------------------+------------------------------+--------------------------------+------------------------------+
+| E  | Documents read the tc rows as    | Each point stated once.      | None, documents only.          | In place (signoff/pending,   |
+|    | unknown after extraction, and    |                              |                                | doc/tc_bench.rst 7.10,       |
+|    | omitted the slow_hot tap change  |                              |                                | doc/bias.rst 6.2).           |
+|    | over 1 us and that vdd is held   |                              |                                |                              |
+|    | constant.                        |                              |                                |                              |
 +----+----------------------------------+------------------------------+--------------------------------+------------------------------+
 
 1.5  Findings of revision 5

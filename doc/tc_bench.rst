@@ -272,6 +272,11 @@ frequencies as the straight-line fit. Predicted figures are those of
 | fs_high   | 0    | 1.894057  | 1.8939    | 7.71   | 6.84  | -0.51  | +0.183 | 2.407  | 2.222 | 689   |
 +-----------+------+-----------+-----------+--------+-------+--------+--------+--------+-------+-------+
 
+The TC figures hold with vdd constant over temperature. vbias is a fixed
+fraction of vdd, so at a fixed tap the frequency moves by several percent
+per volt of vdd (the tap ratio times Kv of section 7.8, and the core's own
+share).
+
 Every binding row holds on the schematic with room: f27 of 1.883 GHz at
 tt against 1.8 to 2.4 GHz, box TCs of 6.0 to 13.7 ppm/K against 20 (tt)
 and 40, at most 2.62 mA against 3 mA, and at least 2.27 Vpp against
@@ -279,4 +284,6 @@ and 40, at most 2.62 mA against 3 mA, and at least 2.27 Vpp against
 The predicted f27 lies within 0.01 % of the bench, because both come from
 the same schematic transient form; the prediction moves only from the
 Taylor source to the tap. The extracted core runs about 6 % higher
-(section 7.9), so the rows are not yet judged where signoff judges them.
+(section 7.9), and with the extracted core, divider and selector
+tc_typical fails at tt for every tap of the divider and tc_corners fails
+at fast_cold, because the taps are placed on the schematic.
